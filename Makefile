@@ -1,0 +1,29 @@
+# hinge-e build
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+CELLS := pa_driver pa_cascode pa_bias pa_load
+NETLISTS := $(CELLS:%=build/%.spice)
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists pa test clean
+
+all: pa
+
+netlists: $(NETLISTS)
+
+# netlist one cell
+# Each run keeps its undo buffer in memory, because several runs that start
+# together otherwise collide on the files in ~/.xschem.
+build/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build $(HOME)/.xschem
+	@echo "netlisting $*"
+	@rm -f $@
+	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build $< >build/$*.xschem.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*, see build/$*.xschem.log"; exit 1; }
+
+pa: netlists
+	signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
+
+clean:
+	rm -rf build

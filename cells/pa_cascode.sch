@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {switch} -160 40 0 0 0.3 0.3 {}
+T {cascode} -160 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1
+l=0.13u
+w=550u
+ng=110
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M2
+l=0.45u
+w=780u
+ng=156
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 60 0 0 {name=l1 lab=G}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=mid}
+C {lab_pin.sym} 20 90 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 60 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} -20 -80 0 0 {name=l5 lab=VG}
+C {lab_pin.sym} 20 -110 0 1 {name=l6 lab=D}
+C {lab_pin.sym} 20 -50 0 1 {name=l7 lab=mid}
+C {lab_pin.sym} 20 -80 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 -80 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 200 -110 0 0 {name=l9 lab=D}
+C {lab_pin.sym} 200 -50 0 0 {name=l10 lab=VSS}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=D}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=G}
+C {iopin.sym} -300 -140 0 0 {name=p3 lab=VG}
+C {iopin.sym} -300 -110 0 0 {name=p4 lab=VSS}
