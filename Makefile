@@ -6,7 +6,7 @@ CELLS := pa_driver pa_cascode pa_bias pa_load
 NETLISTS := $(CELLS:%=build/%.spice)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists pa test clean
+.PHONY: all netlists pa check signoff test clean
 
 all: pa
 
@@ -24,6 +24,20 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 pa: netlists
 	signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
+
+# project tests
+check:
+	tclsh tests/run.tcl
+
+# whole sign-off of every configuration
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: signoff check
 
 clean:
 	rm -rf build

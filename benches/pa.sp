@@ -1,0 +1,120 @@
+hinge-e power amplifier at 0 dBm and in every mode
+.include spice/hinge_e.spice
+
+* mode switches
+.param rf_on=1 en_lo=1 en_hi=1 en_delay=100n en_width=2.5u
+.param pc3_on=1 pc2_on=1 pc1_on=1 pc0_on=1 iref_on=1 vdd_on=1 vddio_on=1
+
+* rails
+vvdd vdd 0 {vdd*vdd_on}
+vvddd vddd 0 {vdd*vdd_on}
+vvddio vddio 0 {vddio*vddio_on}
+vvref vref 0 {vddio*vddio_on}
+iiref vref iref {10u*iref_on}
+
+* 0 dBm available from 50 ohms, applied at t = 0
+vrf rfsource 0 dc 0 sin(0 {0.6325*rf_on} 2.4g 0 0)
+rrf rfsource rfin 50
+
+* logic inputs through 1 kohm with 50 ps edges
+ven ensource 0 pulse({en_lo*vdd} {en_hi*vdd} {en_delay} 50p 50p {en_width} 10u)
+ren ensource en 1k
+vpc3 pc3source 0 {pc3_on*vdd}
+rpc3 pc3source pc3 1k
+vpc2 pc2source 0 {pc2_on*vdd}
+rpc2 pc2source pc2 1k
+vpc1 pc1source 0 {pc1_on*vdd}
+rpc1 pc1source pc1 1k
+vpc0 pc0source 0 {pc0_on*vdd}
+rpc0 pc0source pc0 1k
+
+xdut rfin rfout vdd vddd vddio iref en pc3 pc2 pc1 pc0 0 hinge_e
+rload rfout 0 50
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+
+* run full power from the operating point
+tran 2.0833p 150n 0 2.0833p
+write stress_full.raw
+linearize v(rfout) v(xdut.d) v(xdut.gsw) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio) i(vvddio) v(vref) i(vvref)
+wrdata pa_wave.txt v(rfout) v(xdut.d) v(xdut.gsw) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio) i(vvddio) v(vref) i(vvref)
+destroy all
+
+* step EN without drive
+alterparam rf_on=0
+alterparam en_lo=0
+reset
+tran 100p 3u 0 1n
+meas tran idle_vdd_a avg i(vvdd) from=2.3u to=2.6u
+meas tran idle_vddd_a avg i(vvddd) from=2.3u to=2.6u
+meas tran gsw_idle_v max v(xdut.gsw) from=2.3u to=2.6u
+meas tran vg_v find v(xdut.vg) at=2.6u
+let idle_vdd_ma = -idle_vdd_a*1000
+let idle_vddd_ma = -idle_vddd_a*1000
+print idle_vdd_ma idle_vddd_ma
+write stress_en_steps.raw
+destroy all
+
+* hold standby with drive
+alterparam rf_on=1
+alterparam en_hi=0
+reset
+tran 2.0833p 10n 0 2.0833p
+write stress_standby.raw
+destroy all
+
+* drive at codes 0, 4, 8 and 12
+alterparam en_lo=1
+alterparam en_hi=1
+alterparam pc3_on=0
+alterparam pc2_on=0
+alterparam pc1_on=0
+alterparam pc0_on=0
+reset
+tran 2.0833p 10n 0 2.0833p
+write stress_code0.raw
+destroy all
+alterparam pc2_on=1
+reset
+tran 2.0833p 20n 0 2.0833p
+write stress_code4.raw
+destroy all
+alterparam pc2_on=0
+alterparam pc3_on=1
+reset
+tran 2.0833p 20n 0 2.0833p
+write stress_code8.raw
+destroy all
+alterparam pc2_on=1
+reset
+tran 2.0833p 20n 0 2.0833p
+write stress_code12.raw
+destroy all
+
+* drive with IREF absent
+alterparam pc1_on=1
+alterparam pc0_on=1
+alterparam iref_on=0
+reset
+tran 2.0833p 10n 0 2.0833p
+write stress_no_iref.raw
+destroy all
+
+* drive with VDDIO absent, then VDDIO alone
+alterparam iref_on=1
+alterparam vddio_on=0
+reset
+tran 2.0833p 10n 0 2.0833p
+write stress_vdd_only.raw
+destroy all
+alterparam vddio_on=1
+alterparam vdd_on=0
+alterparam rf_on=0
+reset
+tran 10p 200n 0 1n
+write stress_vddio_only.raw
+.endc
+.end

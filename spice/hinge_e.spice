@@ -1,0 +1,15 @@
+* hinge-e top level
+.subckt hinge_e RFIN RFOUT VDD VDDD VDDIO IREF EN PC[3] PC[2] PC[1] PC[0] VSS
+
+* input match and tapered driver
+xdrv RFIN gsw EN VDDD VSS pa_driver
+
+* switch and cascode
+xcas d gsw vg VSS pa_cascode
+
+* cascode-gate bias
+xbias IREF vg EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS pa_bias
+
+* choke, resonator, match and trap
+xload d RFOUT VDD VSS pa_load
+.ends hinge_e
