@@ -1,0 +1,596 @@
+# Class-E output figures and device stress
+
+set kit_devices {
+    sg13_lv_nmos lv
+    sg13_lv_pmos lv
+    sg13_hv_nmos hv
+    sg13_hv_pmos hv
+}
+set skipped_includes {}
+set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+proc usage {} {
+    error "usage: tclsh pa_post.tcl ?DIR? ?--f0 HZ? ?--rload OHM? ?--pin-mw MW? (DIR defaults to \$SIGNOFF_DIR)"
+}
+
+proc parse_arguments {arguments} {
+    set options [dict create f0 2.4e9 rload 50.0 pin_mw 1.0]
+    set directory ""
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set word [lindex $arguments $i]
+        switch -- $word {
+            --f0 - --rload - --pin-mw {
+                incr i
+                if {$i >= [llength $arguments]} usage
+                set value [lindex $arguments $i]
+                if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+                    error "$word needs a positive number, not '$value'"
+                }
+                dict set options [string map {- _} [string range $word 2 end]] [expr {double($value)}]
+            }
+            default {
+                if {[string match -* $word] || $directory ne ""} usage
+                set directory $word
+            }
+        }
+    }
+    if {$directory eq "" && [info exists ::env(SIGNOFF_DIR)]} {set directory $::env(SIGNOFF_DIR)}
+    if {$directory eq ""} usage
+    if {![file isdirectory $directory]} {error "run folder $directory does not exist"}
+    dict set options directory $directory
+    return $options
+}
+
+# Waveform file
+
+proc read_wave {path required} {
+    global number_pattern
+    if {![file isfile $path]} {error "[file tail $path] is missing"}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trim $text] \n]
+    if {[string trim $text] eq "" || [llength $lines] < 2} {
+        error "[file tail $path] holds no data"
+    }
+
+    # find the columns by name
+    set header [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
+    foreach name $required {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {error "[file tail $path] has no column $name (header: $header)"}
+        lappend indices $index
+    }
+    set width [llength $header]
+
+    # check every row before reading it as a list
+    set row_pattern "^\\s*(?:$number_pattern\\s+){[expr {$width - 1}]}$number_pattern\\s*\$"
+    set rows [lrange $lines 1 end]
+    set line_number 1
+    foreach line $rows {
+        incr line_number
+        if {![regexp $row_pattern $line]} {
+            error "[file tail $path] line $line_number is not $width numbers: '[string range $line 0 80]'"
+        }
+    }
+    return [lmap index $indices {lmap row $rows {lindex $row $index}}]
+}
+
+proc check_time {times period} {
+    set count [llength $times]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set step [expr {($last - $first) / ($count - 1)}]
+    if {!($step > 0)} {error "pa_wave.txt time does not increase"}
+    set previous $first
+    foreach time [lrange $times 1 end] {
+        if {abs($time - $previous - $step) > 0.01 * $step} {
+            error "pa_wave.txt time step is not uniform near t = $time s (run linearize before wrdata)"
+        }
+        set previous $time
+    }
+    if {$period / $step < 0.99 * 200} {
+        error [format "pa_wave.txt has %.1f points per period, at least 200 are needed" [expr {$period / $step}]]
+    }
+    if {$last - 20 * $period < $first - 0.01 * $step} {
+        error [format "pa_wave.txt covers %.2f periods, 20 are needed" [expr {($last - $first) / $period}]]
+    }
+}
+
+# Window sums
+
+proc window_range {times start stop} {
+    set low [lsearch -bisect -real -increasing $times $start]
+    if {$low < 0} {set low 0}
+    set high [lsearch -bisect -real -increasing $times $stop]
+    if {[lindex $times $high] < $stop && $high < [llength $times] - 1} {incr high}
+    return [list $low $high]
+}
+
+proc integrate {times values start stop} {
+    set sum 0.0
+    set t0 [lindex $times 0]
+    set y0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] y1 [lrange $values 1 end] {
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        if {$b > $a} {
+            set slope [expr {($y1 - $y0) / ($t1 - $t0)}]
+            set ya [expr {$y0 + $slope * ($a - $t0)}]
+            set yb [expr {$y0 + $slope * ($b - $t0)}]
+            set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set y0 $y1
+    }
+    return $sum
+}
+
+proc window_mean {times values start stop} {
+    lassign [window_range $times $start $stop] low high
+    set integral [integrate [lrange $times $low $high] [lrange $values $low $high] $start $stop]
+    return [expr {$integral / ($stop - $start)}]
+}
+
+proc harmonic_amplitude {times values start stop omega order} {
+    lassign [window_range $times $start $stop] low high
+    set window_times [lrange $times $low $high]
+    set in_phase {}
+    set quadrature {}
+    foreach t $window_times y [lrange $values $low $high] {
+        set phase [expr {$order * $omega * $t}]
+        lappend in_phase [expr {$y * cos($phase)}]
+        lappend quadrature [expr {$y * sin($phase)}]
+    }
+    set scale [expr {2.0 / ($stop - $start)}]
+    set a [expr {$scale * [integrate $window_times $in_phase $start $stop]}]
+    set b [expr {$scale * [integrate $window_times $quadrature $start $stop]}]
+    return [expr {hypot($a, $b)}]
+}
+
+proc rail_power {times voltages currents start stop} {
+    lassign [window_range $times $start $stop] low high
+    set power {}
+    foreach v [lrange $voltages $low $high] i [lrange $currents $low $high] {
+        lappend power [expr {-$v * $i}]
+    }
+    set integral [integrate [lrange $times $low $high] $power $start $stop]
+    return [expr {$integral / ($stop - $start)}]
+}
+
+proc wave_figures {options} {
+    set directory [dict get $options directory]
+    set f0 [dict get $options f0]
+    set rload [dict get $options rload]
+    set period [expr {1.0 / $f0}]
+    set omega [expr {2.0 * acos(-1) * $f0}]
+
+    set names {
+        time v(rfout) v(xdut.d) v(xdut.gsw)
+        v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio) i(vvddio) v(vref) i(vvref)
+    }
+    lassign [read_wave [file join $directory pa_wave.txt] $names] \
+        times rfout drain gate vdd ivdd vddd ivddd vddio ivddio vref ivref
+    check_time $times $period
+    puts [format "pa_post: pa_wave.txt, %d samples to %.3f ns" [llength $times] [expr {[lindex $times end] * 1e9}]]
+
+    # take the last ten periods and the ten before
+    set stop [lindex $times end]
+    set middle [expr {$stop - 10 * $period}]
+    set start [expr {$stop - 20 * $period}]
+
+    # output power and harmonics
+    foreach order {1 2 3} {
+        set amplitude($order) [harmonic_amplitude $times $rfout $middle $stop $omega $order]
+    }
+    set earlier [harmonic_amplitude $times $rfout $start $middle $omega 1]
+    if {!($amplitude(1) > 0) || !($earlier > 0)} {error "v(rfout) has no fundamental"}
+    set pout_mw [expr {1e3 * $amplitude(1) ** 2 / (2.0 * $rload)}]
+    set earlier_mw [expr {1e3 * $earlier ** 2 / (2.0 * $rload)}]
+    set figures [dict create]
+    dict set figures pout_dbm [expr {10 * log10($pout_mw)}]
+    dict set figures pout_change_db [expr {10 * log10($pout_mw / $earlier_mw)}]
+    foreach order {2 3} {
+        if {!($amplitude($order) > 0)} {
+            dict set figures h${order}_dbc -300.0
+        } else {
+            dict set figures h${order}_dbc [expr {20 * log10($amplitude($order) / $amplitude(1))}]
+        }
+    }
+
+    # supply power by rail
+    set rail_vdd [rail_power $times $vdd $ivdd $middle $stop]
+    set rail_vddd [rail_power $times $vddd $ivddd $middle $stop]
+    set rail_vddio [rail_power $times $vddio $ivddio $middle $stop]
+    set rail_vref [rail_power $times $vref $ivref $middle $stop]
+    set psupply_mw [expr {1e3 * ($rail_vdd + $rail_vddd + $rail_vddio + $rail_vref)}]
+    if {!($psupply_mw > 0)} {error [format "supplies deliver %.4g mW, no PAE can be formed" $psupply_mw]}
+    dict set figures psupply_mw $psupply_mw
+    dict set figures pdriver_mw [expr {1e3 * $rail_vddd}]
+    dict set figures pbias_mw [expr {1e3 * ($rail_vddio + $rail_vref)}]
+    dict set figures pae_pct [expr {100 * ($pout_mw - [dict get $options pin_mw]) / $psupply_mw}]
+
+    # drain peak in the last window
+    lassign [window_range $times $middle $stop] low high
+    set window_times [lrange $times $low $high]
+    set window_drain [lrange $drain $low $high]
+    set window_gate [lrange $gate $low $high]
+    set peak -Inf
+    foreach t $window_times v $window_drain {
+        if {$t >= $middle && $v > $peak} {set peak $v}
+    }
+    if {!($peak > 0)} {error "v(xdut.d) never rises above 0 V in the last window"}
+    dict set figures vdpeak_v $peak
+
+    # drain voltage at each switch turn-on
+    set threshold [expr {0.5 * [window_mean $times $vdd $middle $stop]}]
+    set worst -Inf
+    set turn_ons 0
+    for {set i 1} {$i < [llength $window_times]} {incr i} {
+        set g0 [lindex $window_gate [expr {$i - 1}]]
+        set g1 [lindex $window_gate $i]
+        if {$g0 < $threshold && $g1 >= $threshold} {
+            set t0 [lindex $window_times [expr {$i - 1}]]
+            set t1 [lindex $window_times $i]
+            set fraction [expr {($threshold - $g0) / ($g1 - $g0)}]
+            set crossing [expr {$t0 + $fraction * ($t1 - $t0)}]
+            if {$crossing < $middle} continue
+            set d0 [lindex $window_drain [expr {$i - 1}]]
+            set d1 [lindex $window_drain $i]
+            set percent [expr {100.0 * ($d0 + $fraction * ($d1 - $d0)) / $peak}]
+            if {$percent > $worst} {
+                set worst $percent
+                set worst_time $crossing
+            }
+            incr turn_ons
+        }
+    }
+    if {$turn_ons == 0} {
+        error [format "v(xdut.gsw) never rises through %.3f V in the last window" $threshold]
+    }
+    dict set figures vturnon_pct $worst
+    set note [format "pa_post: %d turn-ons in the last window, the worst at %.4f ns" $turn_ons [expr {$worst_time * 1e9}]]
+    return [list $figures $note]
+}
+
+# Netlist walk
+
+proc read_deck {path run_directory {depth 0}} {
+    global skipped_includes
+    if {$depth > 10} {error "includes nest deeper than 10 levels at $path"}
+    if {![file isfile $path]} {error "[file tail $path] is missing"}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # drop the title line of the top deck
+    if {$depth == 0} {
+        set text [string range $text [expr {[string first \n $text] + 1}] end]
+    }
+
+    # join continuation lines and drop comments
+    set logical {}
+    set in_control 0
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {(;|//|\s\$).*$} $line {} line
+        if {[string match .control* $line]} {set in_control 1; continue}
+        if {[string match .endc* $line]} {set in_control 0; continue}
+        if {$in_control} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $logical] == 0} continue
+            lset logical end "[lindex $logical end] [string range $line 1 end]"
+            continue
+        }
+        lappend logical $line
+    }
+
+    # follow includes of the run, not of the kit
+    set result {}
+    foreach line $logical {
+        if {[regexp {^\.inc(?:lude)?\s+["']?([^"'\s]+)} $line -> name]} {
+            set target [file normalize [file join [file dirname $path] $name]]
+            if {[file dirname $target] eq [file normalize $run_directory]} {
+                lappend result {*}[read_deck $target $run_directory [expr {$depth + 1}]]
+            } else {
+                lappend skipped_includes $name
+            }
+            continue
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+proc tokens {line} {
+    regsub -all {\s*=\s*} $line = line
+    return [regexp -all -inline {(?:\{[^\}]*\}|'[^']*'|"[^"]*"|[^\s\{'"])+} $line]
+}
+
+proc positional {words} {
+    set result {}
+    foreach word $words {
+        if {[string first = $word] >= 0 || $word eq "params:"} break
+        lappend result $word
+    }
+    return $result
+}
+
+proc parse_cells {lines} {
+    set cells [dict create]
+    set globals {}
+    set top {}
+    set stack {}
+    foreach line $lines {
+        set words [tokens $line]
+        set keyword [lindex $words 0]
+        if {$keyword eq ".subckt"} {
+            set header [positional [lrange $words 1 end]]
+            if {[llength $header] < 1} {error "a .subckt line has no name: $line"}
+            lappend stack [list [lindex $header 0] [lrange $header 1 end] {}]
+        } elseif {$keyword eq ".ends"} {
+            if {[llength $stack] == 0} {error ".ends without .subckt"}
+            lassign [lindex $stack end] name ports body
+            set stack [lrange $stack 0 end-1]
+            dict set cells $name [list $ports $body]
+        } elseif {$keyword eq ".global"} {
+            lappend globals {*}[lrange $words 1 end]
+        } elseif {[string index $keyword 0] eq "x"} {
+            if {[llength $stack] == 0} {
+                lappend top $words
+            } else {
+                set entry [lindex $stack end]
+                lset entry 2 end+1 $words
+                lset stack end $entry
+            }
+        }
+    }
+    if {[llength $stack] > 0} {error "subcircuit [lindex $stack end 0] has no .ends"}
+    return [list $cells $globals $top]
+}
+
+proc net_name {node prefix netmap globals} {
+    if {$node in {0 gnd}} {return 0}
+    if {$node in $globals} {return $node}
+    if {[dict exists $netmap $node]} {return [dict get $netmap $node]}
+    return $prefix$node
+}
+
+proc walk {cells globals instances prefix netmap depth devicesName leavesName} {
+    global kit_devices
+    upvar 1 $devicesName devices $leavesName leaves
+    if {$depth > 50} {error "subcircuits nest deeper than 50 levels at $prefix"}
+    foreach words $instances {
+        set fields [positional $words]
+        set name [lindex $fields 0]
+        set model [lindex $fields end]
+        set nodes [lrange $fields 1 end-1]
+        if {[llength $fields] < 3} {error "instance $prefix$name has no nodes"}
+        set nets {}
+        foreach node $nodes {lappend nets [net_name $node $prefix $netmap $globals]}
+
+        if {[dict exists $kit_devices $model]} {
+            if {[llength $nets] != 4} {error "device $prefix$name ($model) has [llength $nets] pins, not 4"}
+            lappend devices [list $prefix$name $model [dict get $kit_devices $model] {*}$nets]
+        } elseif {[dict exists $cells $model]} {
+            lassign [dict get $cells $model] ports body
+            if {[llength $ports] != [llength $nets]} {
+                error "instance $prefix$name has [llength $nets] nodes, subcircuit $model has [llength $ports] ports"
+            }
+            set inner [dict create]
+            foreach port $ports net $nets {dict set inner $port $net}
+            walk $cells $globals $body $prefix$name. $inner [expr {$depth + 1}] devices leaves
+        } else {
+            dict incr leaves $model
+        }
+    }
+}
+
+proc find_devices {directory} {
+    if {![file isfile [file join $directory cells.spice]]} {error "cells.spice is missing"}
+    set lines [read_deck [file join $directory run.sp] $directory]
+    lassign [parse_cells $lines] cells globals top
+    set devices {}
+    set leaves [dict create]
+    walk $cells $globals $top "" [dict create] 0 devices leaves
+    return [list $devices $leaves]
+}
+
+# Raw file reading
+
+proc read_raw_header {path} {
+    set channel [open $path rb]
+    set size [file size $path]
+    set header ""
+    set marker -1
+    while {$marker < 0 && ![eof $channel] && [string length $header] < 64000000} {
+        append header [read $channel 65536]
+        set marker [string first "Binary:\n" $header]
+        if {$marker < 0 && [string first "Values:\n" $header] >= 0} {
+            close $channel
+            error "[file tail $path] is an ASCII raw file, write it in binary"
+        }
+    }
+    close $channel
+    if {$marker < 0} {error "[file tail $path] has no Binary: section"}
+    set offset [expr {$marker + 8}]
+    set text [encoding convertfrom iso8859-1 [string range $header 0 [expr {$marker - 1}]]]
+
+    set flags ""
+    set count -1
+    set points -1
+    set names {}
+    set in_variables 0
+    foreach line [split $text \n] {
+        if {$in_variables} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] >= 3 && [string is integer -strict [lindex $fields 0]]} {
+                lappend names [string tolower [lindex $fields 1]] [string tolower [lindex $fields 2]]
+                continue
+            }
+            set in_variables 0
+        }
+        if {[regexp {^Flags:\s*(.*)$} $line -> value]} {set flags [string trim $value]}
+        if {[regexp {^No\. Variables:\s*(\d+)} $line -> value]} {set count $value}
+        if {[regexp {^No\. Points:\s*(\d+)} $line -> value]} {set points $value}
+        if {[string match Variables:* $line]} {set in_variables 1}
+    }
+    if {$count <= 0 || $points <= 0} {error "[file tail $path] has no variable or point count"}
+    if {[llength $names] != 2 * $count} {
+        error "[file tail $path] lists [expr {[llength $names] / 2}] variables, its header says $count"
+    }
+    if {[string match *complex* $flags]} {error "[file tail $path] holds complex data, not a transient"}
+    if {[lindex $names 0] ne "time"} {error "[file tail $path] is not a transient (scale [lindex $names 0])"}
+
+    set expected [expr {$offset + 8 * $count * $points}]
+    if {$size < $expected} {
+        error "[file tail $path] is truncated: $size bytes, $expected expected for $points points"
+    }
+    if {$size > $expected} {
+        error "[file tail $path] has [expr {$size - $expected}] bytes after its first plot, write one plot a file"
+    }
+
+    # map node names to columns
+    set columns [dict create]
+    set index 0
+    foreach {name type} $names {
+        if {$type eq "voltage"} {
+            regexp {^v\((.*)\)$} $name -> name
+            dict set columns $name $index
+        }
+        incr index
+    }
+    return [list $offset $count $points $columns]
+}
+
+proc stress_scan {path devices} {
+    lassign [read_raw_header $path] offset count points columns
+
+    # list the node pairs to watch
+    set pairs {}
+    set missing {}
+    foreach device $devices {
+        lassign $device name model kind d g s
+        foreach net [list $d $g $s] {
+            if {$net ne "0" && ![dict exists $columns $net]} {
+                lappend missing "$net (device $name)"
+            }
+        }
+        lappend pairs "$g $s" "$g $d"
+    }
+    if {[llength $missing] > 0} {
+        error "[file tail $path] lacks nodes: [join [lrange [lsort -unique $missing] 0 9] {, }]"
+    }
+    set pairs [lsort -unique $pairs]
+
+    # build the scan loop for these pairs
+    set variables {}
+    for {set i 0} {$i < $count} {incr i} {lappend variables v$i}
+    set state {}
+    set body ""
+    set k 0
+    foreach pair $pairs {
+        set operands {}
+        foreach net $pair {
+            if {$net eq "0"} {lappend operands 0.0} else {lappend operands "\$v[dict get $columns $net]"}
+        }
+        set difference "abs([lindex $operands 0] - [lindex $operands 1])"
+        append body "if {$difference > \$p$k} {set p$k \[expr {$difference}\]; set t$k \$v0}\n"
+        lappend state p$k t$k
+        incr k
+    }
+    set script "lassign \$state $state\nforeach {$variables} \$values {\n$body}\nreturn \[list \$[join $state { $}]\]"
+
+    # read the data in chunks
+    set values_now [lrepeat [llength $state] 0.0]
+    for {set i 0} {$i < [llength $pairs]} {incr i} {lset values_now [expr {2 * $i}] -1.0}
+    set lambda [list {state values} $script]
+    set channel [open $path rb]
+    seek $channel $offset
+    set chunk 4096
+    set remaining $points
+    while {$remaining > 0} {
+        set take [expr {min($chunk, $remaining)}]
+        set bytes [read $channel [expr {8 * $count * $take}]]
+        if {[string length $bytes] != 8 * $count * $take} {
+            close $channel
+            error "[file tail $path] ended early"
+        }
+        binary scan $bytes q* values
+        set values_now [apply $lambda $values_now $values]
+        incr remaining -$take
+    }
+    close $channel
+
+    set result [dict create]
+    foreach pair $pairs {peak when} $values_now {
+        dict set result $pair [list $peak $when]
+    }
+    return $result
+}
+
+proc stress_figures {directory} {
+    set files [lsort [glob -nocomplain -directory $directory stress_*.raw]]
+    if {[llength $files] == 0} {error "no stress_*.raw file in $directory"}
+    lassign [find_devices $directory] devices leaves
+    foreach kind {lv hv} {set counts($kind) 0}
+    foreach device $devices {incr counts([lindex $device 2])}
+    foreach kind {lv hv} {
+        if {$counts($kind) == 0} {error "the netlist has no sg13_${kind} device"}
+    }
+    puts "pa_post: $counts(lv) lv and $counts(hv) hv devices in [llength $files] stress files"
+    if {[dict size $leaves] > 0} {
+        puts "pa_post: cells not in the deck, taken as kit leaves: [lsort [dict keys $leaves]]"
+    }
+    global skipped_includes
+    if {[llength $skipped_includes] > 0} {
+        puts "pa_post: includes outside the run folder, not read: [lsort -unique $skipped_includes]"
+    }
+
+    foreach name {vgs_lv_v vgd_lv_v vgs_hv_v vgd_hv_v} {set worst($name) {-1.0 "" "" 0}}
+    foreach path $files {
+        set peaks [stress_scan $path $devices]
+        foreach device $devices {
+            lassign $device name model kind d g s
+            foreach quantity {vgs vgd} pair [list "$g $s" "$g $d"] {
+                lassign [dict get $peaks $pair] peak when
+                set figure ${quantity}_${kind}_v
+                if {$peak > [lindex $worst($figure) 0]} {
+                    set worst($figure) [list $peak $name [file tail $path] $when]
+                }
+            }
+        }
+    }
+
+    set figures [dict create stress_files [llength $files] stress_devices_lv $counts(lv) stress_devices_hv $counts(hv)]
+    set notes {}
+    foreach name {vgs_lv_v vgd_lv_v vgs_hv_v vgd_hv_v} {
+        lassign $worst($name) peak device file when
+        dict set figures $name $peak
+        lappend notes [format "pa_post: %s peak from %s in %s at %.4f ns" $name $device $file [expr {$when * 1e9}]]
+    }
+    return [list $figures $notes]
+}
+
+# Main
+
+if {[catch {
+    set options [parse_arguments $argv]
+    lassign [wave_figures $options] wave_values wave_note
+    lassign [stress_figures [dict get $options directory]] stress_values stress_notes
+} message]} {
+    puts stderr "pa_post: error: $message"
+    exit 1
+}
+
+puts $wave_note
+foreach line $stress_notes {puts $line}
+dict for {name value} [dict merge $wave_values $stress_values] {
+    if {[string is integer -strict $value]} {
+        puts "$name = $value"
+    } else {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

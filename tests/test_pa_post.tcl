@@ -1,0 +1,263 @@
+# Known-answer tests of the pa figures
+
+set post [file join $root benches pa_post.tcl]
+set f0 2.4e9
+set period [expr {1.0 / $f0}]
+set pi [expr {acos(-1)}]
+
+# Synthetic pa run
+# The last window starts at period 15. Amplitudes, supply current and the
+# turn-on edge differ before it, so a figure taken from the wrong window moves.
+# Period 20 turns the switch on early, which sets the worst turn-on. The gate
+# falls where the drain is low, so counting falling edges gives another answer.
+set wave {
+    points 200 periods 25 first_window 15 late_period 20
+    fundamental 0.8 fundamental_before 0.78 second 0.02 third 0.012
+    rise 0.403 rise_late 0.353 rise_before 0.253 fall 0.85 edge 0.1
+    drain_swing 2.0 drain_swing_before 2.5
+    vdd 1.2 vdd_ripple 0.1 ivdd -0.02 ivdd_ripple -0.01
+    vddd 1.1 ivddd -0.008 ivddd_before -0.012
+    vddio 3.3 ivddio -1e-4 vref 0.8 ivref -1.25e-5
+}
+
+proc gate_level {phase rise fall edge high} {
+    if {$phase < $rise} {return 0.0}
+    if {$phase < $rise + $edge} {return [expr {$high * ($phase - $rise) / $edge}]}
+    if {$phase < $fall} {return $high}
+    if {$phase < $fall + $edge} {return [expr {$high * (1.0 - ($phase - $fall) / $edge)}]}
+    return 0.0
+}
+
+proc write_wave {path {drop ""}} {
+    global wave period pi
+    dict with wave {}
+    set omega [expr {2 * $pi / $period}]
+    set names {v(xdut.gsw) time v(vddio) i(vvdd) v(rfout) v(vdd) v(xdut.mid) i(vvddd)
+        v(xdut.d) v(vddd) i(vvddio) v(vref) i(vvref)}
+    set keep [lsearch -all -not -exact $names $drop]
+    set lines [list [join [lmap index $keep {lindex $names $index}] "  "]]
+    set count [expr {$points * $periods}]
+    for {set n 0} {$n <= $count} {incr n} {
+        set t [expr {$n * $period / $points}]
+        set cycle [expr {$n / $points}]
+        set phase [expr {double($n % $points) / $points}]
+        set late [expr {$cycle >= $first_window}]
+        set a1 [expr {$late ? $fundamental : $fundamental_before}]
+        set rfout [expr {$a1 * sin($omega * $t) + $second * cos(2 * $omega * $t + 0.3)
+            + $third * sin(3 * $omega * $t - 0.7) + 0.05}]
+        set swing [expr {$late ? $drain_swing : $drain_swing_before}]
+        set drain [expr {2.0 + $swing * sin($omega * $t)}]
+        set edge_at [expr {$cycle == $late_period ? $rise_late : ($late ? $rise : $rise_before)}]
+        set gate [gate_level $phase $edge_at $fall $edge 1.2]
+        set supply [expr {$vdd + $vdd_ripple * sin($omega * $t)}]
+        set isupply [expr {$ivdd + $ivdd_ripple * sin($omega * $t)}]
+        set idriver [expr {$late ? $ivddd : $ivddd_before}]
+        set row [list $gate $t $vddio $isupply $rfout $supply 0.9 $idriver $drain $vddd $ivddio $vref $ivref]
+        lappend lines [join [lmap index $keep {format %.10e [lindex $row $index]}] "  "]
+    }
+    write_text $path [join $lines \n]\n
+}
+
+# Expected figures, from the formulas
+proc expected_wave {} {
+    global wave pi
+    dict with wave {}
+    set pout_mw [expr {1e3 * $fundamental ** 2 / 100.0}]
+    set rail_vdd [expr {-1e3 * ($vdd * $ivdd + 0.5 * $vdd_ripple * $ivdd_ripple)}]
+    set rail_vddd [expr {-1e3 * $vddd * $ivddd}]
+    set rail_bias [expr {-1e3 * ($vddio * $ivddio + $vref * $ivref)}]
+    set psupply [expr {$rail_vdd + $rail_vddd + $rail_bias}]
+    set peak [expr {2.0 + $drain_swing}]
+    set crossing [expr {$rise_late + 0.5 * $edge}]
+    return [dict create \
+        pout_dbm [expr {10 * log10($pout_mw)}] \
+        pout_change_db [expr {20 * log10($fundamental / $fundamental_before)}] \
+        h2_dbc [expr {20 * log10($second / $fundamental)}] \
+        h3_dbc [expr {20 * log10($third / $fundamental)}] \
+        psupply_mw $psupply pdriver_mw $rail_vddd pbias_mw $rail_bias \
+        pae_pct [expr {100 * ($pout_mw - 1.0) / $psupply}] \
+        vdpeak_v $peak \
+        vturnon_pct [expr {100 * (2.0 + $drain_swing * sin(2 * $pi * $crossing)) / $peak}]]
+}
+
+set tolerances {
+    pout_dbm 0.001 pout_change_db 0.001 h2_dbc 0.01 h3_dbc 0.01
+    psupply_mw 0.001 pdriver_mw 0.0005 pbias_mw 0.0001 pae_pct 0.002
+    vdpeak_v 0.0005 vturnon_pct 0.02
+}
+
+# Stress runs
+# Case one puts the worst lv device first in the netlist and in the first
+# file, case two puts it last in both, and the hv peaks go the other way.
+proc stress_folder {name gate_first gate_last first_mode second_mode {keep_partial 0}} {
+    set folder [scratch $name]
+    fill_case stress_top.sp [file join $folder run.sp] [list \
+        @GATE_FIRST@ $gate_first @GATE_LAST@ $gate_last \
+        @FIRST_MODE@ $first_mode @SECOND_MODE@ $second_mode]
+    file copy [file join $::cases stress_cells.spice] [file join $folder cells.spice]
+    ngspice_run $folder run.sp
+    if {!$keep_partial} {file delete [file join $folder partial.raw]}
+    write_wave [file join $folder pa_wave.txt]
+    return $folder
+}
+
+proc expect_stress {result expectations} {
+    set values [figures $result]
+    foreach {name peak device file} $expectations {
+        expect_near $values $name $peak 1e-6
+        expect_line $result "^pa_post: $name peak from [string map {. \\.} $device] in $file at"
+    }
+    expect_near $values stress_files 2 0
+    expect_near $values stress_devices_lv 3 0
+    expect_near $values stress_devices_hv 2 0
+}
+
+set good [stress_folder stress_first 1.45 2.2 full standby]
+
+case "known sines give pout, harmonics, supplies, PAE and turn-on" {
+    set result [run tclsh $post $good]
+    expect_success $result
+    set values [figures $result]
+    dict for {name expected} [expected_wave] {
+        expect_near $values $name $expected [dict get $tolerances $name]
+    }
+}
+
+case "worst turn-on in the first and in the last period of the window" {
+    set saved $wave
+    try {
+        foreach late_period {15 24} {
+            set folder [scratch turn_on_$late_period]
+            foreach path [glob -directory $good *] {file copy $path $folder}
+            dict set wave late_period $late_period
+            write_wave [file join $folder pa_wave.txt]
+            set result [run tclsh $post $folder]
+            expect_success $result
+            expect_near [figures $result] vturnon_pct [dict get [expected_wave] vturnon_pct] 0.02
+            set when [expr {($late_period + [dict get $wave rise_late] + 0.05) * $period * 1e9}]
+            expect_line $result [format {the worst at %.4f ns} $when]
+        }
+    } finally {
+        set wave $saved
+    }
+}
+
+case "options move pout and PAE" {
+    set result [run tclsh $post $good --rload 25 --pin-mw 2]
+    expect_success $result
+    set values [figures $result]
+    set pout_mw [expr {1e3 * 0.8 ** 2 / 50.0}]
+    expect_near $values pout_dbm [expr {10 * log10($pout_mw)}] 0.001
+    expect_near $values pae_pct [expr {100 * ($pout_mw - 2.0) / [dict get [expected_wave] psupply_mw]}] 0.002
+}
+
+case "stress peaks with the worst device first" {
+    set result [run tclsh $post $good]
+    expect_success $result
+    expect_stress $result {
+        vgs_lv_v 1.45 xa stress_full.raw
+        vgd_lv_v 1.15 xa stress_full.raw
+        vgs_hv_v 3.3 xdut.xm4 stress_standby.raw
+        vgd_hv_v 3.1 xdut.xm3 stress_standby.raw
+    }
+}
+
+case "stress peaks with the worst device last" {
+    set folder [stress_folder stress_last 1.05 2.9 standby full]
+    set result [run tclsh $post $folder]
+    expect_success $result
+    expect_stress $result {
+        vgs_lv_v 1.45 xdut.xdrv.xm1 stress_standby.raw
+        vgd_lv_v 1.45 xdut.xdrv.xm2 stress_standby.raw
+        vgs_hv_v 3.3 xdut.xm4 stress_full.raw
+        vgd_hv_v 3.1 xdut.xm3 stress_full.raw
+    }
+}
+
+case "SIGNOFF_DIR stands in for the folder argument" {
+    set env(SIGNOFF_DIR) $good
+    try {
+        set result [run tclsh $post]
+    } finally {
+        unset env(SIGNOFF_DIR)
+    }
+    expect_success $result
+    expect_near [figures $result] vgd_hv_v 3.1 1e-6
+    expect_failure [run tclsh $post] {usage}
+}
+
+# Faulty inputs
+proc broken_copy {name} {
+    global good
+    set folder [scratch $name]
+    foreach path [glob -directory $good *] {file copy $path $folder}
+    return $folder
+}
+
+case "a wave file without the gate column fails" {
+    set folder [broken_copy no_gate]
+    write_wave [file join $folder pa_wave.txt] v(xdut.gsw)
+    expect_failure [run tclsh $post $folder] {no column v\(xdut\.gsw\)}
+}
+
+case "a garbled number in the wave file fails" {
+    set folder [broken_copy garbled_wave]
+    set path [file join $folder pa_wave.txt]
+    set lines [split [read_text $path] \n]
+    set row [lindex $lines 3200]
+    lset lines 3200 [regsub {^(\S+\s+\S+\s+)\S+} $row {\11.2.5e-3}]
+    write_text $path [join $lines \n]
+    expect_failure [run tclsh $post $folder] {line 3201 is not}
+}
+
+case "an empty wave file fails" {
+    set folder [broken_copy empty_wave]
+    write_text [file join $folder pa_wave.txt] ""
+    expect_failure [run tclsh $post $folder] {holds no data}
+}
+
+case "a missing wave file fails" {
+    set folder [broken_copy missing_wave]
+    file delete [file join $folder pa_wave.txt]
+    expect_failure [run tclsh $post $folder] {pa_wave\.txt is missing}
+}
+
+case "a wave shorter than twenty periods fails" {
+    set folder [broken_copy short_wave]
+    set saved $wave
+    try {
+        dict set wave periods 18
+        write_wave [file join $folder pa_wave.txt]
+    } finally {
+        set wave $saved
+    }
+    expect_failure [run tclsh $post $folder] {20 are needed}
+}
+
+case "a node missing from a raw file fails" {
+    set folder [stress_folder partial 1.45 2.2 full standby 1]
+    file rename -force [file join $folder partial.raw] [file join $folder stress_idle.raw]
+    expect_failure [run tclsh $post $folder] {stress_idle\.raw lacks nodes: .*xdut\.xdrv\.half \(device xdut\.xdrv\.xm1\)}
+}
+
+case "a truncated raw file fails" {
+    set folder [broken_copy truncated]
+    set path [file join $folder stress_standby.raw]
+    set channel [open $path r+]
+    chan truncate $channel [expr {[file size $path] - 100}]
+    close $channel
+    expect_failure [run tclsh $post $folder] {stress_standby\.raw is truncated}
+}
+
+case "a run without stress files fails" {
+    set folder [broken_copy no_stress]
+    foreach path [glob -directory $folder stress_*.raw] {file delete $path}
+    expect_failure [run tclsh $post $folder] {no stress_\*\.raw}
+}
+
+case "a device on a node that was not simulated fails" {
+    set folder [broken_copy extra_device]
+    set path [file join $folder cells.spice]
+    write_text $path [string map {".ends stage" "xm5 spare vg vss vss sg13_hv_nmos w=1u l=0.45u\n.ends stage"} [read_text $path]]
+    expect_failure [run tclsh $post $folder] {lacks nodes: xdut\.spare \(device xdut\.xm5\)}
+}
