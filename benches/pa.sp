@@ -38,6 +38,10 @@ set wr_vecnames
 
 * run full power from the operating point
 tran 2.0833p 150n 0 2.0833p
+meas tran vg_ripple pp v(xdut.vg) from=145.8333n to=150n
+meas tran mid_peak_v max v(xdut.xcas.mid) from=145.8333n to=150n
+let vg_ripple_mv = vg_ripple*1000
+print vg_ripple_mv
 write stress_full.raw
 linearize v(rfout) v(xdut.d) v(xdut.gsw) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio) i(vvddio) v(vref) i(vvref)
 wrdata pa_wave.txt v(rfout) v(xdut.d) v(xdut.gsw) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio) i(vvddio) v(vref) i(vvref)

@@ -1,0 +1,15 @@
+# pa_driver: duty cycle of the skewed second stage
+
+The second inverter (MN2, MP2) is ratioed so that its trip point lies below the idle level of
+out1, which parks out2 low and GSW low with no drive. In the first cut the predriver was a
+normally ratioed inverter (32/60 um) and GSW reached only 34 % duty at ss_hot (out1 50 %,
+out2 40 %, out3 68 %).
+
+The skewed stage switches early on the rising edge of out1 and late on its falling edge,
+so out2 is high for too short a time. A predriver with a high trip point added to the error
+because its weak pull-down was also slow to discharge the output stage's 430 um of gate.
+
+The predriver is now ratioed with a low trip point as well (MN3 56 um, MP3 60 um), which
+lengthens the low phase of out3 by about as much as the second stage shortens the high phase
+of out2. GSW is now within 49 to 53 % at all four corners, and the margin on the idle level
+of out2 was kept (MN2 and MP2 at 20 um each, out2 at 0.17 V or less with no drive).
