@@ -56,9 +56,9 @@ meas tran idle_vdd_a avg i(vvdd) from=2.3u to=2.6u
 meas tran idle_vddd_a avg i(vvddd) from=2.3u to=2.6u
 meas tran gsw_idle_v max v(xdut.gsw) from=2.3u to=2.6u
 meas tran vg_v find v(xdut.vg) at=2.6u
-let idle_vdd_ma = -idle_vdd_a*1000
-let idle_vddd_ma = -idle_vddd_a*1000
-print idle_vdd_ma idle_vddd_ma
+let idle_vdd_ua = -idle_vdd_a*1e6
+let idle_vddd_ua = -idle_vddd_a*1e6
+print idle_vdd_ua idle_vddd_ua
 write stress_en_steps.raw
 destroy all
 
