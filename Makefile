@@ -6,7 +6,7 @@ CELLS := pa_driver pa_cascode pa_bias pa_load
 NETLISTS := $(CELLS:%=build/%.spice)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists pa check signoff test clean
+.PHONY: all netlists pa check signoff test plots clean
 
 all: pa
 
@@ -38,6 +38,11 @@ signoff: netlists
 	done
 
 test: signoff check
+
+# plots and results table of the last sign-off run
+plots:
+	tclsh doc/plots/plot_pa.tcl build/signoff/hinge_e/spec/pa/tt doc/plots/pa_waveforms_tt.png
+	tclsh doc/results_table.tcl build/signoff/hinge_e/spec/values.csv
 
 clean:
 	rm -rf build

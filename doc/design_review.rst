@@ -34,7 +34,7 @@ simulations of the output stage and are kept here because they change the archit
      - The power and PAE budgets do not close. M2's Ron times its drain capacitance costs
        13 % at tt and 25 % at ss_hot, and the network loss left out the match coil.
      - binding rows 1 and 2
-     - The drain load is set low (near 20 ohms), the series resonator is merged into the
+     - The drain load is set low (about 23 ohms), the series resonator is merged into the
        match coil to keep the series reactance small, and VG is as high as M1's gate-drain
        limit allows. PAE at ss_hot remains the row with the least margin.
      - ``pout``, ``pae`` and the mismatch rows; ``pa`` prints the driver and bias power

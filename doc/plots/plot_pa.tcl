@@ -2,10 +2,10 @@
 
 # read arguments
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh doc/plots/plot_pa.tcl RUN_DIR OUT_DIR"
+    puts stderr "usage: tclsh doc/plots/plot_pa.tcl RUN_DIR OUT_PNG"
     exit 2
 }
-lassign $argv run_dir out_dir
+lassign $argv run_dir out_png
 set wave [file join $run_dir pa_wave.txt]
 if {![file readable $wave]} {
     puts stderr "plot_pa: no $wave"
@@ -35,10 +35,10 @@ set start [expr {$last - 3 * $period}]
 
 # write the waveform plot
 puts "plot_pa: waveforms of $run_dir"
-set script [file join $out_dir pa_waveforms.gp]
+set script [file rootname $out_png].gp
 set handle [open $script w]
 puts $handle "set terminal pngcairo size 720,400 font ',10'"
-puts $handle "set output '[file join $out_dir pa_waveforms.png]'"
+puts $handle "set output '$out_png'"
 puts $handle "set xlabel 'time (ns)'"
 puts $handle "set ylabel 'voltage (V)'"
 puts $handle "set grid"
@@ -50,4 +50,4 @@ puts $handle "     '' every ::1 using ((\$$column(time)-$start)*1e9):(\$$column(
 close $handle
 exec gnuplot $script
 file delete $script
-puts "plot_pa: wrote [file join $out_dir pa_waveforms.png]"
+puts "plot_pa: wrote $out_png"
