@@ -56,7 +56,6 @@ C {lab_pin.sym} -180 -30 0 1 {name=l15 lab=out1}
 C {lab_pin.sym} -220 0 0 0 {name=l16 lab=gate1}
 C {lab_pin.sym} -180 30 0 1 {name=l17 lab=foot}
 C {lab_pin.sym} -180 0 0 1 {name=l18 lab=VSS}
-T {} -260 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=MNEN
 l=0.13u
 w=24u
@@ -109,7 +108,6 @@ C {lab_pin.sym} 170 -30 0 1 {name=l31 lab=out2}
 C {lab_pin.sym} 130 0 0 0 {name=l32 lab=out1}
 C {lab_pin.sym} 170 30 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 170 0 0 1 {name=l34 lab=VSS}
-T {} 90 45 0 0 0.2 0.2 {}
 T {predriver} 400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -150 0 0 {name=MP3
 l=0.13u
@@ -136,7 +134,6 @@ C {lab_pin.sym} 470 -30 0 1 {name=l39 lab=out3}
 C {lab_pin.sym} 430 0 0 0 {name=l40 lab=out2}
 C {lab_pin.sym} 470 30 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 470 0 0 1 {name=l42 lab=VSS}
-T {} 390 45 0 0 0.2 0.2 {}
 T {output stage} 700 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -150 0 0 {name=MP4
 l=0.13u
@@ -163,7 +160,6 @@ C {lab_pin.sym} 770 -30 0 1 {name=l47 lab=GSW}
 C {lab_pin.sym} 730 0 0 0 {name=l48 lab=out3}
 C {lab_pin.sym} 770 30 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 770 0 0 1 {name=l50 lab=VSS}
-T {} 690 45 0 0 0.2 0.2 {}
 T {estimated wire loads} 100 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 150 250 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 150 220 0 0 {name=l51 lab=gate1}

@@ -42,8 +42,9 @@ simulations of the output stage and are kept here because they change the archit
      - A conjugate Lg-Cg match puts 1.1 to 1.7 V peak on the first inverter's gate, so its
        \|Vgs\| and \|Vgd\| reach 1.7 to 2.3 V.
      - binding row 3
-     - A shunt rppd in ``pa_driver`` sets the first gate's input resistance near 250 to
-       300 ohms, which gives 0.6 to 0.8 V peak.
+     - A shunt rppd of 240 ohms in ``pa_driver`` sets the first gate's input resistance,
+       which gives about 0.53 V peak. That is a little below the planned 0.6 to 0.8 V,
+       because 0.6 V reached 1.42 V of \|Vgs\| with 3 dB of overdrive at ff_cold.
      - ``vgs_lv`` and ``vgd_lv`` at ff_cold; the run with 3 dB of overdrive at ff_cold, due
        before the corners close
    * - 5
@@ -59,9 +60,9 @@ simulations of the output stage and are kept here because they change the archit
        to 1.56 V with M1 off at ff, 125 C, res wcs.
      - binding row 3
      - VG is I R plus the Vgs of a diode-connected sg13_hv replica of M2, decoupled by
-       20 pF or more, with a settling budget of 2 us.
-     - ``vgd_lv`` at every corner; the crossing run at ff, 125 C, res wcs, due before the
-       corners close
+       22 pF (20 pF at cap bcs), with a settling budget of 2 us.
+     - ``vgd_lv`` at every corner, ``vg_settle`` (``bias`` bench); the crossing run of the
+       whole amplifier at ff, 125 C, res wcs, due before the corners close
    * - 7
      - The driver needs 9 to 12 mW, not 6 mW, for 40 ps edges into the 1 pF switch gate at
        ss_hot.

@@ -96,7 +96,7 @@ make
 ```
 
 `make test` runs all that CI runs: the netlists, `signoff run` of every configuration in
-`signoff/`, whole, and the project's tests (`tclsh tests/run.tcl`). It takes about 5 minutes on
+`signoff/`, whole, and the project's tests (`tclsh tests/run.tcl`). It takes about 4 minutes on
 8 cores.
 
 ## Sign-off

@@ -11,3 +11,6 @@ replica carries 94 uA at code 15 while the VDDIO current stays under 125 uA. The
 is 122 um square (22.3 pF typical, 20.1 pF at bcs) and the resistor was shortened to keep
 VG at 1.90 V at tt. VG now settles in 1.6 us or less at every corner, and the bias power is
 0.44 mW at ff_cold.
+
+The figures above come from the `bias` bench (benches/bias.sp) on the schematic netlists
+of pa_bias and pa_cascode, at the four corners.

@@ -13,3 +13,6 @@ about 60 % duty. Any resistive offset in that loop shifts the duty cycle in the 
 The offset resistor was removed, so out1 again averages to a 50 % duty cycle. The idle level
 is now set by the skewed second stage (see the note on that stage), which is a threshold and
 does not enter the DC loop.
+
+The figures above come from transient runs of pa_driver on its schematic netlist, with an
+sg13_lv_nmos of the M1 size as its load, at 0 dBm drive.

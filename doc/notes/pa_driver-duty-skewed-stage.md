@@ -13,3 +13,6 @@ The predriver is now ratioed with a low trip point as well (MN3 56 um, MP3 60 um
 lengthens the low phase of out3 by about as much as the second stage shortens the high phase
 of out2. GSW is now within 49 to 53 % at all four corners, and the margin on the idle level
 of out2 was kept (MN2 and MP2 at 20 um each, out2 at 0.17 V or less with no drive).
+
+The figures above come from transient runs of pa_driver on its schematic netlist, with an
+sg13_lv_nmos of the M1 size as its load, at 0 dBm drive and the four corners.
