@@ -45,7 +45,13 @@ meas tran vg_code8_v avg v(vg) from=8.8u to=8.95u
 * settling after EN rises: last sample outside 2 % of the code 15 value
 let window = (time ge 1u) and (time le 4.95u)
 let outside = abs(v(vg) - vg_v) gt (0.02 * vg_v)
-let vg_settle_ns = (vecmax(time * window * outside) - 1u) * 1e9
+let last_outside = vecmax(time * window * outside)
+let vg_settle_ns = (last_outside - 1u) * 1e9
+
+* A VG that never leaves the band, or never rises, has not settled: report the whole window.
+if (last_outside lt 1u) or (vg_v lt 0.5)
+  let vg_settle_ns = 3950
+end
 
 * bias power at code 15, reference included
 meas tran ivddio avg i(vio) from=4.8u to=4.95u

@@ -33,6 +33,7 @@ rload rfout 0 50
 
 .options method=gear reltol=1e-4
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
