@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {choke: 4 nH keeps mid below 1.3 V and its DC drop under 0.1 V} 40 -280 0 0 0.2 0.2 {}
+T {choke: 4 nH, a smaller one lets mid rise higher, DC drop about 50 mV} 40 -280 0 0 0.2 0.2 {}
 T {supply end of the choke: 20 pF} 240 -280 0 0 0.2 0.2 {}
 T {series Cs: 5.7 pF sets the drain load with Lm} 40 -60 0 0 0.2 0.2 {}
 T {Lm: 1.16 nH, with C3 a tank at 7.2 GHz that blocks H3} 240 -60 0 0 0.2 0.2 {}

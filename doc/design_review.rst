@@ -92,13 +92,15 @@ simulations of the output stage and are kept here because they change the archit
      - ``pa`` drives the amplifier at codes 4, 8 and 12 as well, at every corner.
      - ``vgs_hv`` and ``vgd_hv``
    * - 11
-     - H3 at the load is -26 dBc with the trap alone, because the trap is inductive at 3f0.
+     - H3 at the load is -26 dBc with the trap alone (scratch run of the output stage's
+       schematic with an ideal gate pulse at tt), because the trap is inductive at 3f0.
      - binding row 5
      - A cap_cmim across the match coil makes it a tank at 7.2 GHz, which is inductive at the
        carrier and blocks H3.
      - ``h3`` at every corner
    * - 12
-     - With M1 off, ``mid`` follows the drain through M2 up to about VG minus 0.55 V, and the
+     - With M1 off, ``mid`` follows the drain through M2 up to about VG minus 0.55 V (scratch
+       runs of the output stage's schematic at tt), and the
        charge that it takes bends the drain waveform. A ZVS tuning then delivers too little
        power, while the efficient tuning turns on at a high drain voltage.
      - binding row 4

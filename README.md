@@ -9,7 +9,8 @@ The output stage is a common-source sg13_lv switch M1 under an sg13_hv common-ga
 There is no shunt capacitor at the drain: M2's own drain capacitance, with its wiring, is the
 class-E shunt capacitance, so the drawn layout sets the switching. The cascode gate VG is
 biased near 1.9 V from the 3.0 to 3.6 V I/O rail through a replica of M2, which keeps the inner
-node `mid` near 1.3 V with M1 off and so keeps M1 within its thin-oxide rating and M2's
+node `mid` near 1.3 V with M1 off (VG 1.90 V and a `mid` peak of 1.34 V at tt in the sign-off
+run of 2026-12-22, schematic) and so keeps M1 within its thin-oxide rating and M2's
 gate-to-drain swing within its thick-oxide rating. The PA supply is 1.1 to 1.3 V.
 
 ## Block diagram

@@ -15,7 +15,8 @@ coils of Q 10 it loses too much. M2's on-resistance in this operation is about 5
 
 ## Attempts
 
-Each attempt used the output stage (M1, M2, the load network and the coil model) driven by an
+Each attempt was a set of scratch ngspice runs of the schematic output stage (M1, M2, the load
+network and the coil model, no wire loads) driven by an
 ideal 0 to 1.2 V gate pulse with 40 ps edges at tt, and estimated PAE with a driver power of
 9.8 uW per um of M1.
 
