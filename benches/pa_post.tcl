@@ -1,25 +1,19 @@
-# Class-E output figures and device stress
+# Class-E output figures, losses and device stress
 
-set kit_devices {
-    sg13_lv_nmos lv
-    sg13_lv_pmos lv
-    sg13_hv_nmos hv
-    sg13_hv_pmos hv
-}
-set skipped_includes {}
+source [file join [file dirname [info script]] netlist.tcl]
 set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
 proc usage {} {
-    error "usage: tclsh pa_post.tcl ?DIR? ?--f0 HZ? ?--rload OHM? ?--pin-mw MW? (DIR defaults to \$SIGNOFF_DIR)"
+    error "usage: tclsh pa_post.tcl ?DIR? ?--f0 HZ? ?--rload OHM? ?--rsource OHM? ?--pin-mw MW? (DIR defaults to \$SIGNOFF_DIR, the input power to what v(rfsource) makes available)"
 }
 
 proc parse_arguments {arguments} {
-    set options [dict create f0 2.4e9 rload 50.0 pin_mw 1.0]
+    set options [dict create f0 2.4e9 rload 50.0 rsource 50.0 pin_mw ""]
     set directory ""
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set word [lindex $arguments $i]
         switch -- $word {
-            --f0 - --rload - --pin-mw {
+            --f0 - --rload - --rsource - --pin-mw {
                 incr i
                 if {$i >= [llength $arguments]} usage
                 set value [lindex $arguments $i]
@@ -159,19 +153,64 @@ proc rail_power {times voltages currents start stop} {
     return [expr {$integral / ($stop - $start)}]
 }
 
-proc wave_figures {options} {
+# Names of the coils' loss figures
+set coil_roles {xlch choke xlf feed xlm match xlt trap xls series xlg input}
+
+proc coil_figure {path} {
+    global coil_roles
+    set name [lindex [split $path .] end]
+    if {[dict exists $coil_roles $name]} {return loss_[dict get $coil_roles $name]_mw}
+    return loss_${name}_mw
+}
+
+# Columns that the loss audit reads
+proc loss_columns {netlist} {
+    set coils {}
+    foreach coil [cell_instances $netlist coil] {
+        set path [lindex $coil 0]
+        set resistors [inner_resistors $netlist $path]
+        if {[llength $resistors] == 0} {error "coil $path holds no resistor"}
+        lappend coils $path [lmap resistor $resistors {power_vector $resistor}]
+    }
+    if {[dict size $coils] == 0} {error "the netlist has no coil"}
+    set stage {}
+    foreach instance [cell_instances $netlist pa_cascode] {
+        foreach device [inner_devices $netlist [lindex $instance 0]] {
+            lassign $device name model kind d g s
+            lappend stage [list $name $kind [channel_current_vector $device] $d $s]
+        }
+    }
+    set loads [lmap instance [cell_instances $netlist pa_load] {lindex $instance 0}]
+    if {[llength $loads] == 0} {error "the netlist has no pa_load, so the stage's balance can't be formed"}
+    return [dict create coils $coils stage $stage loads $loads]
+}
+
+proc wave_figures {options netlist} {
     set directory [dict get $options directory]
     set f0 [dict get $options f0]
     set rload [dict get $options rload]
     set period [expr {1.0 / $f0}]
     set omega [expr {2.0 * acos(-1) * $f0}]
 
+    # list the columns, with the loss probes of this netlist
     set names {
-        time v(rfout) v(xdut.d) v(xdut.gsw)
+        time v(rfsource) v(rfout) v(xdut.d) v(xdut.gsw)
         v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio) i(vvddio) v(vref) i(vvref)
     }
-    lassign [read_wave [file join $directory pa_wave.txt] $names] \
-        times rfout drain gate vdd ivdd vddd ivddd vddio ivddio vref ivref
+    set probes [loss_columns $netlist]
+    set extra {}
+    dict for {path vectors} [dict get $probes coils] {lappend extra {*}$vectors}
+    foreach device [dict get $probes stage] {
+        lassign $device name kind current d s
+        lappend extra $current
+        foreach net [list $d $s] {
+            if {$net ne "0"} {lappend extra $net}
+        }
+    }
+    set extra [lsort -unique $extra]
+    set columns [read_wave [file join $directory pa_wave.txt] [concat $names $extra]]
+    lassign $columns times source rfout drain gate vdd ivdd vddd ivddd vddio ivddio vref ivref
+    foreach name $extra column [lrange $columns [llength $names] end] {set probe($name) $column}
     check_time $times $period
     puts [format "pa_post: pa_wave.txt, %d samples to %.3f ns" [llength $times] [expr {[lindex $times end] * 1e9}]]
 
@@ -199,6 +238,15 @@ proc wave_figures {options} {
         }
     }
 
+    # available input power
+    set pin_mw [dict get $options pin_mw]
+    if {$pin_mw eq ""} {
+        set drive [harmonic_amplitude $times $source $middle $stop $omega 1]
+        if {!($drive > 0)} {error "v(rfsource) has no fundamental"}
+        set pin_mw [expr {1e3 * $drive ** 2 / (8.0 * [dict get $options rsource])}]
+    }
+    dict set figures pin_mw $pin_mw
+
     # supply power by rail
     set rail_vdd [rail_power $times $vdd $ivdd $middle $stop]
     set rail_vddd [rail_power $times $vddd $ivddd $middle $stop]
@@ -209,7 +257,53 @@ proc wave_figures {options} {
     dict set figures psupply_mw $psupply_mw
     dict set figures pdriver_mw [expr {1e3 * $rail_vddd}]
     dict set figures pbias_mw [expr {1e3 * ($rail_vddio + $rail_vref)}]
-    dict set figures pae_pct [expr {100 * ($pout_mw - [dict get $options pin_mw]) / $psupply_mw}]
+    dict set figures pae_pct [expr {100 * ($pout_mw - $pin_mw) / $psupply_mw}]
+    if {!($rail_vdd > 0)} {error [format "VDD delivers %.4g mW, no drain efficiency can be formed" [expr {1e3 * $rail_vdd}]]}
+    dict set figures drain_eff_pct [expr {100 * $pout_mw / (1e3 * $rail_vdd)}]
+
+    # coil losses from the power of their resistors
+    set notes {}
+    set load_coils_mw 0.0
+    dict for {path vectors} [dict get $probes coils] {
+        set loss 0.0
+        foreach vector $vectors {
+            set loss [expr {$loss + 1e3 * [window_mean $times $probe($vector) $middle $stop]}]
+        }
+        set name [coil_figure $path]
+        if {[dict exists $figures $name]} {error "two coils give $name, the second is $path"}
+        dict set figures $name $loss
+        lappend notes "pa_post: $name from $path"
+        foreach load [dict get $probes loads] {
+            if {[string match $load.* $path]} {set load_coils_mw [expr {$load_coils_mw + $loss}]}
+        }
+    }
+
+    # stage loss from the VDD balance
+    # Every harmonic that reaches the load counts, so the mean square of v(rfout) is used.
+    set squares [lmap value $rfout {expr {$value * $value}}]
+    set pload_mw [expr {1e3 * [window_mean $times $squares $middle $stop] / $rload}]
+    set stage_mw [expr {1e3 * $rail_vdd - $load_coils_mw - $pload_mw}]
+    dict set figures pload_mw $pload_mw
+    dict set figures loss_stage_mw $stage_mw
+
+    # M1 and M2 from their channel currents
+    set stage [dict get $probes stage]
+    if {[llength $stage] == 0} {
+        lappend notes "pa_post: pa_cascode holds no kit device, so the stage's loss is not split"
+    } else {
+        set split [dict create lv 0.0 hv 0.0]
+        foreach device $stage {
+            lassign $device name kind current d s
+            set drain_values [expr {$d eq "0" ? [lrepeat [llength $times] 0.0] : $probe($d)}]
+            set source_values [expr {$s eq "0" ? [lrepeat [llength $times] 0.0] : $probe($s)}]
+            set power [lmap i $probe($current) vd $drain_values vs $source_values {expr {$i * ($vd - $vs)}}]
+            dict set split $kind [expr {[dict get $split $kind] + 1e3 * [window_mean $times $power $middle $stop]}]
+        }
+        dict set figures loss_m1_mw [dict get $split lv]
+        dict set figures loss_m2_mw [dict get $split hv]
+        dict set figures loss_residue_mw [expr {$stage_mw - [dict get $split lv] - [dict get $split hv]}]
+        lappend notes "pa_post: loss_m1_mw from [llength [lsearch -all -index 1 $stage lv]] lv and loss_m2_mw from [llength [lsearch -all -index 1 $stage hv]] hv devices of pa_cascode"
+    }
 
     # drain peak in the last window
     lassign [window_range $times $middle $stop] low high
@@ -250,152 +344,8 @@ proc wave_figures {options} {
         error [format "v(xdut.gsw) never rises through %.3f V in the last window" $threshold]
     }
     dict set figures vturnon_pct $worst
-    set note [format "pa_post: %d turn-ons in the last window, the worst at %.4f ns" $turn_ons [expr {$worst_time * 1e9}]]
-    return [list $figures $note]
-}
-
-# Netlist walk
-
-proc read_deck {path run_directory {depth 0}} {
-    global skipped_includes
-    if {$depth > 10} {error "includes nest deeper than 10 levels at $path"}
-    if {![file isfile $path]} {error "[file tail $path] is missing"}
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # drop the title line of the top deck
-    if {$depth == 0} {
-        set text [string range $text [expr {[string first \n $text] + 1}] end]
-    }
-
-    # join continuation lines and drop comments
-    set logical {}
-    set in_control 0
-    foreach line [split [string tolower $text] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        regsub {(;|//|\s\$).*$} $line {} line
-        if {[string match .control* $line]} {set in_control 1; continue}
-        if {[string match .endc* $line]} {set in_control 0; continue}
-        if {$in_control} continue
-        if {[string index $line 0] eq "+"} {
-            if {[llength $logical] == 0} continue
-            lset logical end "[lindex $logical end] [string range $line 1 end]"
-            continue
-        }
-        lappend logical $line
-    }
-
-    # follow includes of the run, not of the kit
-    set result {}
-    foreach line $logical {
-        if {[regexp {^\.inc(?:lude)?\s+["']?([^"'\s]+)} $line -> name]} {
-            set target [file normalize [file join [file dirname $path] $name]]
-            if {[file dirname $target] eq [file normalize $run_directory]} {
-                lappend result {*}[read_deck $target $run_directory [expr {$depth + 1}]]
-            } else {
-                lappend skipped_includes $name
-            }
-            continue
-        }
-        lappend result $line
-    }
-    return $result
-}
-
-proc tokens {line} {
-    regsub -all {\s*=\s*} $line = line
-    return [regexp -all -inline {(?:\{[^\}]*\}|'[^']*'|"[^"]*"|[^\s\{'"])+} $line]
-}
-
-proc positional {words} {
-    set result {}
-    foreach word $words {
-        if {[string first = $word] >= 0 || $word eq "params:"} break
-        lappend result $word
-    }
-    return $result
-}
-
-proc parse_cells {lines} {
-    set cells [dict create]
-    set globals {}
-    set top {}
-    set stack {}
-    foreach line $lines {
-        set words [tokens $line]
-        set keyword [lindex $words 0]
-        if {$keyword eq ".subckt"} {
-            set header [positional [lrange $words 1 end]]
-            if {[llength $header] < 1} {error "a .subckt line has no name: $line"}
-            lappend stack [list [lindex $header 0] [lrange $header 1 end] {}]
-        } elseif {$keyword eq ".ends"} {
-            if {[llength $stack] == 0} {error ".ends without .subckt"}
-            lassign [lindex $stack end] name ports body
-            set stack [lrange $stack 0 end-1]
-            dict set cells $name [list $ports $body]
-        } elseif {$keyword eq ".global"} {
-            lappend globals {*}[lrange $words 1 end]
-        } elseif {[string index $keyword 0] eq "x"} {
-            if {[llength $stack] == 0} {
-                lappend top $words
-            } else {
-                set entry [lindex $stack end]
-                lset entry 2 end+1 $words
-                lset stack end $entry
-            }
-        }
-    }
-    if {[llength $stack] > 0} {error "subcircuit [lindex $stack end 0] has no .ends"}
-    return [list $cells $globals $top]
-}
-
-proc net_name {node prefix netmap globals} {
-    if {$node in {0 gnd}} {return 0}
-    if {$node in $globals} {return $node}
-    if {[dict exists $netmap $node]} {return [dict get $netmap $node]}
-    return $prefix$node
-}
-
-proc walk {cells globals instances prefix netmap depth devicesName leavesName} {
-    global kit_devices
-    upvar 1 $devicesName devices $leavesName leaves
-    if {$depth > 50} {error "subcircuits nest deeper than 50 levels at $prefix"}
-    foreach words $instances {
-        set fields [positional $words]
-        set name [lindex $fields 0]
-        set model [lindex $fields end]
-        set nodes [lrange $fields 1 end-1]
-        if {[llength $fields] < 3} {error "instance $prefix$name has no nodes"}
-        set nets {}
-        foreach node $nodes {lappend nets [net_name $node $prefix $netmap $globals]}
-
-        if {[dict exists $kit_devices $model]} {
-            if {[llength $nets] != 4} {error "device $prefix$name ($model) has [llength $nets] pins, not 4"}
-            lappend devices [list $prefix$name $model [dict get $kit_devices $model] {*}$nets]
-        } elseif {[dict exists $cells $model]} {
-            lassign [dict get $cells $model] ports body
-            if {[llength $ports] != [llength $nets]} {
-                error "instance $prefix$name has [llength $nets] nodes, subcircuit $model has [llength $ports] ports"
-            }
-            set inner [dict create]
-            foreach port $ports net $nets {dict set inner $port $net}
-            walk $cells $globals $body $prefix$name. $inner [expr {$depth + 1}] devices leaves
-        } else {
-            dict incr leaves $model
-        }
-    }
-}
-
-proc find_devices {directory} {
-    if {![file isfile [file join $directory cells.spice]]} {error "cells.spice is missing"}
-    set lines [read_deck [file join $directory run.sp] $directory]
-    lassign [parse_cells $lines] cells globals top
-    set devices {}
-    set leaves [dict create]
-    walk $cells $globals $top "" [dict create] 0 devices leaves
-    return [list $devices $leaves]
+    lappend notes [format "pa_post: %d turn-ons in the last window, the worst at %.4f ns" $turn_ons [expr {$worst_time * 1e9}]]
+    return [list $figures $notes]
 }
 
 # Raw file reading
@@ -578,15 +528,15 @@ proc stress_figures {directory} {
 
 if {[catch {
     set options [parse_arguments $argv]
-    lassign [wave_figures $options] wave_values wave_note
+    set netlist [read_netlist [dict get $options directory]]
+    lassign [wave_figures $options $netlist] wave_values wave_notes
     lassign [stress_figures [dict get $options directory]] stress_values stress_notes
 } message]} {
     puts stderr "pa_post: error: $message"
     exit 1
 }
 
-puts $wave_note
-foreach line $stress_notes {puts $line}
+foreach line [concat $wave_notes $stress_notes] {puts $line}
 dict for {name value} [dict merge $wave_values $stress_values] {
     if {[string is integer -strict $value]} {
         puts "$name = $value"

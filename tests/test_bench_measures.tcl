@@ -6,7 +6,7 @@ set pi [expr {acos(-1)}]
 # The stand-ins go after the title line, which ngspice never parses as a card.
 proc bench_deck {bench target standins} {
     global root cases
-    set lines [split [read_text [file join $root benches $bench]] \n]
+    set lines [split [string map [list {$ROOT} $root] [read_text [file join $root benches $bench]]] \n]
     set cells [read_text [file join $cases kit_standins.spice]]
     append cells $standins
     append cells ".param vdd=1.2 vddio=3.3\n"
@@ -415,7 +415,11 @@ proc run_pa {name gsw mid vg {edit {}}} {
     file mkdir [file join $folder spice]
     file copy [file join $root spice hinge_e.spice] [file join $folder spice]
     set standins [string map $edit [filled pa_cells.spice [list @GSW@ $gsw @MID@ $mid @VG@ $vg]]]
-    return [measures [run_bench pa.sp $folder $standins]]
+
+    # name the files as a run folder does, because the deck reads its own netlist
+    write_text [file join $folder cells.spice] $standins
+    bench_deck pa.sp [file join $folder run.sp] ".include cells.spice\n"
+    return [measures [ngspice_run $folder run.sp]]
 }
 
 # Compare with the sampled waveforms

@@ -18,6 +18,8 @@ set wave {
     vdd 1.2 vdd_ripple 0.1 ivdd -0.02 ivdd_ripple -0.01
     vddd 1.1 ivddd -0.008 ivddd_before -0.012
     vddio 3.3 ivddio -1e-4 vref 0.8 ivref -1.25e-5
+    drive 0.7 drive_before 0.9 coil_r1 0.004 coil_r1_ripple 0.003 coil_r1_before 0.009
+    coil_r2 0.001 coil_r2_ripple 0.0005
 }
 
 proc gate_level {phase rise fall edge high} {
@@ -33,7 +35,7 @@ proc write_wave {path {drop ""}} {
     dict with wave {}
     set omega [expr {2 * $pi / $period}]
     set names {v(xdut.gsw) time v(vddio) i(vvdd) v(rfout) v(vdd) v(xdut.mid) i(vvddd)
-        v(xdut.d) v(vddd) i(vvddio) v(vref) i(vvref)}
+        v(xdut.d) v(vddd) i(vvddio) v(vref) i(vvref) v(rfsource) @r.xload.xlch.r1[p] @r.xload.xlch.r2[p]}
     set keep [lsearch -all -not -exact $names $drop]
     set lines [list [join [lmap index $keep {lindex $names $index}] "  "]]
     set count [expr {$points * $periods}]
@@ -52,7 +54,11 @@ proc write_wave {path {drop ""}} {
         set supply [expr {$vdd + $vdd_ripple * sin($omega * $t)}]
         set isupply [expr {$ivdd + $ivdd_ripple * sin($omega * $t)}]
         set idriver [expr {$late ? $ivddd : $ivddd_before}]
-        set row [list $gate $t $vddio $isupply $rfout $supply 0.9 $idriver $drain $vddd $ivddio $vref $ivref]
+        set source [expr {($late ? $drive : $drive_before) * sin($omega * $t)}]
+        set coil1 [expr {$late ? $coil_r1 + $coil_r1_ripple * sin($omega * $t) : $coil_r1_before}]
+        set coil2 [expr {$coil_r2 + $coil_r2_ripple * cos(2 * $omega * $t)}]
+        set row [list $gate $t $vddio $isupply $rfout $supply 0.9 $idriver $drain $vddd $ivddio $vref $ivref \
+            $source $coil1 $coil2]
         lappend lines [join [lmap index $keep {format %.10e [lindex $row $index]}] "  "]
     }
     write_text $path [join $lines \n]\n
@@ -69,13 +75,18 @@ proc expected_wave {} {
     set psupply [expr {$rail_vdd + $rail_vddd + $rail_bias}]
     set peak [expr {2.0 + $drain_swing}]
     set crossing [expr {$rise_late + 0.5 * $edge}]
+    set pin_mw [expr {1e3 * $drive ** 2 / 400.0}]
+    set pload [expr {1e3 * ($fundamental ** 2 / 2 + $second ** 2 / 2 + $third ** 2 / 2 + 0.05 ** 2) / 50.0}]
+    set choke [expr {1e3 * ($coil_r1 + $coil_r2)}]
     return [dict create \
         pout_dbm [expr {10 * log10($pout_mw)}] \
         pout_change_db [expr {20 * log10($fundamental / $fundamental_before)}] \
         h2_dbc [expr {20 * log10($second / $fundamental)}] \
         h3_dbc [expr {20 * log10($third / $fundamental)}] \
         psupply_mw $psupply pdriver_mw $rail_vddd pbias_mw $rail_bias \
-        pae_pct [expr {100 * ($pout_mw - 1.0) / $psupply}] \
+        pae_pct [expr {100 * ($pout_mw - $pin_mw) / $psupply}] \
+        pin_mw $pin_mw drain_eff_pct [expr {100 * $pout_mw / $rail_vdd}] \
+        loss_choke_mw $choke pload_mw $pload loss_stage_mw [expr {$rail_vdd - $choke - $pload}] \
         vdpeak_v $peak \
         vturnon_pct [expr {100 * (2.0 + $drain_swing * sin(2 * $pi * $crossing)) / $peak}]]
 }
@@ -83,7 +94,8 @@ proc expected_wave {} {
 set tolerances {
     pout_dbm 0.001 pout_change_db 0.001 h2_dbc 0.01 h3_dbc 0.01
     psupply_mw 0.001 pdriver_mw 0.0005 pbias_mw 0.0001 pae_pct 0.002
-    vdpeak_v 0.0005 vturnon_pct 0.02
+    vdpeak_v 0.0005 vturnon_pct 0.02 pin_mw 0.0005 drain_eff_pct 0.002
+    loss_choke_mw 0.001 pload_mw 0.001 loss_stage_mw 0.002
 }
 
 # Stress runs
@@ -120,6 +132,11 @@ case "known sines give pout, harmonics, supplies, PAE and turn-on" {
     set values [figures $result]
     dict for {name expected} [expected_wave] {
         expect_near $values $name $expected [dict get $tolerances $name]
+    }
+    expect_line $result {^pa_post: loss_choke_mw from xload\.xlch$}
+    expect_line $result {pa_cascode holds no kit device}
+    foreach name {loss_m1_mw loss_m2_mw loss_residue_mw} {
+        if {[dict exists $values $name]} {error "$name was printed without a pa_cascode"}
     }
 }
 

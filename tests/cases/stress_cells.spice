@@ -25,6 +25,17 @@ rgs g s 1meg
 rbs b s 1meg
 .ends sg13_hv_pmos
 
+* coil and load network
+.subckt coil a b l=1n
+l1 a mid {l}
+r1 mid b 0.2
+r2 a b 300
+.ends coil
+
+.subckt pa_load d rfout vdd vss
+xlch vdd d coil l=4n
+.ends pa_load
+
 * inner level
 * The controlled sources fix every node, so each peak follows from the drives alone.
 .subckt driver in out vdd vss

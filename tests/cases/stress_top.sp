@@ -15,6 +15,8 @@ vda da 0 0.3
 * one device at the top, the rest two levels down
 xa da ga gnd 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xdut gb hg hd vdd vio 0 stage
+xload hd rout vdd 0 pa_load
+rout rout 0 50
 
 .tran 10p 4n
 .control
