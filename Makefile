@@ -39,6 +39,11 @@ signoff: netlists
 
 test: signoff check
 
+# crossing runs, outside CI, recorded in doc/crossings.md
+.PHONY: crossings
+crossings: netlists
+	tclsh doc/crossings.tcl
+
 # plots and results table of the last sign-off run
 plots:
 	tclsh doc/plots/plot_pa.tcl build/signoff/hinge_e/spec/pa/tt doc/plots/pa_waveforms_tt.png

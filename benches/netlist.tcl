@@ -178,7 +178,7 @@ proc cell_instances {netlist cell} {
 proc inner_resistors {netlist path} {
     set found {}
     foreach name [dict get $netlist resistors] {
-        if {[string match $path.* $name] && [string first . [string range $name [string length $path.] end]] < 0} {
+        if {[string first $path. $name] == 0 && [string first . [string range $name [string length $path.] end]] < 0} {
             lappend found $name
         }
     }
@@ -189,7 +189,7 @@ proc inner_resistors {netlist path} {
 proc inner_devices {netlist path} {
     set found {}
     foreach device [dict get $netlist devices] {
-        if {[string match $path.* [lindex $device 0]]} {lappend found $device}
+        if {[string first $path. [lindex $device 0]] == 0} {lappend found $device}
     }
     return $found
 }

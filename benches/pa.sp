@@ -1,4 +1,4 @@
-hinge-e power amplifier at 0 dBm and in every mode
+hinge-e power amplifier at its drive level and in every mode
 .include spice/hinge_e.spice
 
 * drive available from 50 ohms, and mode switches

@@ -274,7 +274,7 @@ proc wave_figures {options netlist} {
         dict set figures $name $loss
         lappend notes "pa_post: $name from $path"
         foreach load [dict get $probes loads] {
-            if {[string match $load.* $path]} {set load_coils_mw [expr {$load_coils_mw + $loss}]}
+            if {[string first $load. $path] == 0} {set load_coils_mw [expr {$load_coils_mw + $loss}]}
         }
     }
 
