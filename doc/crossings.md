@@ -138,4 +138,4 @@ The stress peaks of each pa run were set by these devices and modes:
 - ff_hot_res_wcs: vgs_lv_v peak from xdut.xdrv.xmn2 in stress_standby.raw at 9.6249 ns; vgd_lv_v peak from xdut.xcas.xm1 in stress_full.raw at 0.7695 ns; vgs_hv_v peak from xdut.xcas.xm2 in stress_vddio_only.raw at 199.0700 ns; vgd_hv_v peak from xdut.xbias.xmpc in stress_code0.raw at 0.4535 ns
 - ss_hot_res_bcs: vgs_lv_v peak from xdut.xdrv.xmn2 in stress_standby.raw at 9.6482 ns; vgd_lv_v peak from xdut.xdrv.xmp2 in stress_standby.raw at 9.6482 ns; vgs_hv_v peak from xdut.xcas.xm2 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.xmpc in stress_code0.raw at 0.9635 ns
 
-The runs took 220 s with 2 ngspice processes at a time. 6 figures or runs failed.
+The runs took 219 s with 2 ngspice processes at a time. 6 figures or runs failed.
