@@ -204,7 +204,3 @@ proc channel_current_vector {device} {
     lassign $device name model
     return "@n.$name.n$model\[ids\]"
 }
-
-proc voltage_column {net} {
-    return "v($net)"
-}
