@@ -6,7 +6,6 @@ S {}
 E {}
 T {M1 switch: 560 um keeps its share of Ron near 1.2 ohm for a 0.8 pF gate} -260 40 0 0 0.2 0.2 {}
 T {M2 cascode: 780 um, its drain capacitance is the class-E shunt capacitance} -260 -120 0 0 0.2 0.2 {}
-T {estimated wiring: drain 60 fF, mid 30 fF, VG 20 fF} 160 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1
 l=0.13u
 w=560u
@@ -31,15 +30,6 @@ C {lab_pin.sym} -20 -80 0 0 {name=l5 lab=VG}
 C {lab_pin.sym} 20 -110 0 1 {name=l6 lab=D}
 C {lab_pin.sym} 20 -50 0 1 {name=l7 lab=mid}
 C {lab_pin.sym} 20 -80 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 -80 0 0 {name=Cwd model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 200 -110 0 0 {name=l9 lab=D}
-C {lab_pin.sym} 200 -50 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -80 0 0 {name=Cwm model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 300 -110 0 0 {name=l11 lab=mid}
-C {lab_pin.sym} 300 -50 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -80 0 0 {name=Cwg model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -110 0 0 {name=l13 lab=VG}
-C {lab_pin.sym} 400 -50 0 0 {name=l14 lab=VSS}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=D}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=G}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=VG}
