@@ -1,14 +1,15 @@
 # hinge-e build
 
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CELLS := pa_driver pa_cascode pa_bias pa_load
 NETLISTS := $(CELLS:%=build/%.spice)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists pa check signoff test plots clean
+.PHONY: all netlists layout pa check signoff test plots layout-plots clean
 
-all: pa
+all: layout pa
 
 netlists: $(NETLISTS)
 
@@ -22,6 +23,20 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build $< >build/$*.xschem.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*, see build/$*.xschem.log"; exit 1; }
 
+# draw the core in Magic
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := pa_cascode
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@echo "drawing $*"
+	@rm -f $@
+	$(MAGIC) $< >build/gds/$*.magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no layout for $*, see build/gds/$*.magic.log"; exit 1; }
+
 pa: netlists
 	signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
 
@@ -30,7 +45,7 @@ check:
 	tclsh tests/run.tcl
 
 # whole sign-off of every configuration
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -43,6 +58,12 @@ test: signoff check
 plots:
 	tclsh doc/plots/plot_pa.tcl build/signoff/hinge_e/spec/pa/tt doc/plots/pa_waveforms_tt.png
 	tclsh doc/results_table.tcl build/signoff/hinge_e/spec/values.csv
+
+# layout pictures from the built GDS
+layout-plots: layout
+	@for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) doc/plots/plot_layout.py build/gds/$$cell.gds doc/plots/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build
