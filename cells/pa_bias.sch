@@ -335,13 +335,6 @@ C {lab_pin.sym} 1280 -100 0 0 {name=l94 lab=X}
 C {lab_pin.sym} 1320 -70 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 1 {name=l96 lab=VSS}
 T {VG pull-down} 1240 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -350 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1500 -380 0 0 {name=l97 lab=VG}
-C {lab_pin.sym} 1500 -320 0 0 {name=l98 lab=VSS}
-T {route to M2 gate} 1440 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -750 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 -780 0 0 {name=l99 lab=P}
-C {lab_pin.sym} 700 -720 0 0 {name=l100 lab=VSS}
 C {iopin.sym} -300 -900 0 0 {name=p1 lab=IREF}
 C {iopin.sym} -300 -870 0 0 {name=p2 lab=VG}
 C {iopin.sym} -300 -840 0 0 {name=p3 lab=EN}
