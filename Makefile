@@ -25,7 +25,7 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 # draw the core in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := pa_cascode
+LAYOUTS := pa_cascode pa_bias
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 layout: $(GDS)
@@ -36,6 +36,7 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	$(MAGIC) $< >build/gds/$*.magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no layout for $*, see build/gds/$*.magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $@
 
 pa: netlists
 	signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
