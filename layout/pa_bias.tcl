@@ -207,24 +207,15 @@ proc mim {x0 y0 side} {
     rect m6 $x0 $y0 [expr {$x0 + $side}] [expr {$y0 + $side}]
 }
 
-# Top plate tab: TopMetal1 down to a Metal5 island and on to a jumper
-proc top_tab {x y net} {
-    rect m6 [expr {$x - 1.2}] [expr {$y - 2.4}] [expr {$x + 1.2}] [expr {$y + 1.2}]
-    rect m5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    rect v5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    tie $x $y m5 $net
-}
-
 # Start a fresh cell
 drc off
 cellname rename (UNNAMED) pa_bias
 load pa_bias
 box values 0 0 0 0
 
-# Heights: capacitors at the bottom, tracks over them, the device row on top
+# Heights: tracks at the bottom, the device row over them, the capacitors over both
 set cd_unit [expr {$cd_side / 2.0}]
-set cap_top [expr {2 * $cd_unit + 1.2}]
-set track_y0 [expr {$cap_top + 6.0}]
+set track_y0 7.0
 set track_top [expr {$track_y0 + ([llength $nets] - 1) * $track_pitch}]
 set y_dev [expr {$track_top + 5.0}]
 set x_start 4.0
@@ -250,8 +241,8 @@ foreach entry $units {
     }
 }
 
-# Units on one gate net share a poly bar; the bar breaks where the dummies,
-# gated to VSS, meet the mirror, so that LVS can drop them as shorted.
+# Units on one gate net share a poly bar and a source bar, tied once; the bars break
+# where the dummies, gated to VSS, meet the mirror, so that LVS can drop them as shorted.
 set bar_y [expr {$y_dev + $unit_w}]
 set x $x_start
 set previous ""
@@ -259,7 +250,7 @@ set groups {}
 foreach net $owners {
     set gate [expr {$net eq "VSS" ? "VSS" : "IREF"}]
     if {$gate eq $previous} {
-        set x1 [mos n $x 1 $unit_w $unit_l VSS $gate $net none 0.8]
+        set x1 [mos n $x 1 $unit_w $unit_l "" $gate $net none 0.8]
         lset groups end 1 $x1
     } else {
         set x1 [mos n $x 1 $unit_w $unit_l VSS $gate $net center 0.4]
@@ -359,14 +350,14 @@ foreach {left right} {1 2 3 4} net {PCAS X} {
 lassign [lindex $ends 5] cx bottom
 tie $cx $bottom m1 VSS
 
-# Free column for a jumper that rises from below, clear of every other
+# Free column for a tie, clear of every jumper
 proc free_x {near} {
     global jumpers
     set x $near
     while 1 {
         set clear 1
         foreach other $jumpers {
-            if {abs([lindex $other 0] - $x) < 1.0} {
+            if {abs([lindex $other 0] - $x) < 0.95} {
                 set clear 0
                 break
             }
@@ -376,31 +367,45 @@ proc free_x {near} {
     }
 }
 
-# VG decoupling: four units on one Metal5 plate, TopMetal1 joined over the gaps
-set x0 $x_start
-set plate_x1 [expr {$x0 + 2 * $cd_unit + 1.2}]
-rect m5 [expr {$x0 - 0.6}] -0.6 [expr {$plate_x1 + 0.6}] [expr {$cap_top + 0.6}]
-foreach {ux uy} [list 0 0 1 0 0 1 1 1] {
-    mim [expr {$x0 + $ux * ($cd_unit + 1.2)}] [expr {$uy * ($cd_unit + 1.2)}] $cd_unit
+# A cap_cmim unit on its own Metal5 plate, tied down to the VSS track
+proc cap_unit {x0 y0 side} {
+    rect m5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x0 + $side + 0.6}] [expr {$y0 + $side + 0.6}]
+    mim $x0 $y0 $side
+    tie [free_x [expr {$x0 + 2.0}]] [track_y VSS] m5 VSS
 }
-rect m6 $x0 0 $plate_x1 [expr {2 * $cd_unit + 1.2}]
-set vg_x [free_x [expr {$x0 + $cd_unit}]]
-top_tab $vg_x [expr {$cap_top + 2.4}] VG
-rect m5 [expr {$x0 + 8.0}] [expr {$cap_top - 1.2}] [expr {$x0 + 10.0}] [expr {$cap_top + 2.0}]
-set vss_x [free_x [expr {$x0 + 9.0}]]
-rect m5 [expr {min($vss_x - 0.5, $x0 + 8.0)}] [expr {$cap_top + 1.0}] [expr {max($vss_x + 0.5, $x0 + 10.0)}] [expr {$cap_top + 2.0}]
-tie $vss_x [expr {$cap_top + 1.5}] m5 VSS
 
-# PCAS decoupling beside it
-set x0 [expr {$plate_x1 + 6.0}]
-rect m5 [expr {$x0 - 0.6}] -0.6 [expr {$x0 + $cp_side + 0.6}] [expr {$cp_side + 0.6}]
-mim $x0 0 $cp_side
-set pcas_x [free_x [expr {$x0 + $cp_side / 2.0}]]
-rect m6 [expr {$pcas_x - 1.2}] [expr {$cp_side - 1.0}] [expr {$pcas_x + 1.2}] [expr {$cp_side + 3.0}]
-top_tab $pcas_x [expr {$cp_side + 4.0}] PCAS
-set cp_vss_x [free_x [expr {$x0 + $cp_side + 3.0}]]
-rect m5 [expr {$x0 + $cp_side}] 2.0 [expr {$cp_vss_x + 0.5}] 4.0
-tie $cp_vss_x 3.0 m5 VSS
+# Top plate down to its track through a Metal5 island clear of the plates
+proc top_tie {x net} {
+    set y [track_y $net]
+    rect m5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect v5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    tie $x $y m5 $net
+}
+
+# VG decoupling over the tracks and the row, as four units in a line.
+# Their TopMetal1 plates join over the gaps, and VG drops in the first gap.
+set cap_y0 [expr {$track_y0 - 6.0}]
+set x0 $x_start
+for {set unit 0} {$unit < 4} {incr unit} {
+    cap_unit $x0 $cap_y0 $cd_unit
+    set x1 [expr {$x0 + $cd_unit}]
+    if {$unit < 3} {
+        set gap_x [free_x [expr {$x1 + 2.5}]]
+        if {$unit == 0} {top_tie $gap_x VG}
+        set next [expr {$gap_x + 2.5}]
+        rect m6 $x1 $cap_y0 $next [expr {$cap_y0 + $cd_unit}]
+        set x0 $next
+    }
+}
+
+# PCAS decoupling after them, its top plate reaching up to its track
+set x0 [expr {$x1 + 6.0}]
+cap_unit $x0 $cap_y0 $cp_side
+set pcas_x [free_x [expr {$x0 + $cp_side + 3.0}]]
+rect m6 [expr {$x0 + $cp_side}] $cap_y0 [expr {$pcas_x + 1.2}] [expr {$cap_y0 + $cp_side}]
+rect m6 [expr {$pcas_x - 1.2}] $cap_y0 [expr {$pcas_x + 1.2}] [expr {[track_y PCAS] + 1.2}]
+top_tie $pcas_x PCAS
+set x_end [expr {max($x_end, $pcas_x + 3.0)}]
 
 # Tracks, with their labels at the left
 set x_track0 [expr {$x_start - 4.0}]
@@ -419,7 +424,8 @@ foreach port {IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS} {
 
 # Write the GDS
 select top cell
-puts "pa_bias: [format %.1f [expr {$x_end - $x_track0 + 2.0}]] x [format %.1f [expr {$tap_y + 3.0}]] um"
+lassign [box values] bx0 by0 bx1 by1
+puts "pa_bias: [format %.1f [expr {$bx1 - $bx0}]] x [format %.1f [expr {$by1 - $by0}]] um"
 file mkdir $out_dir
 gds write $out_dir/pa_bias.gds
 puts "pa_bias: wrote $out_dir/pa_bias.gds"

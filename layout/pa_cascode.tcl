@@ -282,7 +282,8 @@ label mid c m4
 
 # Write the GDS
 select top cell
-puts "pa_cascode: [format %.1f [expr {$x_ring1 - $x_ring0}]] x [format %.1f [expr {2 * $y_ring}]] um"
+lassign [box values] bx0 by0 bx1 by1
+puts "pa_cascode: [format %.1f [expr {$bx1 - $bx0}]] x [format %.1f [expr {$by1 - $by0}]] um"
 file mkdir $out_dir
 gds write $out_dir/pa_cascode.gds
 puts "pa_cascode: wrote $out_dir/pa_cascode.gds"

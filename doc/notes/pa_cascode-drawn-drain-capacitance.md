@@ -1,0 +1,57 @@
+# pa_cascode: drawn drain capacitance against the estimate
+
+The schematic carried 60 fF of estimated wiring on the drain and 30 fF on `mid`. The drawn
+and extracted block (layout/pa_cascode.tcl, Magic capacitance extraction) has about twice
+that on the drain and seven times that on `mid`, so the class-E tuning must be redone on the
+extracted netlist.
+
+## Extracted wiring
+
+The figures are the coupling capacitors of the extracted netlist that `signoff run
+signoff/pa_cascode.toml` wrote on 2026-12-23 (M1 560 um, M2 780 um at 0.45 um, 5 um fingers).
+
+| net | to VSS | to VG | to `mid` | to D | to G | total | schematic estimate |
+|---|---|---|---|---|---|---|---|
+| D | 47.0 fF | 25.8 fF | 58.1 fF | | 0.0 fF | 130.9 fF | 60 fF |
+| `mid` | 117.6 fF | 40.8 fF | | 58.1 fF | 7.8 fF | 224.3 fF | 30 fF |
+| VG | 59.7 fF | | 40.8 fF | 25.8 fF | 0.1 fF | 126.4 fF | 20 fF |
+| G | 37.8 fF | 0.1 fF | 7.8 fF | 0.0 fF | | 45.7 fF | none |
+
+Most of the drain's wiring is inside the finger array, not on the buses. Each M2 drain strip
+runs 5 um beside two source strips and two gates, which gives the drain-to-`mid` and
+drain-to-VG parts. The drain buses and the strap to the D pin give most of the drain-to-VSS
+part. The same holds for `mid` in M1, whose strips are at a 0.56 um pitch.
+
+## Drain capacitance seen at 2.4 GHz
+
+The `ron` bench (benches/pa_cascode_ron.sp) drives D at the supply with the switch off and
+VG at 1.9 V, and prints the small-signal capacitance at 2.4 GHz as `d_cap_ff`. Runs of
+2026-12-23: `signoff run signoff/pa_cascode.toml` for the extracted column and
+`signoff sim signoff/pa_cascode.toml ron --corner CORNER --schematic` for the schematic,
+which no longer holds the 60 fF estimate.
+
+| corner | schematic | schematic + 60 fF estimate | extracted |
+|---|---|---|---|
+| tt | 306.0 fF | 366.0 fF | 441.9 fF |
+| ss_hot | 369.9 fF | 429.9 fF | 557.2 fF |
+| ss_cold | 304.1 fF | 364.1 fF | 444.6 fF |
+| ff_cold | 305.3 fF | 365.3 fF | 431.7 fF |
+
+The drawn block adds 76 fF (21 %) to the estimated shunt capacitance at tt and 127 fF at
+ss_hot. At 125 C the cascode conducts enough with the switch off that part of the larger
+`mid` capacitance appears at the drain.
+
+## What the layout does about it
+
+M2's drains rise straight to the drain bus on Metal1, so no drain metal crosses the VG bus,
+and only M2's sources (`mid`) are carried on Metal2 over the fingers. The drain buses are
+4 um high, joined by one 8 um Metal3 strap. Narrower strips (0.21 um instead of 0.30 um)
+took 8 fF off the drain and 32 fF off `mid` in a scratch extraction, but the strips carry up
+to about 0.8 mA peak each, so they stay at 0.30 um.
+
+## What remains
+
+The output stage must be retuned on the extracted netlist, because its feed coil and series
+branch were tuned on the schematic with the estimate, which gives 366 fF at tt. If the retuned stage needs less drain
+capacitance than the drawn block gives, M2 must get narrower, because the wiring cannot fall
+much further.

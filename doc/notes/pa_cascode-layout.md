@@ -1,0 +1,27 @@
+# pa_cascode: layout and its first extraction
+
+The block is drawn by layout/pa_cascode.tcl as two mirrored halves about a VSS bus. Each
+half holds a row of M1 (5 um fingers at a 0.56 um pitch) under a row of M2 (5 um fingers at
+0.88 um), with the `mid` band between them. M1's gate bus faces the VSS bus, M2's gate bus
+faces `mid`, and M2's drains rise on Metal1 into the drain bus. A substrate ring surrounds
+both halves and ties to the VSS bus at each end.
+
+| net | where to find it |
+|---|---|
+| D | Metal3 strap at the right, joining both drain buses |
+| G | Metal1 bar at the left, joining both M1 gate buses |
+| VG | Metal3 strap at the left, joining both M2 gate buses |
+| VSS | Metal2 and Metal3 bus on the centre line, and the ring |
+| `mid` | Metal1 and Metal2 bands, joined by three Metal4 straps (label on the first) |
+
+To redraw the block at other sizes, change the variables at the top of the script
+(`m1_fingers`, `m2_fingers`, `m2_length`, and `mid_cap_side` for a cap_cmim from `mid` to
+VSS) and run `make layout`. An odd finger count puts the extra finger in the upper half.
+
+## Failure: two `mid` nets
+
+The first extraction did not match the schematic: 2 M1 and 2 M2 in the layout against one
+of each, and 6 nets against 5. The two `mid` bands, one in each half, had been drawn with
+nothing between them, so each half formed its own `mid`. Three Metal4 straps now cross the
+VSS bus and join the bands. The run after the fix (`signoff run
+signoff/pa_cascode.toml`, 2026-12-23, extracted) passes LVS and DRC.
