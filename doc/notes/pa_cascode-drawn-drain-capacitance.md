@@ -55,3 +55,27 @@ The output stage must be retuned on the extracted netlist, because its feed coil
 branch were tuned on the schematic with the estimate, which gives 366 fF at tt. If the retuned stage needs less drain
 capacitance than the drawn block gives, M2 must get narrower, because the wiring cannot fall
 much further.
+
+## In the amplifier
+
+With layout keys for both drawn blocks in a copy of signoff/hinge_e.toml, `signoff sim ...
+pa --corner tt --samples 0` (2026-12-23) did not finish within the bench's 10 minutes. The
+150 ns drive run alone took about 7 minutes, against about 80 s for the whole deck on the
+schematic, and its stress file was 1.4 GB. Run afterwards on that drive run's waveforms,
+benches/pa_post.tcl gave the last row of the table below. The other rows are the same bench
+at tt on copies of the schematic pa_cascode, run to separate the causes.
+
+| pa_cascode netlist | output power | PAE | supply power | turn-on |
+|---|---|---|---|---|
+| schematic, no wire loads | 10.45 dBm | 25.5 % | 39.6 mW | 94.8 % |
+| schematic with the extracted wiring as four lumped capacitors | 10.34 dBm | 24.2 % | 40.6 mW | 98.6 % |
+| schematic with `pre_layout=0` on M1 and M2 | 10.61 dBm | 27.4 % | 38.3 mW | 93.7 % |
+| 112 and 156 single-finger instances, no wiring | 12.27 dBm | 31.6 % | 50.2 mW | 93.2 % |
+| extracted layout | 12.29 dBm | 33.4 % | 47.7 mW | 92.5 % |
+
+The drawn wiring costs about 0.1 dB and 1.3 points of PAE. The larger change comes from
+writing the stage as single-finger devices, as every extraction does, instead of two
+multi-finger ones. The kit's model gives the same DC on-resistance both ways (2.924 ohm for
+M2 at tt in the `ron` bench) but not the same switching, and which form is right has not
+been settled. Until it is, figures of the amplifier on the extracted core and on the
+schematic can't be compared directly.
