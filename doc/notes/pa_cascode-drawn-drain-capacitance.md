@@ -37,9 +37,10 @@ which no longer holds the 60 fF estimate.
 | ss_cold | 304.1 fF | 364.1 fF | 444.6 fF |
 | ff_cold | 305.3 fF | 365.3 fF | 431.7 fF |
 
-The drawn block adds 76 fF (21 %) to the estimated shunt capacitance at tt and 127 fF at
-ss_hot. At 125 C the cascode conducts enough with the switch off that part of the larger
-`mid` capacitance appears at the drain.
+The extracted block shows 76 fF (21 %) more than the estimated schematic at tt and 127 fF
+more at ss_hot. At 125 C the cascode conducts enough with the switch off that part of the
+larger `mid` capacitance appears at the drain. Part of the difference is not wiring but the
+form of the extracted devices, as the last section shows.
 
 ## What the layout does about it
 
@@ -79,3 +80,10 @@ multi-finger ones. The kit's model gives the same DC on-resistance both ways (2.
 M2 at tt in the `ron` bench) but not the same switching, and which form is right has not
 been settled. Until it is, figures of the amplifier on the extracted core and on the
 schematic can't be compared directly.
+
+A small-signal check at 2.4 GHz (a scratch ngspice deck at tt, both forms with Magic's
+junction areas) shows where the two forms part. The single-finger form carries more device
+capacitance: M1's gate 1116 fF against 895 fF with M1 on, M1's drain 395 fF against 274 fF
+with it off, and M2's drain 383 fF against 256 fF (3 V on the drain, VG at 1.9 V). The
+kit's parameter files divide the outer fringe capacitance (`cfrw`) by the finger count, so a
+multi-finger instance gets much less of it than the same fingers written one by one.
