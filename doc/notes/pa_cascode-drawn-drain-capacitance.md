@@ -85,5 +85,5 @@ A small-signal check at 2.4 GHz (a scratch ngspice deck at tt, both forms with M
 junction areas) shows where the two forms part. The single-finger form carries more device
 capacitance: M1's gate 1116 fF against 895 fF with M1 on, M1's drain 395 fF against 274 fF
 with it off, and M2's drain 383 fF against 256 fF (3 V on the drain, VG at 1.9 V). The
-kit's parameter files divide the outer fringe capacitance (`cfrw`) by the finger count, so a
-multi-finger instance gets much less of it than the same fingers written one by one.
+kit's parameter files divide the outer fringe capacitance (`cfrw`) by the finger count,
+which is one difference between the two forms. The cause was not traced further.
