@@ -12,7 +12,7 @@ set replica_fingers 8
 set replica_w       5.0
 set replica_l       0.45
 
-# Switches and the pull-down: {name fingers finger_w length}
+# Switches and the pull-down, each leg switch as {name fingers finger width}
 set switch_l        0.45
 set leg_switches    {{MS0 1 5.0} {MS1 1 5.0} {MS2 1 5.0} {MS3 2 5.0}}
 set enable_fingers  4
@@ -326,11 +326,10 @@ foreach {length segments} [list $ra_l $ra_segments $rb_l $rb_segments $rc_l $rc_
         lassign [resistor $x $divider_w $segment_l] cx bottom top mx0 mx1
         if {$i == 0} {lappend ends [list $cx $bottom $mx0 $mx1]}
         if {$previous ne ""} {
-            lassign $previous pmx1 pbottom ptop
             set join_y [expr {$i % 2 ? $top : $bottom}]
-            rect m1 $pmx1 [expr {$join_y - 0.145}] $mx0 [expr {$join_y + 0.145}]
+            rect m1 $previous [expr {$join_y - 0.145}] $mx0 [expr {$join_y + 0.145}]
         }
-        set previous [list $mx1 $bottom $top]
+        set previous $mx1
         set x [expr {$x + $pitch}]
     }
     lappend ends [list $cx $bottom $mx0 $mx1]
