@@ -49,3 +49,18 @@ because the bench is a DC one and wiring capacitance does not enter it.
 | ss_hot | 2.073 V | 1.422 V |
 | ss_cold | 2.029 V | 1.438 V |
 | ff_cold | 1.735 V | 1.215 V |
+
+## Crossings
+
+The `vg` bench was run once on the extracted block at the crossings, outside CI, with
+`signoff sim` on a copy of signoff/pa_bias.toml that held these corners (2026-12-23).
+
+| crossing | VG at code 15 | VG at code 8 |
+|---|---|---|
+| ff, 125 C, VDDIO 3.0 V, res bcs | 1.725 V | 1.167 V |
+| ff, 125 C, VDDIO 3.6 V, res wcs | 1.988 V | 1.311 V |
+| ss, 125 C, VDDIO 3.0 V, res bcs | 1.840 V | 1.293 V |
+
+Slow and cold is the ss_cold corner of the configuration. VG stays within the row's window
+at every crossing. The highest VG, and so the highest `mid` plateau, is at ff, 125 C and
+res wcs, as the plan expects.

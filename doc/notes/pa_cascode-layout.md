@@ -25,3 +25,19 @@ of each, and 6 nets against 5. The two `mid` bands, one in each half, had been d
 nothing between them, so each half formed its own `mid`. Three Metal4 straps now cross the
 VSS bus and join the bands. The run after the fix (`signoff run
 signoff/pa_cascode.toml`, 2026-12-23, extracted) passes LVS and DRC.
+
+## Crossings
+
+The `ron` bench was run once on the extracted block at the crossings, outside CI, with
+`signoff sim` on a copy of signoff/pa_cascode.toml that held these corners (2026-12-23).
+
+| crossing | M2 on-resistance | M1 on-resistance | drain capacitance |
+|---|---|---|---|
+| ff, 125 C, 1.1 V, res bcs | 3.87 ohm | 1.52 ohm | 1415 fF |
+| ff, 125 C, 1.3 V, res wcs | 3.85 ohm | 1.27 ohm | 449 fF |
+| ss, 125 C, 1.1 V, res bcs | 4.70 ohm | 1.66 ohm | 557 fF |
+
+Slow and cold is the ss_cold corner of the configuration. M2's on-resistance stays under
+its limit at every crossing. At ff, 125 C and 1.1 V the switch leaks enough to hold `mid`
+low with the drain at the supply, so M2 conducts and the whole of `mid` appears at the drain
+in this small-signal figure.
