@@ -14,6 +14,12 @@ both halves and ties to the VSS bus at each end.
 | VSS | Metal2 and Metal3 bus on the centre line, and the ring |
 | `mid` | Metal1 and Metal2 bands, joined by three Metal4 straps (label on the first) |
 
+The drain carries about 60 mA peak and 25 mA on average at 2.4 GHz. Each 0.30 um finger
+strip carries at most about 0.8 mA peak, the drain buses (Metal2 and Metal3, 4 um high) and
+the 8 um Metal3 strap carry the whole current, and the VSS bus is 6 um high. The widths were
+not checked against the kit's current-density limits, which are in a PDF that could not be
+read on this machine.
+
 To redraw the block at other sizes, change the variables at the top of the script
 (`m1_fingers`, `m2_fingers`, `m2_length`, and `mid_cap_side` for a cap_cmim from `mid` to
 VSS) and run `make layout`. An odd finger count puts the extra finger in the upper half.
