@@ -85,5 +85,8 @@ A small-signal check at 2.4 GHz (a scratch ngspice deck at tt, both forms with M
 junction areas) shows where the two forms part. The single-finger form carries more device
 capacitance: M1's gate 1116 fF against 895 fF with M1 on, M1's drain 395 fF against 274 fF
 with it off, and M2's drain 383 fF against 256 fF (3 V on the drain, VG at 1.9 V). The
-kit's parameter files divide the outer fringe capacitance (`cfrw`) by the finger count,
-which is one difference between the two forms. The cause was not traced further.
+kit's parameter files divide the outer fringe capacitance (`cfrw`) by the finger count. The
+gate difference, 221 fF over 560 um or 0.39 fF per um, is close to twice the sg13_lv `cfrw`
+of 0.2 fF per um, one fringe on each side of every finger, so the single-finger form keeps
+the whole fringe and the multi-finger form keeps one part in 112 of it. Which of the two the
+kit intends for a drawn multi-finger device was not settled here.
