@@ -60,11 +60,22 @@ much further.
 ## In the amplifier
 
 With layout keys for both drawn blocks in a copy of signoff/hinge_e.toml, `signoff sim ...
-pa --corner tt --samples 0` (2026-12-23) did not finish within the bench's 10 minutes. The
-150 ns drive run alone took about 7 minutes, against about 80 s for the whole deck on the
-schematic, and its stress file was 1.4 GB. Run afterwards on that drive run's waveforms,
-benches/pa_post.tcl gave the last row of the table below. The other rows are the same bench
-at tt on copies of the schematic pa_cascode, run to separate the causes.
+pa --corner CORNER --samples 0` (2026-12-23) needs more than the bench's 10 minutes. With
+the limit raised to 40 minutes in the copy, the deck took 13.4 minutes at tt and 12.8
+minutes at ss_hot, two runs at once, against about 90 s on the schematic, and each run
+folder held 2.4 GB of raw files.
+
+| corner | netlist | output power | PAE | supply power | turn-on |
+|---|---|---|---|---|---|
+| tt | schematic, no wire loads | 10.45 dBm | 25.5 % | 39.6 mW | 94.8 % |
+| tt | drawn core extracted | 12.29 dBm | 33.4 % | 47.7 mW | 92.5 % |
+| ss_hot | schematic, no wire loads | 7.90 dBm | 16.8 % | 30.8 mW | 98.3 % |
+| ss_hot | drawn core extracted | 9.83 dBm | 24.3 % | 35.4 mW | 97.3 % |
+
+On the extracted core the stress rows hold at both corners (sg13_lv 1.28 V and sg13_hv
+2.37 V at tt, `mid` peak 1.29 V at ss_hot). The other rows of the table below are the same
+bench at tt on copies of the schematic pa_cascode, run to separate the causes; the last row
+repeats the extracted run.
 
 | pa_cascode netlist | output power | PAE | supply power | turn-on |
 |---|---|---|---|---|
@@ -72,10 +83,10 @@ at tt on copies of the schematic pa_cascode, run to separate the causes.
 | schematic with the extracted wiring as four lumped capacitors | 10.34 dBm | 24.2 % | 40.6 mW | 98.6 % |
 | schematic with `pre_layout=0` on M1 and M2 | 10.61 dBm | 27.4 % | 38.3 mW | 93.7 % |
 | 112 and 156 single-finger instances, no wiring | 12.27 dBm | 31.6 % | 50.2 mW | 93.2 % |
-| extracted layout | 12.29 dBm | 33.4 % | 47.7 mW | 92.5 % |
+| drawn core extracted | 12.29 dBm | 33.4 % | 47.7 mW | 92.5 % |
 
 The drawn wiring costs about 0.1 dB and 1.3 points of PAE. The larger change comes from
-writing the stage as single-finger devices, as every extraction does, instead of two
+writing the stage as single-finger devices, as Magic extracts it, instead of two
 multi-finger ones. The kit's model gives the same DC on-resistance both ways (2.924 ohm for
 M2 at tt in the `ron` bench) but not the same switching, and which form is right has not
 been settled. Until it is, figures of the amplifier on the extracted core and on the
