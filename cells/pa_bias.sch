@@ -184,8 +184,8 @@ C {lab_pin.sym} 820 -500 0 1 {name=l56 lab=VDDIO}
 T {cascode keeps MP1 gate-drain under 1.5 V with VG at 0} 740 -455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -350 0 0 {name=MR
 l=0.45u
-w=40u
-ng=8
+w=2u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -194,10 +194,10 @@ C {lab_pin.sym} 1120 -380 0 1 {name=l57 lab=VG}
 C {lab_pin.sym} 1080 -350 0 0 {name=l58 lab=VG}
 C {lab_pin.sym} 1120 -320 0 1 {name=l59 lab=S}
 C {lab_pin.sym} 1120 -350 0 1 {name=l60 lab=VSS}
-T {replica of M2, bulk at VSS like M2} 1040 -305 0 0 0.2 0.2 {}
+T {replica of M2 at 47 uA/um, so VG rises with temperature} 1040 -305 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=RR
 w=1u
-l=42.5u
+l=24u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -206,7 +206,7 @@ m=1
 }
 C {lab_pin.sym} 1100 -180 0 0 {name=l61 lab=S}
 C {lab_pin.sym} 1100 -120 0 0 {name=l62 lab=VSS}
-T {I R near 1.0 V at 94 uA sets VG 1.9 V at tt} 1040 -105 0 0 0.2 0.2 {}
+T {I R near 0.6 V at 94 uA sets VG 1.79 V at tt} 1040 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -350 0 0 {name=CD
 model=cap_cmim
 w=122u

@@ -33,8 +33,8 @@ T {10 kohm self-bias, little loading at 2.4 GHz} -360 245 0 0 0.2 0.2 {}
 T {self-biased stage} -300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -150 0 0 {name=MP1
 l=0.13u
-w=12u
-ng=4
+w=8u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -46,8 +46,8 @@ C {lab_pin.sym} -180 -150 0 1 {name=l14 lab=VDDD}
 T {trip near VDDD/2 for 50 % duty} -260 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MN1
 l=0.13u
-w=6u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -85,7 +85,7 @@ T {EN low parks out1 high, so GSW low} -260 345 0 0 0.2 0.2 {}
 T {skewed stage} 100 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -150 0 0 {name=MP2
 l=0.13u
-w=20u
+w=18u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -98,7 +98,7 @@ C {lab_pin.sym} 170 -150 0 1 {name=l30 lab=VDDD}
 T {trip below out1 at idle, so out2 idles low} 90 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=MN2
 l=0.13u
-w=20u
+w=18u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -111,8 +111,8 @@ C {lab_pin.sym} 170 0 0 1 {name=l34 lab=VSS}
 T {predriver} 400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -150 0 0 {name=MP3
 l=0.13u
-w=60u
-ng=12
+w=33u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -121,11 +121,11 @@ C {lab_pin.sym} 470 -180 0 1 {name=l35 lab=VDDD}
 C {lab_pin.sym} 430 -150 0 0 {name=l36 lab=out2}
 C {lab_pin.sym} 470 -120 0 1 {name=l37 lab=out3}
 C {lab_pin.sym} 470 -150 0 1 {name=l38 lab=VDDD}
-T {low trip, restores the duty lost in stage 2} 390 -105 0 0 0.2 0.2 {}
+T {low trip, GSW on for 59 % at tt and 63 % at ss_hot} 390 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=MN3
 l=0.13u
-w=56u
-ng=8
+w=44u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -137,8 +137,8 @@ C {lab_pin.sym} 470 0 0 1 {name=l42 lab=VSS}
 T {output stage} 700 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -150 0 0 {name=MP4
 l=0.13u
-w=290u
-ng=44
+w=200u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -147,11 +147,11 @@ C {lab_pin.sym} 770 -180 0 1 {name=l43 lab=VDDD}
 C {lab_pin.sym} 730 -150 0 0 {name=l44 lab=out3}
 C {lab_pin.sym} 770 -120 0 1 {name=l45 lab=GSW}
 C {lab_pin.sym} 770 -150 0 1 {name=l46 lab=VDDD}
-T {60 ps edges into the 0.8 pF switch gate at ss_hot} 690 -105 0 0 0.2 0.2 {}
+T {200/100 um, 0.26 um per um of M1} 690 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=MN4
 l=0.13u
-w=140u
-ng=20
+w=100u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
