@@ -206,7 +206,7 @@ m=1
 }
 C {lab_pin.sym} 1100 -180 0 0 {name=l61 lab=S}
 C {lab_pin.sym} 1100 -120 0 0 {name=l62 lab=VSS}
-T {I R near 0.6 V at 94 uA sets VG 1.79 V at tt} 1040 -105 0 0 0.2 0.2 {}
+T {I R near 0.6 V at 94 uA sets VG 1.81 V at tt} 1040 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -350 0 0 {name=CD
 model=cap_cmim
 w=122u

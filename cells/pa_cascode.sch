@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {M1 switch: 760 um, 0.7 ohm against M2's 5 ohm, 11 uW/um of drive} -260 40 0 0 0.2 0.2 {}
+T {M1 switch: 760 um, 0.85 ohm against M2's 6.1 ohm at tt} -260 40 0 0 0.2 0.2 {}
 T {M2 cascode: 745 um, its drain capacitance is the class-E shunt capacitance} -260 -120 0 0 0.2 0.2 {}
 T {estimated wiring: drain 60 fF, mid 30 fF, VG 20 fF} 160 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1
@@ -44,7 +44,7 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=D}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=G}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=VG}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=VSS}
-T {Cmid: 0.6 pF holds the mid overshoot at M1 turn-off under 1.4 V at ff_cold} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=Cmid model=cap_cmim w=19.95e-6 l=19.95e-6 m=1 spiceprefix=X}
+T {Cmid: 0.75 pF holds the mid overshoot at M1 turn-off under 1.4 V at ff_cold} 160 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=Cmid model=cap_cmim w=22.31e-6 l=22.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 30 0 0 {name=l15 lab=mid}
 C {lab_pin.sym} 300 90 0 0 {name=l16 lab=VSS}

@@ -121,7 +121,7 @@ C {lab_pin.sym} 470 -180 0 1 {name=l35 lab=VDDD}
 C {lab_pin.sym} 430 -150 0 0 {name=l36 lab=out2}
 C {lab_pin.sym} 470 -120 0 1 {name=l37 lab=out3}
 C {lab_pin.sym} 470 -150 0 1 {name=l38 lab=VDDD}
-T {low trip, GSW on for 59 % at tt and 63 % at ss_hot} 390 -105 0 0 0.2 0.2 {}
+T {low trip, GSW on for 59 % at tt and 64 % at ss_hot} 390 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=MN3
 l=0.13u
 w=44u
@@ -147,7 +147,7 @@ C {lab_pin.sym} 770 -180 0 1 {name=l43 lab=VDDD}
 C {lab_pin.sym} 730 -150 0 0 {name=l44 lab=out3}
 C {lab_pin.sym} 770 -120 0 1 {name=l45 lab=GSW}
 C {lab_pin.sym} 770 -150 0 1 {name=l46 lab=VDDD}
-T {200/100 um, 0.26 um per um of M1} 690 -105 0 0 0.2 0.2 {}
+T {200/100 um, 0.39 um per um of M1} 690 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=MN4
 l=0.13u
 w=100u

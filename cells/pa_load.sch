@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {feed: 4.72 nH, DC drop about 60 mV} 40 -280 0 0 0.2 0.2 {}
+T {feed: 4.72 nH, DC drop about 75 mV at tt} 40 -280 0 0 0.2 0.2 {}
 T {supply end of the choke: 20 pF} 240 -280 0 0 0.2 0.2 {}
 T {series Cs: 7.04 pF sets the excess reactance with Lm} 40 -60 0 0 0.2 0.2 {}
 T {Lm: 1.33 nH, with C3 a tank at 7.2 GHz that blocks H3} 240 -60 0 0 0.2 0.2 {}
