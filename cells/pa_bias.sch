@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0
-l=2u
-w=32u
+l=4u
+w=64u
 ng=16
 m=1
 model=sg13_hv_nmos
@@ -16,10 +16,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {reference diode, 16 units of 0.625 uA} -60 45 0 0 0.2 0.2 {}
+T {reference diode, 16 units of 0.625 uA, L 4 um for matching of VG} -60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=ML0
-l=2u
-w=2u
+l=4u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -31,8 +31,8 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
 T {leg 0, 1 unit} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=ML1
-l=2u
-w=4u
+l=4u
+w=8u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -44,8 +44,8 @@ C {lab_pin.sym} 420 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
 T {leg 1, 2 units} 340 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=ML2
-l=2u
-w=8u
+l=4u
+w=16u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -57,8 +57,8 @@ C {lab_pin.sym} 620 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VSS}
 T {leg 2, 4 units} 540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=ML3
-l=2u
-w=16u
+l=4u
+w=32u
 ng=8
 m=1
 model=sg13_hv_nmos
@@ -145,9 +145,9 @@ C {lab_pin.sym} 520 -420 0 1 {name=l43 lab=K}
 C {lab_pin.sym} 520 -450 0 1 {name=l44 lab=VSS}
 T {keeps the logic switches below 2.2 V when P floats to VDDIO} 440 -405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -650 0 0 {name=MP0
-l=1u
-w=8u
-ng=2
+l=2u
+w=16u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -156,11 +156,11 @@ C {lab_pin.sym} 520 -620 0 1 {name=l45 lab=P}
 C {lab_pin.sym} 480 -650 0 0 {name=l46 lab=P}
 C {lab_pin.sym} 520 -680 0 1 {name=l47 lab=VDDIO}
 C {lab_pin.sym} 520 -650 0 1 {name=l48 lab=VDDIO}
-T {mirror 1:10, 9.4 uA to 94 uA} 440 -605 0 0 0.2 0.2 {}
+T {mirror 1:10, 9.4 uA to 94 uA, L 2 um for matching of VG} 440 -605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -650 0 0 {name=MP1
-l=1u
-w=80u
-ng=20
+l=2u
+w=160u
+ng=40
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1120 -350 0 1 {name=l60 lab=VSS}
 T {replica of M2 at 47 uA/um, so VG rises with temperature} 1040 -305 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=RR
 w=1u
-l=24u
+l=23.5u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -3,19 +3,19 @@
 The current design delivers at least 9 dBm at every corner, with PAE of at least 25 % at tt,
 ss_cold and ff_cold and in every sample at tt. PAE at ss_hot is 19.0 % against the 25 % limit and
 stays open. The figures below are from `signoff sim signoff/hinge_e.toml pa` on 2026-12-23 on
-the schematic netlists with estimated wire loads (run folders build/signoff/c2 for the corners
-and build/signoff/c2s for the ten samples).
+the schematic netlists with estimated wire loads (run folders build/signoff/c3 for the corners
+and build/signoff/c3s for the ten samples).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | 10 samples at tt |
 |---|---|---|---|---|---|
-| pout (dBm) | 11.17 | 9.30 | 10.82 | 11.86 | 10.84 to 11.31 |
-| pae (%) | 26.16 | 19.04 | 27.69 | 28.41 | 25.11 to 26.45 |
-| driver (mW) | 8.14 | 6.26 | 6.33 | 10.07 | |
-| psupply (mW) | 46.2 | 39.4 | 40.0 | 50.5 | |
+| pout (dBm) | 11.18 | 9.31 | 10.88 | 11.83 | 11.02 to 11.28 |
+| pae (%) | 26.17 | 19.04 | 27.83 | 28.33 | 25.64 to 26.42 |
+| driver (mW) | 8.14 | 6.26 | 6.35 | 10.06 | |
+| psupply (mW) | 46.3 | 39.6 | 40.4 | 50.3 | |
 
 ## Output power at ss_hot
 
-The first cut gave 7.78 dBm at ss_hot. Two changes raised it to 9.30 dBm.
+The first cut gave 7.78 dBm at ss_hot. Two changes raised it to 9.31 dBm.
 
 - The switch on-time was lengthened. The predriver (MP3 33 um, MN3 44 um) has a lower trip
   point, so GSW is high for 59 % of the period at tt and 64 % at ss_hot. The on-time widens at
@@ -23,7 +23,7 @@ The first cut gave 7.78 dBm at ss_hot. Two changes raised it to 9.30 dBm.
   needed. In scratch runs at ss_hot the output rose from 8.26 dBm at 52 % to 9.11 dBm at 65 %.
 - VG now rises with temperature. The replica MR in pa_bias was narrowed from 40 um to 2 um, so
   it runs at 47 uA/um, where its Vgs rises with temperature, and the replica resistor was
-  shortened to 24 um. VG is 1.81 V at tt and 2.04 V at ss_hot (1.90 V and 2.07 V before), which
+  shortened to 24 um. VG is 1.81 V at tt and 2.05 V at ss_hot (1.90 V and 2.07 V before), which
   lowers M2's on-resistance at 125 C without raising `mid` at tt. In scratch runs at ss_hot this
   gave 9.35 dBm against 8.99 dBm with the wide replica.
 
@@ -31,8 +31,10 @@ The first cut gave 7.78 dBm at ss_hot. Two changes raised it to 9.30 dBm.
 
 The split is from scratch transient runs of the whole amplifier on 2026-12-23 (the blocks'
 netlists with the current sizes, the real driver, 100 ns, averaged over the last 10 periods).
-Each device's loss is the average of the sum of its terminal voltages times currents. They agree
-with the sign-off run within 0.02 dB and 0.05 points of PAE.
+Each device's loss is the average of the sum of its terminal voltages times currents. They were
+taken before the bias mirror was lengthened (VG 1.79 V at tt and 2.03 V at ss_hot in these
+runs), and they agree with the sign-off run of that netlist within 0.02 dB and 0.05 points of
+PAE.
 
 | loss (mW) | tt | ss_hot |
 |---|---|---|
@@ -60,7 +62,7 @@ loss split) at ss_hot, on 2026-12-23.
 | attempt | cause in the loss split | change | ss_hot pout, PAE | outcome |
 |---|---|---|---|---|
 | 1 | The driver took 6.6 mW at ss_hot, as much as the output. | Taper cut to 170/85 um, predriver 34/32 um, first stages 6/3 and 12/12 um, at M1 765 um, M2 690 um | 7.39 dBm, 18.8 % (driver 5.58 mW, on-time 48 %), against 8.26 dBm, 19.8 % (7.11 mW, 52 %) with the 270/135 um stage | The weaker driver shortens the on-time at ss_hot, and the output falls faster than the driver's power. At tt the same change gained 1 point (27.7 against 26.7 %). The adopted driver (10.7 uW per um of M1 at tt) is the strongest that meets the driver budget. |
-| 2 | M2's on-resistance at 125 C (9.9 mW of conduction loss). | VG raised at hot through the replica (MR 2 um), M2 widened to 850 um (with the driver of attempt 1), and two local searches of 49 and 25 points over M1, M2, the feed, Cs, Lm, the trap, VG, `mid`'s capacitor and the on-time | 9.35 dBm, 20.8 % with the hot VG and no capacitor at `mid`, 17.6 % at 850 um. With 0.6 pF at `mid` the best was 19.5 % at 9.34 dBm, and with the 0.75 pF that holds M1's gate-drain voltage under 1.4 V it is 19.0 % at 9.30 dBm | A higher VG at hot helps, but with no capacitor `mid` reaches 1.51 V at ff_cold. A wider M2 adds drain and `mid` capacitance, and loses more to their charge than it saves in conduction. |
+| 2 | M2's on-resistance at 125 C (9.9 mW of conduction loss). | VG raised at hot through the replica (MR 2 um), M2 widened to 850 um (with the driver of attempt 1), and two local searches of 49 and 25 points over M1, M2, the feed, Cs, Lm, the trap, VG, `mid`'s capacitor and the on-time | 9.35 dBm, 20.8 % with the hot VG and no capacitor at `mid`, 17.6 % at 850 um. With 0.6 pF at `mid` the best was 19.5 % at 9.34 dBm, and with the 0.75 pF that holds M1's gate-drain voltage under 1.4 V it is 19.0 % at 9.31 dBm | A higher VG at hot helps, but with no capacitor `mid` reaches 1.51 V at ff_cold. A wider M2 adds drain and `mid` capacitance, and loses more to their charge than it saves in conduction. |
 | 3 | The charge of `mid` and of the drain (8.4 mW), and coil loss. | A higher drain resistance with a smaller M2 and a finite feed (M1 350 um, M2 300 to 600 um, feed 10 to 18 nH, series Lm 4 nH with Cs 6.6 pF, trap 2 nH) to cut the switch current and the charge | 5.3 to 6.6 dBm, 13.6 to 16.7 % | The drain still peaks at only 2 V, because `mid` loads it until M2 pinches off, and the feed and series coils of Q 10 cost 2.3 to 2.8 mW. |
 
 The best PAE at ss_hot seen in all runs with at least 9 dBm there was 21.4 % (9.21 dBm), but
@@ -93,7 +95,7 @@ output power at every corner.
 
 ## Harmonics
 
-H2 is -31.7 dBc at tt and -30.8 dBc at ff_cold, which meets the -30 dBc limit but not the
--35 dBc budget, and H3 is -35.3 dBc at ss_hot and ff_cold, because the longer on-time puts more second harmonic on the drain. In a local
+H2 is -31.7 dBc at tt and -30.9 dBc at ff_cold, which meets the -30 dBc limit but not the
+-35 dBc budget, and H3 is -35.2 dBc at ss_hot and -35.1 dBc at ff_cold, because the longer on-time puts more second harmonic on the drain. In a local
 search the trap (Lt 1.0 to 1.3 nH) and a larger Lm reached -35.3 to -38.6 dBc, but PAE at tt
 fell to 23.3 to 25.9 %, below what the mismatch row needs, so the design keeps the margin on PAE.

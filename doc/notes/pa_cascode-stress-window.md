@@ -54,7 +54,8 @@ A cap_cmim of 0.75 pF (22.31 um square) from `mid` to VSS is placed in pa_cascod
 the charge injected at turn-off. In scratch runs of the whole amplifier with the real driver at
 ff_cold (VG 1.59 V), the peak of `mid` fell from 1.51 V with no capacitor to 1.39 V with 0.6 pF
 and 1.38 V with 0.75 pF. With 0.6 pF the sign-off run still had M1's gate-drain voltage at
-1.416 V at ff_cold and 1.402 V at tt, so 0.75 pF is used, which gives 1.389 V and 1.380 V.
+1.416 V at ff_cold and 1.402 V at tt, so 0.75 pF is used, which gives 1.383 V and 1.381 V
+(build/signoff/c3). In one of the ten samples at tt it still reaches 1.408 V.
 
 Because the stage still turns on at 68 to 99 % of its drain peak, the drain never falls below
 `mid` before M1 turns on, and the capacitor's charge is dumped through M1 instead of returning
@@ -67,22 +68,22 @@ is discussed in the note on zero-voltage switching.
 ## Window at each corner
 
 The VG column is the bias of the current design (`signoff sim signoff/hinge_e.toml pa`,
-schematic, 2026-12-23, run folder build/signoff/c2). The plateau offset is VG minus `mid` from
+schematic, 2026-12-23, run folder build/signoff/c3). The plateau offset is VG minus `mid` from
 an operating point of the cascode alone with M1 off and the drain at 2 V. The VG that M1 allows
 is 1.4 V plus that offset, and holds for the plateau only. The last column is the peak of `mid`
 in the amplifier, which includes the overshoot.
 
 | corner | VG (V) | drain peak allowed, VG + 3.1 V | drain peak measured | plateau offset (V) | VG allowed by M1 | `mid` peak measured |
 |---|---|---|---|---|---|---|
-| tt | 1.807 | 4.91 | 2.50 | 0.548 | 1.95 | 1.367 |
-| ss_hot | 2.044 | 5.14 | 2.12 | 0.601 | 2.00 | 1.388 |
-| ss_cold | 1.844 | 4.94 | 2.25 | 0.575 | 1.98 | 1.252 |
-| ff_cold | 1.603 | 4.70 | 2.78 | 0.496 | 1.90 | 1.381 |
+| tt | 1.809 | 4.91 | 2.51 | 0.549 | 1.95 | 1.368 |
+| ss_hot | 2.052 | 5.15 | 2.12 | 0.602 | 2.00 | 1.395 |
+| ss_cold | 1.868 | 4.97 | 2.27 | 0.580 | 1.98 | 1.273 |
+| ff_cold | 1.598 | 4.70 | 2.78 | 0.495 | 1.90 | 1.375 |
 
 M2's side of the window is wide open in the current hard-switched tuning, because the drain
 peaks at only 1.9 to 2.2 times VDD (2.78 V at ff_cold against 4.70 V allowed). The binding side
 is `mid`. At tt, ss_hot and ss_cold it is set by the plateau and VG, and at ff_cold by the overshoot at turn-off, which takes `mid` 0.27 V
 above its plateau even with the capacitor. At ss_hot the operating point with M1 off puts `mid`
-at 1.44 V, so a mode that holds the drain near 2 V for microseconds with M1 off would exceed the
+at 1.45 V, so a mode that holds the drain near 2 V for microseconds with M1 off would exceed the
 budget there. No such mode exists in the `pa` bench, where the drain sits at VDD when the switch
 is parked.

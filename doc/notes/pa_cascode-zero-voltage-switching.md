@@ -1,7 +1,7 @@
 # Zero-voltage switching at tt
 
 The specification asks that the cascode drain be at no more than 15 % of its peak when the
-switch turns on, at typical. The current design turns on at 79.7 % of a 2.50 V drain peak at tt
+switch turns on, at typical. The current design turns on at 79.8 % of a 2.51 V drain peak at tt
 (`signoff sim signoff/hinge_e.toml pa --corner tt`, schematic, 2026-12-23), and this row is
 open.
 
@@ -90,7 +90,7 @@ tt fell to 25.8, 24.2 and 22.8 %, and `mid` rose to 1.44, 1.50 and 1.54 V.
   samples.
 
 The best turn-on that still meets the rows of output power, PAE at tt, ss_cold and ff_cold,
-stress and harmonics is that of the current design, 79.7 % at tt. With 0.6 pF at `mid` it was
+stress and harmonics is that of the current design, 79.8 % at tt. With 0.6 pF at `mid` it was
 78.4 %, but M1's gate-drain voltage then reached 1.402 V at tt and 1.416 V at ff_cold.
 
 ## Fix

@@ -8,14 +8,14 @@ self-biased first stage (0.46 mA at tt and 0.95 mA at ff_cold).
 The driver now drives an M1 of 760 um through an output stage of 200/100 um, 0.39 um of driver
 for each um of M1. The predriver is MP3 33 um and MN3 44 um, the skewed stage 18/18 um, and the
 first stage 8/4 um, which halves its idle current. The table is from
-`signoff sim signoff/hinge_e.toml pa` on 2026-12-23 (schematic, run folder build/signoff/c2).
+`signoff sim signoff/hinge_e.toml pa` on 2026-12-23 (schematic, run folder build/signoff/c3).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| driver power (mW) | 8.14 | 6.26 | 6.33 | 10.07 |
+| driver power (mW) | 8.14 | 6.26 | 6.35 | 10.06 |
 | driver power per um of M1 (uW) | 10.7 | 8.2 | 8.3 | 13.2 |
 | VDDD current with no drive (uA) | 388 | 202 | 52 | 802 |
-| GSW with no drive (V) | 6.1e-8 | 6.6e-7 | 4.4e-9 | 7.6e-8 |
+| GSW with no drive (V) | 6.1e-8 | 6.6e-7 | 1.6e-9 | 7.6e-8 |
 
 The predriver also sets the switch on-time. Its low trip point keeps out3 low for longer, so GSW
 is high for 59 % of the period at tt, 64 % at ss_hot, 65 % at ss_cold and 55 % at ff_cold (scratch
