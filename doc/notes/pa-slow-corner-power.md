@@ -99,3 +99,6 @@ H2 is -31.7 dBc at tt and -30.9 dBc at ff_cold, which meets the -30 dBc limit bu
 -35 dBc budget, and H3 is -35.2 dBc at ss_hot and -35.1 dBc at ff_cold, because the longer on-time puts more second harmonic on the drain. In a local
 search the trap (Lt 1.0 to 1.3 nH) and a larger Lm reached -35.3 to -38.6 dBc, but PAE at tt
 fell to 23.3 to 25.9 %, below what the mismatch row needs, so the design keeps the margin on PAE.
+Centering the trap lower (Ct 0.68 pF instead of 0.643 pF) raised H2 at ff_cold to -33.1 dBc,
+but moved the worst case to ss_hot at -30.9 dBc and took the output there to 9.26 dBm, so the
+trap was left at 4.8 GHz.
