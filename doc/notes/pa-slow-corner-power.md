@@ -23,7 +23,7 @@ The first cut gave 7.78 dBm at ss_hot. Two changes raised it to 9.31 dBm.
   needed. In scratch runs at ss_hot the output rose from 8.26 dBm at 52 % to 9.11 dBm at 65 %.
 - VG now rises with temperature. The replica MR in pa_bias was narrowed from 40 um to 2 um, so
   it runs at 47 uA/um, where its Vgs rises with temperature, and the replica resistor was
-  shortened to 24 um. VG is 1.81 V at tt and 2.05 V at ss_hot (1.90 V and 2.07 V before), which
+  shortened to 23.5 um. VG is 1.81 V at tt and 2.05 V at ss_hot (1.90 V and 2.07 V before), which
   lowers M2's on-resistance at 125 C without raising `mid` at tt. In scratch runs at ss_hot this
   gave 9.35 dBm against 8.99 dBm with the wide replica.
 
