@@ -59,12 +59,14 @@ proc read_wave {path required} {
     set width [llength $header]
 
     # check every row before reading it as a list
-    set row_pattern "^\\s*(?:$number_pattern\\s+){[expr {$width - 1}]}$number_pattern\\s*\$"
+    # The count is taken apart from the pattern, because Tcl's regular expressions take no
+    # repetition count over 255 and an extracted core brings more columns than that.
+    set row_pattern "^\\s*(?:$number_pattern\\s+)*$number_pattern\\s*\$"
     set rows [lrange $lines 1 end]
     set line_number 1
     foreach line $rows {
         incr line_number
-        if {![regexp $row_pattern $line]} {
+        if {![regexp $row_pattern $line] || [llength $line] != $width} {
             error "[file tail $path] line $line_number is not $width numbers: '[string range $line 0 80]'"
         }
     }
@@ -296,7 +298,9 @@ proc wave_figures {options netlist} {
             lassign $device name kind current d s
             set drain_values [expr {$d eq "0" ? [lrepeat [llength $times] 0.0] : $probe($d)}]
             set source_values [expr {$s eq "0" ? [lrepeat [llength $times] 0.0] : $probe($s)}]
-            set power [lmap i $probe($current) vd $drain_values vs $source_values {expr {$i * ($vd - $vs)}}]
+            # Take the magnitude, because PSP gives ids in its own forward sense and Magic
+            # extracts every other finger with drain and source swapped.
+            set power [lmap i $probe($current) vd $drain_values vs $source_values {expr {abs($i * ($vd - $vs))}}]
             dict set split $kind [expr {[dict get $split $kind] + 1e3 * [window_mean $times $power $middle $stop]}]
         }
         dict set figures loss_m1_mw [dict get $split lv]

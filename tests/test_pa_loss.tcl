@@ -142,6 +142,39 @@ case "loss of each coil, M1, M2 and the stage's balance" {
     expect_line $result {loss_m1_mw from 1 lv and loss_m2_mw from 1 hv devices of pa_cascode}
 }
 
+# Swap M1's drain and source, and give its current as a magnitude, as PSP does
+proc swapped_audit_folder {name} {
+    global cases
+    set folder [scratch $name]
+    file copy [file join $cases loss_top.sp] [file join $folder run.sp]
+    set cells [read_text [file join $cases loss_cells.spice]]
+    set cells [string map {"xm1 mid g vss vss" "xm1 vss g mid vss"} $cells]
+    if {[string first "xm1 vss g mid vss" $cells] < 0} {error "loss_cells.spice has no xm1 to swap"}
+    write_text [file join $folder cells.spice] $cells
+    ngspice_run $folder run.sp
+    write_audit_wave [file join $folder pa_wave.txt]
+    set lines [split [string trim [read_text [file join $folder pa_wave.txt]]] \n]
+    set column [lsearch -exact [lindex $lines 0] {@n.xdut.xcas.xm1.nsg13_lv_nmos[ids]}]
+    set rows [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lset line $column [format %.10e [expr {abs([lindex $line $column])}]]
+        lappend rows [join $line "  "]
+    }
+    write_text [file join $folder pa_wave.txt] [join $rows \n]\n
+    return $folder
+}
+
+case "a switch drawn with drain and source swapped loses the same power" {
+    set result [run tclsh $post [swapped_audit_folder audit_swapped]]
+    expect_success $result
+    set values [figures $result]
+    set expected [expected_audit]
+    foreach name {loss_m1_mw loss_m2_mw loss_residue_mw} {
+        puts [format "    %s = %s, expected %.6g" $name [dict get $values $name] [dict get $expected $name]]
+        expect_near $values $name [dict get $expected $name] 1e-3
+    }
+}
+
 case "probe lists name every device terminal, coil resistor and stage current" {
     set folder [scratch probes]
     foreach file {run.sp cells.spice} {file copy [file join $audit_run $file] $folder}
@@ -165,6 +198,20 @@ proc audit_copy {name} {
     set folder [scratch $name]
     foreach path [glob -directory $audit_run *] {file copy $path $folder}
     return $folder
+}
+
+case "a wave of more than 255 columns is read" {
+    set folder [audit_copy audit_wide]
+    set lines [split [string trim [read_text [file join $folder pa_wave.txt]]] \n]
+    set extra [lmap index [lsearch -all [lrepeat 300 x] x] {format v(xdut.xcas.n%d) $index}]
+    set rows [list "[lindex $lines 0]  [join $extra {  }]"]
+    foreach line [lrange $lines 1 end] {
+        lappend rows "$line  [join [lrepeat 300 0.0] {  }]"
+    }
+    write_text [file join $folder pa_wave.txt] [join $rows \n]\n
+    set result [run tclsh $post $folder]
+    expect_success $result
+    expect_near [figures $result] loss_m1_mw [dict get [expected_audit] loss_m1_mw] 1e-3
 }
 
 case "a wave without a stage current fails" {
