@@ -1,15 +1,15 @@
 # pa_bias layout
 
 # Mirror units (um): the reference and the PC legs, in units of one finger
-set unit_w          2.0
-set unit_l          2.0
+set unit_w          4.0
+set unit_l          4.0
 set reference_units 16
 set leg_units       {1 2 4 8}
 set mirror_dummies  2
 
 # Replica of M2, with M2's finger width and length
-set replica_fingers 8
-set replica_w       5.0
+set replica_fingers 1
+set replica_w       2.0
 set replica_l       0.45
 
 # Switches and the pull-down, each leg switch as {name fingers finger width}
@@ -22,15 +22,15 @@ set logic_w         2.0
 
 # PMOS mirror and cascode
 set pmos_w          4.0
-set pmos_l          1.0
-set mp0_fingers     2
-set mp1_fingers     20
+set pmos_l          2.0
+set mp0_fingers     4
+set mp1_fingers     40
 set mpc_fingers     16
 set mpc_l           0.45
 
 # rppd: replica resistor, and the PCAS divider drawn in straight segments
 set rr_w            1.0
-set rr_l            42.5
+set rr_l            23.5
 set divider_w       0.5
 set ra_l            346.0
 set rb_l            423.0

@@ -2,13 +2,13 @@
 
 # Device sizes (um), as in cells/pa_cascode.sch
 set finger_w      5.0
-set m1_fingers    112
+set m1_fingers    152
 set m1_length     0.13
-set m2_fingers    156
+set m2_fingers    149
 set m2_length     0.45
 
 # cap_cmim side from mid to VSS (um), 0 for none
-set mid_cap_side  0
+set mid_cap_side  22.31
 
 # Buses (um)
 set vss_bus_h     6.0
