@@ -47,15 +47,15 @@ save $stress_nets $loss_vectors rfsource rfout vdd vddd vddio vref xdut.d xdut.g
 + i(vvdd) i(vvddd) i(vvddio) i(vvref)
 
 * run full power from the operating point
-tran 2.0833p 150n 0 2.0833p
-meas tran vg_ripple pp v(xdut.vg) from=145.8333n to=150n
-meas tran mid_peak_v max v(xdut.xcas.mid) from=145.8333n to=150n
+tran 2.0833p 100n 0 2.0833p
+meas tran vg_ripple pp v(xdut.vg) from=95.8333n to=100n
+meas tran mid_peak_v max v(xdut.xcas.mid) from=95.8333n to=100n
 let vg_ripple_mv = vg_ripple*1000
 print vg_ripple_mv
 write stress_full.raw $stress_nets
 
 * keep the last 21 periods, on the grid of the run
-let lin-tstart = 2.0833p*floor((150n - 21/2.4g)/2.0833p)
+let lin-tstart = 2.0833p*floor((100n - 21/2.4g)/2.0833p)
 linearize v(rfsource) v(rfout) v(xdut.d) v(xdut.gsw) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio) i(vvddio)
 + v(vref) i(vvref) $loss_vectors
 wrdata pa_wave.txt v(rfsource) v(rfout) v(xdut.d) v(xdut.gsw) v(vdd) i(vvdd) v(vddd) i(vvddd) v(vddio)
