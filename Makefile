@@ -38,7 +38,7 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { echo "Magic wrote no layout for $*, see build/gds/$*.magic.log"; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
-pa: netlists
+pa: netlists layout
 	signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
 
 # project tests

@@ -3,9 +3,10 @@ Design review
 
 The plan of hinge-e was read by reviewers who had no part in it and worked concrete cases
 through it by hand. Each row below is a fault that they showed, with its failing case, how
-severe it is, what the design does about it and the test or run that covers it. Rows 9 and
-10 came from a second reading of the plan. Rows 11 and 12 were found in the first
-simulations of the output stage and are kept here because they change the architecture.
+severe it is, what the design does about it and the test or run that covers it. Rows 1 to 8
+are the review of the plan, and rows 9 to 19 the review of the first cut, numbered as in the
+plan's design review. Rows S1 to S4 were found by this project in a second reading of the plan
+and in the first simulations of the output stage.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,115 @@ simulations of the output stage and are kept here because they change the archit
      - ``pa`` starts from the DC operating point with the drive applied at t = 0, runs
        150 ns and measures the last 10 whole cycles. EN steps run without drive.
      - ``settled_window`` (change between the last two windows under 0.05 dB at tt)
+
+Review of the first cut
+-----------------------
+
+The first whole amplifier was read at its netlists and at the waveforms of its sign-off run,
+and its output stage was studied in scratch runs. Figures marked extracted come from the
+amplifier with pa_cascode and pa_bias drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - 9
+     - The stage is hard-switched: at tt the switch turns on at 96.6 % of a 2.39 V drain peak,
+       because M2's on-resistance (about 5 ohms at 780 um) is three times the planned value.
+     - binding row 4, and rows 1 and 2 through the loss
+     - The ``pa`` bench prints the loss of M1, M2, each coil and the driver, and the stage was
+       redesigned from that split (M1 760 um, M2 745 um, 0.75 pF at ``mid``, a longer on-time,
+       a hotter VG). Turn-on is now 76.6 % at tt (extracted). A fourth attempt from the
+       finite-feed equations reached 22.6 %, but only at 8.25 dBm. The row stays open.
+     - ``zvs`` at tt; the loss figures of ``pa``; the note on zero-voltage switching
+   * - 10
+     - At ss_hot the amplifier gives 7.78 dBm at 16.2 % PAE, and the driver takes as much as
+       the output.
+     - binding rows 1 and 2
+     - Output power at ss_hot is now 10.4 dBm (extracted) and 9.31 dBm on the schematic. The
+       driver takes 10.7 uW per um of M1 at tt. PAE at ss_hot had three structured attempts and
+       stays open at 23.3 % (extracted), with the analysis in the note on slow-corner power.
+     - ``pout`` and ``pae`` at every corner, ``pae_mismatch``; the attempts' notes
+   * - 11
+     - With M1 off, ``mid`` seems to follow 0.4 of the drain, so no VG keeps both ``mid`` and
+       M2's gate-drain voltage within their ratings at ff_cold.
+     - binding rows 3 and 4
+     - The follow is the switch current and M2's channel charge dumped into ``mid`` at
+       turn-off, plus a slow weak-inversion tail. A 0.75 pF cap_cmim at ``mid`` holds the
+       overshoot. The window at each corner is in the note on the stress window.
+     - ``vgd_lv`` and ``vgd_hv`` at every corner and in every mode
+   * - 12
+     - A longer on-time raises the drain peak, and a duty set by a skewed stage can leave GSW
+       high with no drive.
+     - binding row 3, idle supply
+     - The on-time is set by the predriver's trip point, after the skewed stage that parks GSW
+       low, and is 59 % at tt. The drain peaks at 3.41 V at ff_cold (extracted), so M2's
+       gate-drain voltage stays well inside its rating.
+     - ``vgd_hv`` at ff_cold; ``idle_gsw`` and ``idle_vdd``
+   * - 13
+     - Margins are thin: H2 at -30.15 dBc, M1's gate-drain voltage at 1.45 V and ``mid`` at
+       1.44 V. Extraction moves them.
+     - binding rows 3 and 5
+     - Extraction raised H2 to -24.4 dBc at ff_cold. A second tank at 2f0 in the load's series
+       branch brings it to -31.3 dBc (extracted), short of the -35 dBc budget. ``mid`` peaks
+       near 1.0 V on the extracted core.
+     - ``h2``, ``h3`` and ``vgd_lv`` on the extracted core; the note on the second harmonic
+   * - 14
+     - With 3 dB of overdrive the first inverter's gate may reach 1.57 to 1.75 V at ff_cold.
+     - binding row 3 at a crossing
+     - Not needed: with 3 dBm of drive at ff_cold the first inverter's \|Vgs\| peaked at 1.36 V
+       (crossing run of the first cut), within the 1.5 V rating.
+     - ``doc/crossings.md``
+   * - 15
+     - A PMOS mirror output from VDDIO would hold 3.1 to 3.4 V across its gate-drain in the
+       off modes at ff_cold.
+     - binding row 3 in off modes
+     - Already handled by the PMOS cascode with its gate at 0.55 VDDIO.
+     - ``vgd_hv`` over every mode at every corner
+   * - 16
+     - The ``pa`` deck was estimated at over 10 minutes a run.
+     - CI time
+     - Wrong by measurement on the schematic (about 75 s). On the extracted core, where Magic
+       gives one device for each finger, a run takes about 10 minutes, so the full-power
+       transient was cut from 150 ns to 100 ns (the last two windows agree within 0.01 dB).
+     - the CI time in each closing note; ``settled_window``
+   * - 17
+     - The 2:1 VSWR records run on the model, which has no ``mid`` and prints no stress.
+     - reliability record
+     - Open: the model and its records are not built yet.
+     - the VSWR record, when built
+   * - 18
+     - Each ``pa`` run writes about 300 MB of raw files.
+     - CI disk and time
+     - The deck saves only the device terminals and loss probes that it reads: 31.5 MB at tt
+       on the schematic.
+     - the size of a ``pa`` run folder
+   * - 19
+     - The turn-on budget equalled its limit, and a resistive model of M2 overstates the output
+       at low VG.
+     - margin; model records
+     - The turn-on budget is 10 %, and the row is open. The model, with its low-code
+       comparison, is not built yet.
+     - ``zvs``; ``model_pout``, when built
+
+Faults found in simulation
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
      - With EN high and no drive, GSW may idle high. M1 and M2 then conduct about 200 mA
        through the choke, and the first turn-off after drive starts spikes the drain, which
        figures from the last 10 cycles miss.
@@ -85,25 +194,25 @@ simulations of the output stage and are kept here because they change the archit
        every run.
      - ``idle_gsw`` and ``idle_vdd`` at every corner and ``idle_gsw_mismatch``; stress
        figures of ``pa`` from t = 0
-   * - 10
+   * - S2
      - M2's gate-drain stress is not measured with drive at intermediate codes, where VG is
        near 1.4 V and the drain still peaks near 4.7 V at ff_cold.
      - binding row 3
      - ``pa`` drives the amplifier at codes 4, 8 and 12 as well, at every corner.
      - ``vgs_hv`` and ``vgd_hv``
-   * - 11
+   * - S3
      - H3 at the load is -26 dBc with the trap alone (scratch run of the output stage's
        schematic with an ideal gate pulse at tt), because the trap is inductive at 3f0.
      - binding row 5
      - A cap_cmim across the match coil makes it a tank at 7.2 GHz, which is inductive at the
        carrier and blocks H3.
      - ``h3`` at every corner
-   * - 12
+   * - S4
      - With M1 off, ``mid`` follows the drain through M2 up to about VG minus 0.55 V (scratch
        runs of the output stage's schematic at tt), and the
        charge that it takes bends the drain waveform. A ZVS tuning then delivers too little
        power, while the efficient tuning turns on at a high drain voltage.
      - binding row 4
-     - Open. The first cut is tuned for power and PAE, and the zero-voltage-switching row
-       stands on the pending list with its figure.
+     - Open. The design is tuned for power and PAE, and the zero-voltage-switching row stands
+       on the pending list with its figure (row 9).
      - ``zvs`` at tt

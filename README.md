@@ -8,31 +8,35 @@ node can drop its external PA module.
 The output stage is a common-source sg13_lv switch M1 under an sg13_hv common-gate cascode M2.
 There is no shunt capacitor at the drain: M2's own drain capacitance, with its wiring, is the
 class-E shunt capacitance, so the drawn layout sets the switching. The cascode gate VG is
-biased near 1.9 V from the 3.0 to 3.6 V I/O rail through a replica of M2, which keeps the inner
-node `mid` near 1.3 V with M1 off (VG 1.90 V and a `mid` peak of 1.34 V at tt in the sign-off
-run of 2026-12-22, schematic) and so keeps M1 within its thin-oxide rating and M2's
-gate-to-drain swing within its thick-oxide rating. The PA supply is 1.1 to 1.3 V.
+biased near 1.8 V from the 3.0 to 3.6 V I/O rail through an sg13_hv replica of M2 on an rppd,
+and a 0.75 pF cap_cmim at the inner node `mid` absorbs the charge that M2 dumps there when the
+switch turns off. Together they keep `mid`, which is M1's gate-to-drain voltage with the switch
+off, under 1.4 V, and M2's gate-to-drain swing within its thick-oxide rating. The replica runs
+at a higher current density than M2, so VG rises with temperature (1.81 V at tt and 2.05 V at
+ss_hot, `bias` bench, schematic) and offsets M2's higher on-resistance at 125 C. The PA supply
+is 1.1 to 1.3 V. The core, pa_cascode and pa_bias, is drawn in Magic and every row of the
+amplifier is simulated on its extracted netlist.
 
 ## Block diagram
 
 ```
            VDD 1.1-1.3 V                                     VDD
                 |                                             |
-RFIN --Cg--+--[pa_driver]---- GSW --+                       choke (4 nH)
+RFIN --Cg--+--[pa_driver]---- GSW --+                       feed (4.7 nH)
  50 ohm    Lg  self-biased inverter,|                         |
            |   tapered chain on VDDD|   [pa_cascode]          |             +-- RFOUT 50 ohm
-         cmim  Rs (rppd)            +-> M1 sg13_lv  D --------+--Cs--Lm||C3-+
-                                        M2 sg13_hv               [pa_load]  Lt
-                                         ^ VG                               Ct  (2f0 trap)
+         cmim  Rs (rppd)            +-> M1 sg13_lv  D --------+--Cs--Lx||Cx--Lm||C3-+
+                                        M2 sg13_hv  Cmid (mid)     [pa_load]        Lt
+                                         ^ VG                                       Ct  (2f0 trap)
                 IREF 10 uA, EN, PC[3:0] --[pa_bias]  replica + rppd + 22 pF, VDDIO 3.0-3.6 V
 ```
 
 | block | view | ports | contents |
 |---|---|---|---|
-| `pa_driver` | xschem | RFIN GSW EN VDDD VSS | Cg-Lg high-pass match with a shunt rppd of 240 ohms, an rppd-fed-back first inverter at its trip point, a skewed second stage that parks GSW low without drive, and a tapered chain to a 140/290 um output stage |
-| `pa_cascode` | xschem | D G VG VSS | M1 560 um / 0.13 um, M2 780 um / 0.45 um, estimated wire loads on D, `mid` and VG |
-| `pa_bias` | xschem | IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS | IREF mirrored through PC-weighted legs into an sg13_hv replica of M2 on an rppd, 22 pF of cap_cmim on VG, low-side switching only, NMOS pull-down of VG with EN low or code 0 |
-| `pa_load` | xschem | D RFOUT VDD VSS | choke with a 20 pF supply decoupling, series Cs, match coil Lm with C3 across it (a 7.2 GHz tank that blocks H3), and a 4.8 GHz series Lt-Ct trap as the match's shunt arm |
+| `pa_driver` | xschem | RFIN GSW EN VDDD VSS | Cg-Lg high-pass match with a shunt rppd of 240 ohms, an rppd-fed-back first inverter at its trip point, a skewed second stage that parks GSW low without drive, a predriver whose low trip point sets a 59 % on-time at tt, and a 100/200 um output stage |
+| `pa_cascode` | xschem, drawn (`layout/pa_cascode.tcl`) | D G VG VSS | M1 760 um / 0.13 um (152 fingers), M2 745 um / 0.45 um (149 fingers), 0.75 pF cap_cmim from `mid` to VSS; 86 x 47 um |
+| `pa_bias` | xschem, drawn (`layout/pa_bias.tcl`) | IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS | IREF mirrored through PC-weighted legs (interdigitated, with dummies) into an sg13_hv replica of M2 (2 um, 0.45 um) on an rppd, 22 pF of cap_cmim on VG, low-side switching only, NMOS pull-down of VG with EN low or code 0 |
+| `pa_load` | xschem | D RFOUT VDD VSS | 4.72 nH feed with a 20 pF supply decoupling, series Cs of 3.42 pF, a 4.8 GHz tank (Lx 0.5 nH, Cx 2.2 pF) that blocks H2, match coil Lm with C3 across it (a 7.2 GHz tank that blocks H3), and a 4.8 GHz series Lt-Ct trap as the match's shunt arm |
 | `coil` | SPICE | A B | every coil: L with a DC resistance of w0 L / 30 and a Q of exactly 10 at 2.4 GHz |
 | `hinge_e` | SPICE | RFIN RFOUT VDD VDDD VDDIO IREF EN PC[3] PC[2] PC[1] PC[0] VSS | top level; VDDD is the driver's own pin on the PA rail |
 
@@ -88,8 +92,9 @@ the amplifier has almost no forward gain. The drain waveforms at tt are in
 ## Getting started
 
 You need the tools of this machine (ngspice 45, xschem, tclsh with tcllib, Python 3) and the
-IHP SG13G2 kit under `$PDK_ROOT`. Two commands set up and run the main job, which netlists the
-cells from xschem into `build/` and runs the `pa` bench at tt:
+IHP SG13G2 kit under `$PDK_ROOT`, with Magic and KLayout's Python module in `$PYTHON_EXE`. Two
+commands set up and run the main job, which draws the core into `build/gds/`, netlists the cells
+from xschem into `build/` and runs the `pa` bench at tt on the extracted core:
 
 ```
 bash .ci/setup
@@ -97,8 +102,9 @@ make
 ```
 
 `make test` runs all that CI runs: the netlists, `signoff run` of every configuration in
-`signoff/`, whole, and the project's tests (`tclsh tests/run.tcl`). It takes about 4 minutes on
-8 cores.
+`signoff/`, whole, and the project's tests (`tclsh tests/run.tcl`). On the extracted core it
+takes about 40 minutes on 8 cores, most of it in the 18 `pa` runs (four corners, ten samples and
+the planted H2 fault at four corners).
 
 ## Sign-off
 
@@ -114,33 +120,49 @@ signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
 
 | bench | deck | figures |
 |---|---|---|
-| `pa` | `benches/pa.sp`, then `benches/pa_post.tcl` | output power, harmonics, supply, driver and bias power, PAE, turn-on voltage, drain peak, and peak \|Vgs\| and \|Vgd\| of every sg13_lv and sg13_hv device over every mode |
+| `pa` | `benches/pa.sp` (it runs `benches/pa_probes.tcl` for its save list), then `benches/pa_post.tcl` | output power, harmonics, available input power, supply, driver and bias power, PAE, drain efficiency, turn-on voltage, drain peak, the loss of each coil (`loss_choke_mw`, `loss_match_mw`, `loss_trap_mw`, `loss_input_mw`), the stage's loss from the VDD balance (`loss_stage_mw`), its split from the channel currents (`loss_m1_mw`, `loss_m2_mw`) with the balance's residue (`loss_residue_mw`), and peak \|Vgs\| and \|Vgd\| of every sg13_lv and sg13_hv device over every mode |
 | `kstab` | `benches/kstab.sp`, then `benches/kstab_post.py` | least Rollett K and largest \|Delta\| from 1 to 6 GHz (scikit-rf) |
 | `fbloop` | `benches/fbloop.sp` | phase margin of the first stage's feedback loop |
 | `startup` | `benches/startup.sp` | settling of the self-biased stage after VDDD ramps up |
 | `bias` | `benches/bias.sp` | VG at codes 15 and 8, VG with EN low, VG settling, bias power |
+| `ron` | `benches/pa_cascode_ron.sp` (`signoff/pa_cascode.toml`) | on-resistance of M1, M2 and the pair at 20 mA, drain capacitance with the switch off |
+| `vg` | `benches/pa_bias_vg.sp` (`signoff/pa_bias.toml`) | VG at codes 15 and 8 from operating points |
 
 The `pa` run starts from the DC operating point with the drive applied at t = 0 and runs
-150 ns. Its figures are taken over the last 10 whole periods, and the change from the 10
+100 ns. Its figures are taken over the last 10 whole periods, and the change from the 10
 periods before is printed as `pout_change_db`. The same deck then steps EN without drive,
 drives the amplifier in standby, at codes 0, 4, 8 and 12, with IREF absent and with VDDIO
 absent, and brings up VDDIO alone. The stress figures are the peaks over all of these runs from
-t = 0, over every device found in the netlist that was simulated. A `pa` run takes about
-75 s on one core at tt.
+t = 0, over every device found in the netlist that was simulated. The drive is the deck's
+parameter `pin_dbm` (0 dBm unless set, `--at pin_dbm=3` for 3 dB of overdrive), and PAE counts
+the power that the source makes available. The deck saves only device terminals and loss
+probes. On the extracted core, where Magic gives one device for each finger, a `pa` run takes
+about 10 minutes on one core (about 75 s on the schematic).
+
+The drawn blocks have configurations of their own of kind analog, `signoff/pa_cascode.toml`
+and `signoff/pa_bias.toml`, each with zero DRC errors in the kit's KLayout decks, an LVS match,
+one row on the block alone (M2's on-resistance, and VG at code 15) and a planted layout fault.
+`make layout` draws both into `build/gds/` (Magic, then `layout/add_extblock.py`, which adds
+the EXTBlock layer that Magic leaves off rppd), and `make layout-plots` redraws
+`doc/plots/pa_cascode.png` and `doc/plots/pa_bias.png`. `make crossings` runs each block's
+shortest bench at the crossings of the specification's ranges that the corners leave out, and
+writes `doc/crossings.md`.
 
 ## Repository layout
 
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols |
+| `layout/` | Magic Tcl scripts of the drawn core, and the EXTBlock fix-up |
 | `spice/` | the top level `hinge_e` and the coil model |
 | `benches/` | ngspice decks and the scripts that measure their runs |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | known-answer tests of the measurements and the coil model, with `cases/` for their inputs |
+| `tests/` | known-answer tests of the measurements and the coil model, with `cases/` for their inputs and `faults/` for the planted faults |
 | `doc/` | the design review, design notes, plots and the scripts that make the results table and plots |
 
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the specification not
-built yet: the drawn and extracted core, the Verilog-A model and its records, the power-control
-logic with its flow, the planted faults and the datasheet.
+built yet: the Verilog-A model and its records, the power-control logic with its flow, the
+model's and the logic's planted faults and the datasheet. Two rows are open on the extracted
+core, PAE at ss_hot and zero-voltage switching at tt, each after recorded attempts.

@@ -102,3 +102,15 @@ fell to 23.3 to 25.9 %, below what the mismatch row needs, so the design keeps t
 Centering the trap lower (Ct 0.68 pF instead of 0.643 pF) raised H2 at ff_cold to -33.1 dBc,
 but moved the worst case to ss_hot at -30.9 dBc and took the output there to 9.26 dBm, so the
 trap was left at 4.8 GHz.
+
+## On the extracted core
+
+The figures above are from the schematic. With pa_cascode and pa_bias drawn and extracted
+(scratch transients of the sign-off deck and cells, 100 ns, 2026-12-23), the same design gave
+10.85 dBm and 25.6 % PAE at ss_hot, because Magic's one-device-per-finger netlist carries more
+device capacitance and the stage switches less hard (see the note on the drawn drain
+capacitance). That load let H2 reach -24.4 dBc at ff_cold, and the load that holds H2 and H3
+under -30 dBc at every corner (the note on the second harmonic on the extracted core) takes PAE
+at ss_hot to 23.3 %, at 10.42 dBm. Every load tried there that met both harmonic rows gave 23.3
+to 24.6 % at ss_hot, so the row stays open on the extracted core too. The sign-off run's
+figure is in the README.

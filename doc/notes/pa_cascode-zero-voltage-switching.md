@@ -97,3 +97,10 @@ stress and harmonics is that of the current design, 79.8 % at tt. With 0.6 pF at
 
 None. The row stays open with its best figure, and the design keeps the tuning that meets the
 rows of output power, PAE, stress and harmonics. A coil across `mid` was not tried.
+
+## On the extracted core
+
+With the core drawn and extracted, the stage turns on at 76.6 % of a 2.84 V drain peak at tt
+(scratch transient of the sign-off deck and cells with the final load, 100 ns, 2026-12-23),
+against 79.8 % on the schematic. The load tuned on the schematic turned on at 52.6 % there, but
+let H2 reach -27 dBc at tt. The row stays open.
