@@ -65,3 +65,17 @@ case "a failed run and a run with no judged figure count as failures" {
     if {[lsearch -regexp $lines {run failed .* ngspice: Error: no such vector}] < 0} {error "no failed run line: $lines"}
     if {[lsearch -regexp $lines {no row judges}] < 0} {error "no unjudged line: $lines"}
 }
+
+case "the record names which blocks were extracted" {
+    set folder [scratch netlist_kinds]
+    foreach name {pa_cascode.spice pa_driver.schematic.spice coil.schematic.spice pa_bias.spice} {
+        write_text [file join $folder $name] "* $name\n"
+    }
+    set kinds [netlist_kinds $folder]
+    if {$kinds ne "extracted: pa_bias, pa_cascode; schematic: coil, pa_driver"} {error "wrong kinds: $kinds"}
+}
+
+case "a run folder without netlists fails" {
+    if {![catch {netlist_kinds [scratch no_netlists]} message]} {error "netlist_kinds accepted an empty folder"}
+    if {![string match "no netlist*" $message]} {error "unexpected message '$message'"}
+}
