@@ -14,8 +14,12 @@ if two jumpers of different nets would touch.
 | rppd | RR (1 um by 42.5 um) between two dummies; RA, RB and RC as straight 0.5 um segments in series (8, 10 and 10 segments) between two dummies |
 | cap_cmim | CD as four 61 um units on the VSS track, their top plates joined; CP as one 20 um unit |
 
-The block is 322 um by 88 um. Every size is a variable at the top of the script, and
-`make layout` redraws it.
+The block was 322 um by 88 um at its first sizes. With the mirror lengthened for matching (legs
+and reference at L 4 um, the PMOS mirror at L 2 um) and the replica narrowed to one 2 um finger,
+it is 461 um by 88 um (40,700 um2, `signoff run signoff/pa_bias.toml` of 2026-12-23). The replica
+keeps M2's length but not its finger width, because it runs at a higher current density on
+purpose, so that VG rises with temperature (see the note on the replica's temperature). Every size
+is a variable at the top of the script, and `make layout` redraws it.
 
 ## Failures met while drawing
 

@@ -23,6 +23,9 @@ read on this machine.
 To redraw the block at other sizes, change the variables at the top of the script
 (`m1_fingers`, `m2_fingers`, `m2_length`, and `mid_cap_side` for a cap_cmim from `mid` to
 VSS) and run `make layout`. An odd finger count puts the extra finger in the upper half.
+At the current sizes (M1 152 and M2 149 fingers, a 22.31 um cap_cmim from `mid` to VSS at the
+right of the drain strap) the block is 112 um by 47 um, and `signoff run
+signoff/pa_cascode.toml` of 2026-12-23 found no DRC error and an LVS match.
 
 ## Failure: two `mid` nets
 
