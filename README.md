@@ -124,7 +124,7 @@ make
 
 `make test` runs all that CI runs: the netlists, `signoff run` of every configuration in
 `signoff/`, whole, and the project's tests (`tclsh tests/run.tcl`). On the extracted core it
-takes about 40 minutes on 8 cores, most of it in the 18 `pa` runs (four corners, ten samples and
+took 48 minutes on 8 cores in the run of 2026-12-23, most of it in the 18 `pa` runs (four corners, ten samples and
 the planted H2 fault at four corners).
 
 ## Sign-off
