@@ -194,6 +194,27 @@ proc inner_devices {netlist path} {
     return $found
 }
 
+# Loss probes of every coil, by instance path
+proc coil_loss_vectors {netlist} {
+    set coils [dict create]
+    foreach coil [cell_instances $netlist coil] {
+        set path [lindex $coil 0]
+        set resistors [inner_resistors $netlist $path]
+        if {[llength $resistors] == 0} {error "coil $path holds no resistor"}
+        dict set coils $path [lmap resistor $resistors {power_vector $resistor}]
+    }
+    return $coils
+}
+
+# Kit devices of the output stage
+proc stage_devices {netlist} {
+    set stage {}
+    foreach instance [cell_instances $netlist pa_cascode] {
+        lappend stage {*}[inner_devices $netlist [lindex $instance 0]]
+    }
+    return $stage
+}
+
 # ngspice vector names
 # The kit wraps each MOS in a subcircuit whose one OSDI device is named after the model.
 proc power_vector {resistor} {

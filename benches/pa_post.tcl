@@ -167,20 +167,12 @@ proc coil_figure {path} {
 
 # Columns that the loss audit reads
 proc loss_columns {netlist} {
-    set coils {}
-    foreach coil [cell_instances $netlist coil] {
-        set path [lindex $coil 0]
-        set resistors [inner_resistors $netlist $path]
-        if {[llength $resistors] == 0} {error "coil $path holds no resistor"}
-        lappend coils $path [lmap resistor $resistors {power_vector $resistor}]
-    }
+    set coils [coil_loss_vectors $netlist]
     if {[dict size $coils] == 0} {error "the netlist has no coil"}
     set stage {}
-    foreach instance [cell_instances $netlist pa_cascode] {
-        foreach device [inner_devices $netlist [lindex $instance 0]] {
-            lassign $device name model kind d g s
-            lappend stage [list $name $kind [channel_current_vector $device] $d $s]
-        }
+    foreach device [stage_devices $netlist] {
+        lassign $device name model kind d g s
+        lappend stage [list $name $kind [channel_current_vector $device] $d $s]
     }
     set loads [lmap instance [cell_instances $netlist pa_load] {lindex $instance 0}]
     if {[llength $loads] == 0} {error "the netlist has no pa_load, so the stage's balance can't be formed"}

@@ -17,18 +17,11 @@ proc probe_lists {directory} {
 
     # coil resistors for their losses
     set loss {}
-    set coils [cell_instances $netlist coil]
-    foreach coil $coils {
-        set resistors [inner_resistors $netlist [lindex $coil 0]]
-        if {[llength $resistors] == 0} {error "coil [lindex $coil 0] holds no resistor"}
-        foreach resistor $resistors {lappend loss [power_vector $resistor]}
-    }
+    set coils [coil_loss_vectors $netlist]
+    dict for {path vectors} $coils {lappend loss {*}$vectors}
 
     # channel currents and terminals of the output stage
-    set stage {}
-    foreach instance [cell_instances $netlist pa_cascode] {
-        lappend stage {*}[inner_devices $netlist [lindex $instance 0]]
-    }
+    set stage [stage_devices $netlist]
     foreach device $stage {
         lassign $device name model kind d g s
         lappend loss [channel_current_vector $device]
@@ -36,7 +29,7 @@ proc probe_lists {directory} {
             if {$net ne "0" && $net ni $loss} {lappend loss $net}
         }
     }
-    return [list $nets $loss [llength [dict get $netlist devices]] [llength $coils] [llength $stage]]
+    return [list $nets $loss [llength [dict get $netlist devices]] [dict size $coils] [llength $stage]]
 }
 
 if {[catch {
