@@ -57,7 +57,7 @@ test: signoff check
 
 # crossing runs, outside CI, recorded in doc/crossings.md
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	tclsh doc/crossings.tcl
 
 # plots and results table of the last sign-off run
