@@ -18,6 +18,6 @@ stage's balance left as residue.
 ## Fix
 
 The row check now matches any run of numbers and compares the count apart, and each channel's
-loss is the magnitude of its current times its drain-source voltage. A wave of 555 columns and
+loss is the magnitude of its current times its drain-source voltage. A wave of more than 255 columns and
 a switch drawn with drain and source swapped are both cases of tests/test_pa_loss.tcl. On the
 same run the split became M1 5.79 mW and M2 12.69 mW, with a residue of -0.48 mW.
