@@ -1,9 +1,8 @@
-hinge-e power amplifier into a 2:1 VSWR
+hinge-e power amplifier for the records
 .include spice/hinge_e.spice
 
-* drive available from 50 ohms, and the load's phase step
-.param pin_dbm=0
-.param phase_step=0
+* drive, code, load and the load's phase step
+.param pin_dbm=0 code=15 load_ohm=100 phase_step=0
 
 * rails
 vvdd vdd 0 {vdd}
@@ -16,24 +15,28 @@ iiref vref iref 10u
 vrf rfsource 0 dc 0 sin(0 {0.6325*pow(10, pin_dbm/20)} 2.4g 0 0)
 rrf rfsource rfin 50
 
-* EN and code 15 through 1 kohm
+* EN and the code's bits through 1 kohm
 ven ensource 0 {vdd}
 ren ensource en 1k
-vpc pcsource 0 {vdd}
-rpc3 pcsource pc3 1k
-rpc2 pcsource pc2 1k
-rpc1 pcsource pc1 1k
-rpc0 pcsource pc0 1k
+vpc3 pc3source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+rpc3 pc3source pc3 1k
+vpc2 pc2source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+rpc2 pc2source pc2 1k
+vpc1 pc1source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+rpc1 pc1source pc1 1k
+vpc0 pc0source 0 {vdd*(code - 2*floor(code/2))}
+rpc0 pc0source pc0 1k
 
 xdut rfin rfpa vdd vddd vddio iref en pc3 pc2 pc1 pc0 0 hinge_e
 
-* 100 ohm behind a lossless 50 ohm line
-* The line is (8 + phase_step)/16 of a wavelength at 2.4 GHz, so the reflection at
-* rfpa is 1/3 at an angle of -45 degrees times phase_step, and no step needs a line
-* of zero length. Power into rload is the power that the amplifier delivers.
+* load behind a lossless 50 ohm line
+* The line is (8 + phase_step)/16 of a wavelength at 2.4 GHz. With load_ohm = 100 the
+* reflection at rfpa is 1/3 (a 2:1 VSWR) at an angle of -45 degrees times phase_step,
+* and with 50 ohm the line is matched. No step needs a line of zero length. Power into
+* rload is the power that the amplifier delivers.
 .param line_delay={phase_step/(16*2.4g) + 0.5/2.4g}
 tline rfpa 0 rfout 0 z0=50 td={line_delay}
-rload rfout 0 100
+rload rfout 0 {load_ohm}
 
 .options method=gear reltol=1e-4
 .control
