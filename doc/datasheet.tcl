@@ -1,0 +1,201 @@
+# Datasheet tables from a sign-off run
+
+set corners {tt ss_hot ss_cold ff_cold}
+
+# Characteristics: bench, figure, parameter, unit, view
+set characteristics {
+    {pa pout_dbm "Output power, code 15, 0 dBm available" dBm "extracted core"}
+    {pa pae_pct "Power-added efficiency" % "extracted core"}
+    {pa drain_eff_pct "Drain efficiency (VDD rail)" % "extracted core"}
+    {pa psupply_mw "Total supply power" mW "extracted core"}
+    {pa pdriver_mw "Driver power (VDDD)" mW "extracted core"}
+    {pa pbias_mw "Bias power (VDDIO and IREF)" mW "extracted core"}
+    {pa h2_dbc "Second harmonic at the load" dBc "extracted core"}
+    {pa h3_dbc "Third harmonic at the load" dBc "extracted core"}
+    {pa vturnon_pct "Drain voltage at switch turn-on, share of its peak" % "extracted core"}
+    {pa vdpeak_v "Drain peak" V "extracted core"}
+    {pa mid_peak_v "Peak of mid (M1 drain) at full power" V "extracted core"}
+    {pa vg_ripple_mv "VG ripple at full power" mV "extracted core"}
+    {pa idle_vdd_ua "VDD current, EN high, no drive" uA "extracted core"}
+    {bias vg_v "VG at code 15" V "extracted"}
+    {bias vg_code8_v "VG at code 8" V "extracted"}
+    {bias vg_settle_ns "VG settling to 2 % after EN rises" ns "extracted"}
+    {bias vg_off_v "VG with EN low" V "extracted"}
+    {kstab k_min "Least Rollett K, 1 to 6 GHz" "" "schematic"}
+    {kstab delta_max "Largest \\|Delta\\|, 1 to 6 GHz" "" "schematic"}
+    {fbloop pm_deg "Phase margin of the first stage's loop" deg "schematic"}
+    {startup settle_ns "First stage settling after VDDD ramps up" ns "schematic"}
+}
+
+# Ratings: figure, device class, quantity, row of the limits file
+set ratings {
+    {vgs_lv_v sg13_lv "peak gate-to-source" vgs_lv}
+    {vgd_lv_v sg13_lv "peak gate-to-drain" vgd_lv}
+    {vgs_hv_v sg13_hv "peak gate-to-source" vgs_hv}
+    {vgd_hv_v sg13_hv "peak gate-to-drain" vgd_hv}
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Read name = number lines, the last of each name
+# A measure's own line carries its window after the value (at=, from=), and counts too.
+proc figures_of {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from)=.*)?\s*$} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+# Collect the figures of one run folder
+proc run_figures {folder} {
+    set values [dict create]
+    set found 0
+    foreach name {run.log post.log} {
+        set path [file join $folder $name]
+        if {[file exists $path]} {
+            incr found
+            set values [dict merge $values [figures_of [read_text $path]]]
+        }
+    }
+    if {$found == 0} {error "no run.log in $folder"}
+    return $values
+}
+
+# Gather one figure at every corner and sample
+proc figure_runs {spec bench figure} {
+    global corners
+    set runs [dict create]
+    foreach corner $corners {
+        set folder [file join $spec $bench $corner]
+        if {![file isdirectory $folder]} {error "no run of $bench at $corner in $spec"}
+        set values [run_figures $folder]
+        if {![dict exists $values $figure]} {error "$bench at $corner printed no $figure"}
+        dict set runs $corner [dict get $values $figure]
+    }
+    foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $spec $bench] -type d tt_sample_*]] {
+        set values [run_figures $folder]
+        if {![dict exists $values $figure]} {error "$bench in [file tail $folder] printed no $figure"}
+        dict set runs [file tail $folder] [dict get $values $figure]
+    }
+    return $runs
+}
+
+# Least and greatest of a set of runs, with where each was
+proc extremes {runs} {
+    set low {}
+    set high {}
+    dict for {where value} $runs {
+        if {$low eq "" || $value < [lindex $low 0]} {set low [list $value $where]}
+        if {$high eq "" || $value > [lindex $high 0]} {set high [list $value $where]}
+    }
+    return [list $low $high]
+}
+
+proc number {value} {
+    return [format %.4g $value]
+}
+
+# Characteristics table
+proc characteristics_table {spec} {
+    global corners characteristics
+    set lines [list "| parameter | unit | min | typ | max | [join $corners { | }] | samples at tt | view |"]
+    lappend lines "|---|---|---|---|---|[string repeat ---| [llength $corners]]---|---|"
+    foreach item $characteristics {
+        lassign $item bench figure parameter unit view
+        set runs [figure_runs $spec $bench $figure]
+        lassign [extremes $runs] low high
+        set cells {}
+        foreach corner $corners {lappend cells [number [dict get $runs $corner]]}
+        set samples {}
+        dict for {where value} $runs {
+            if {[string match tt_sample_* $where]} {lappend samples $value}
+        }
+        set spread ""
+        if {[llength $samples] > 0} {
+            set sorted [lsort -real $samples]
+            set spread "[llength $samples]: [number [lindex $sorted 0]] to [number [lindex $sorted end]]"
+        }
+        lappend lines "| $parameter | $unit | [number [lindex $low 0]] | [number [dict get $runs tt]] | [number [lindex $high 0]] | [join $cells { | }] | $spread | $view |"
+    }
+    return [join $lines \n]
+}
+
+# Row maxima from the limits file
+proc row_maxima {limits} {
+    set maxima [dict create]
+    set name ""
+    foreach line [split [read_text $limits] \n] {
+        set line [string trim [regsub {\s+#.*$} $line {}]]
+        if {$line eq {[[spec]]}} {
+            set name ""
+        } elseif {[regexp {^name\s*=\s*"([^"]+)"$} $line -> value]} {
+            set name $value
+        } elseif {$name ne "" && [regexp {^max\s*=\s*([-+0-9.eE]+)$} $line -> value]} {
+            dict set maxima $name $value
+        }
+    }
+    return $maxima
+}
+
+# Ratings table from the stress figures
+proc ratings_table {spec limits} {
+    global ratings
+    set maxima [row_maxima $limits]
+    set lines [list "| device | quantity | rating | worst peak, every corner and mode | where | margin |"]
+    lappend lines "|---|---|---|---|---|---|"
+    foreach item $ratings {
+        lassign $item figure device quantity row
+        if {![dict exists $maxima $row]} {error "the limits file has no max of $row"}
+        set rating [dict get $maxima $row]
+        lassign [extremes [figure_runs $spec pa $figure]] low high
+        lassign $high peak where
+        lappend lines "| $device | $quantity | $rating V | [number $peak] V | $where | [number [expr {$rating - $peak}]] V |"
+    }
+    return [join $lines \n]
+}
+
+# Replace the text between a block's markers
+proc fill_block {text block content} {
+    set begin "<!-- $block: generated by doc/datasheet.tcl, begin -->"
+    set end "<!-- $block: end -->"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {error "no $block markers in the datasheet"}
+    set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
+    set tail [string range $text $last end]
+    return "$head\n$content\n$tail"
+}
+
+if {[info exists datasheet_library]} return
+
+# Main
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh doc/datasheet.tcl build/signoff/hinge_e/spec signoff/hinge_e.limits.toml doc/datasheet.md"
+    exit 2
+}
+lassign $argv spec limits datasheet
+if {[catch {
+    puts "datasheet: reading runs in $spec"
+    set text [read_text $datasheet]
+    set text [fill_block $text characteristics [characteristics_table $spec]]
+    set text [fill_block $text ratings [ratings_table $spec $limits]]
+    write_text $datasheet $text
+} message]} {
+    puts stderr "datasheet: error: $message"
+    exit 1
+}
+puts "datasheet: wrote the characteristics and ratings of $datasheet"

@@ -1,0 +1,25 @@
+# rows of a limits file, for the datasheet's ratings
+[[spec]]
+name = "vgs_lv"
+figure = "pa.vgs_lv_v"
+max = 1.5   # thin oxide
+
+[[spec]]
+name = "vgd_lv"
+figure = "pa.vgd_lv_v"
+max = 1.5
+
+[[spec]]
+name = "pout"
+figure = "pa.pout_dbm"
+min = 9
+
+[[spec]]
+name = "vgs_hv"
+figure = "pa.vgs_hv_v"
+max = 3.3
+
+[[spec]]
+name = "vgd_hv"
+figure = "pa.vgd_hv_v"
+max = 3.3
