@@ -115,3 +115,11 @@ case "RTL that does not compile fails" {
     write_text $source [string map {endmodule {}} [read_text $source]]
     expect_failure [run tclsh [file join $project benches logic.tcl] [file join $project run]] {iverilog failed}
 }
+
+case "the d_cosim wrapper compiles" {
+    set folder [scratch cosim]
+    set result [run iverilog -g2012 -Wall -o [file join $folder pa_ctrl_cosim] \
+        [file join $root rtl pa_ctrl.sv] [file join $root rtl pa_ctrl_cosim.sv]]
+    expect_success $result
+    if {[dict get $result errors] ne ""} {error "iverilog warned: [dict get $result errors]"}
+}
