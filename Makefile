@@ -73,3 +73,11 @@ layout-plots: layout
 
 clean:
 	rm -rf build
+
+# power-control logic in Icarus, and through the stock OpenROAD flow
+.PHONY: logic flow
+logic:
+	signoff sim signoff/hinge_e.toml logic --corner tt --samples 0
+
+flow:
+	signoff sim signoff/hinge_e.toml flow --corner tt --samples 0
