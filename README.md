@@ -110,6 +110,93 @@ are in `doc/plots/pa_waveforms_tt.png`, made from the sign-off run by `make plot
 (`doc/plots/plot_pa.tcl`, with gnuplot), and the layouts are in `doc/plots/pa_cascode.png` and
 `doc/plots/pa_bias.png`.
 
+## Power control
+
+`pa_ctrl` (`rtl/pa_ctrl.sv`) drives EN and the bias code PC of `pa_bias`. It runs from the
+chip's 16 MHz system clock on the 1.2 V logic supply, and EN and PC come straight from its
+registers, so no glitch reaches the analog pins. When EN_REQ rises, EN rises on the next
+clock, and PC then steps one code per tick up to PC_SET. A change of PC_SET while enabled is
+followed the same way. When EN_REQ falls, PC steps down to 0 one code per tick, and EN falls
+one tick after PC reaches 0. A new request during the ramp down turns the ramp around
+without dropping EN.
+
+A tick is 32 clock cycles (2.0 us), and every change of EN or PC starts a new one, so VG is
+given at least 2.0 us after EN rises and after each code step. That covers the 2000 ns
+bound of the `vg_settle` row, against 836 to 1369 ns measured over the corners in the
+sign-off run of 2026-12-23 (extracted pa_bias). If you clock pa_ctrl at another frequency,
+set its parameter TICK_CYCLES to at least 2.0 us of cycles (64 at 32 MHz).
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | 16 MHz system clock |
+| RST_N | in | reset, asserted low asynchronously and released through a two-register synchroniser |
+| EN_REQ | in | power request, from a register clocked by CLK |
+| PC_SET[3:0] | in | requested code, from a register clocked by CLK |
+| EN | out | bias enable, registered |
+| PC[3:0] | out | bias code, registered |
+
+EN_REQ and PC_SET are sampled without a synchroniser, so they must come from CLK's own
+domain. RST_N low clears EN and PC at once, without a ramp down, and pa_bias then pulls VG
+to 0 V as it does with EN low.
+
+| sequence | clock cycles | time at 16 MHz |
+|---|---|---|
+| EN_REQ rises to EN high | 1 | 62.5 ns |
+| EN high to the first code | 32 | 2.0 us |
+| EN_REQ rises to code 15 | 481 | 30.06 us |
+| EN_REQ falls at code 15 to EN low | 481 | 30.06 us |
+
+A ramp from 0 to 15 and back therefore takes about 60 us. The ramp times are those printed
+by the testbench below.
+
+### Logic bench
+
+`make logic` runs the `logic` bench (`benches/logic.tcl`), which compiles the RTL with
+`iverilog -g2012` and runs two benches in Icarus. `rtl/pa_ctrl_tb.sv` models VG as settling
+2000 ns after every change of EN or PC, and compares EN and PC every cycle with a reference
+model of the ramp. It counts a failure whenever PC moves with EN low or before VG has
+settled, moves by more than one code, misses PC_SET, or is not 0 when EN falls. It runs a
+ramp up, changes of PC_SET, a release, a new request during the ramp down, a reset in the
+middle of a ramp and 300 random requests with a fixed seed (1223). `rtl/pa_ctrl_reset_tb.sv`
+asserts RST_N with the clock stopped and the inputs unknown, clocks it in reset and then
+releases it, and counts the output bits that are ever X or Z. It exits non-zero on any.
+
+The planted fault `tests/faults/pa_ctrl_short_wait.patch` makes each step one cycle early,
+and the `logic_bench` row must fail with it.
+
+### Flow
+
+`make flow` runs the `flow` bench (`flow/flow.tcl`). It takes pa_ctrl through the stock
+OpenROAD flow of IHP SG13G2 up to detailed routing in `build/flow` on two cores, with the
+slow and fast standard-cell corners both repaired. It then times the routed design at each
+corner alone, with its wires extracted by OpenRCX and a 5 % derate, and prints the
+violations of the last detailed-route iteration and the worst slacks. The flow's `make lvs`
+fails as installed, so the script leaves LVS out and pa_ctrl has no LVS check. It stops
+after routing and streams no GDS.
+
+| figure | value | row |
+|---|---|---|
+| detailed-route violations | 0 | `flow_violations` |
+| worst setup slack, slow (1.08 V, 125 C) | 48.33 ns | `setup_slow` |
+| worst hold slack, slow | 0.372 ns | `hold_slow` |
+| worst setup slack, fast (1.32 V, -40 C) | 49.25 ns | `setup_fast` |
+| worst hold slack, fast | 0.099 ns | `hold_fast` |
+| logic bench failures | 0 | `logic_bench` |
+| unknown output bits after reset | 0 | `logic_reset` |
+
+The flow figures are from `signoff sim signoff/hinge_e.toml flow --corner tt` of
+2026-12-23 on the routed pa_ctrl (98 cells after synthesis), and the logic figures from
+`signoff sim signoff/hinge_e.toml logic --corner tt` of the same day on the RTL. The worst
+hold slacks are removal checks of the reset, and they include the constraint's 0.1 ns of
+clock uncertainty.
+
+`rtl/pa_ctrl_cosim.sv` packs the ports into one input vector {CLK, RST_N, EN_REQ,
+PC_SET[3:0]} and one output vector {EN, PC[3:0]}, so that pa_ctrl can run inside ngspice
+through `d_cosim` (`simulation="ivlng"`). List the bits in the instance's brackets in that
+order, most significant first. A scratch deck in ngspice 45 (2026-12-23, PC_SET at 12) put EN
+one clock after the request, code 1 at 2.0 us and code 8 at 16.0 us after EN, as the
+testbench does. That deck is not kept, and no bench runs pa_ctrl with the amplifier.
+
 ## Getting started
 
 You need the tools of this machine (ngspice 45, xschem, tclsh with tcllib, Python 3) and the
