@@ -19,6 +19,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
+# Keep pins on the north and south edges
+# On the east and west edges a Metal3 pin can land beside the via stack where a Metal1 rail
+# meets the ring, which leaves a spacing violation that detailed routing clears only slowly.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # Clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

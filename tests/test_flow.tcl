@@ -121,3 +121,8 @@ case "a report in other time units fails" {
 case "too few arguments fail" {
     expect_failure [run tclsh $reader [file join $cases flow_route.log]] {usage}
 }
+
+case "a missing stock flow fails" {
+    set result [run env FLOW_HOME=[file join $scratch_root nokit] tclsh [file join $root flow flow.tcl]]
+    expect_failure $result {no stock flow}
+}

@@ -168,7 +168,7 @@ and the `logic_bench` row must fail with it.
 
 `make flow` runs the `flow` bench (`flow/flow.tcl`). It takes pa_ctrl through the stock
 OpenROAD flow of IHP SG13G2 up to detailed routing in `build/flow` on two cores, with the
-slow and fast standard-cell corners both repaired. It then times the routed design at each
+slow and fast standard-cell corners both repaired. It takes about a minute. It then times the routed design at each
 corner alone, with its wires extracted by OpenRCX and a 5 % derate, and prints the
 violations of the last detailed-route iteration and the worst slacks. The flow's `make lvs`
 fails as installed, so the script leaves LVS out and pa_ctrl has no LVS check. It stops
@@ -180,7 +180,7 @@ after routing and streams no GDS.
 | worst setup slack, slow (1.08 V, 125 C) | 48.33 ns | `setup_slow` |
 | worst hold slack, slow | 0.372 ns | `hold_slow` |
 | worst setup slack, fast (1.32 V, -40 C) | 49.25 ns | `setup_fast` |
-| worst hold slack, fast | 0.099 ns | `hold_fast` |
+| worst hold slack, fast | 0.093 ns | `hold_fast` |
 | logic bench failures | 0 | `logic_bench` |
 | unknown output bits after reset | 0 | `logic_reset` |
 
