@@ -144,7 +144,7 @@ to 0 V as it does with EN low.
 | EN_REQ rises to EN high | 1 | 62.5 ns |
 | EN high to the first code | 32 | 2.0 us |
 | EN_REQ rises to code 15 | 481 | 30.06 us |
-| EN_REQ falls at code 15 to EN low | 481 | 30.06 us |
+| EN_REQ falls at code 15, held a tick or more, to EN low | 481 | 30.06 us |
 
 A ramp from 0 to 15 and back therefore takes about 60 us. The ramp times are those printed
 by the testbench below.
@@ -168,11 +168,11 @@ and the `logic_bench` row must fail with it.
 
 `make flow` runs the `flow` bench (`flow/flow.tcl`). It takes pa_ctrl through the stock
 OpenROAD flow of IHP SG13G2 up to detailed routing in `build/flow` on two cores, with the
-slow and fast standard-cell corners both repaired. It takes about a minute. It then times the routed design at each
+slow and fast standard-cell corners both repaired. It then times the routed design at each
 corner alone, with its wires extracted by OpenRCX and a 5 % derate, and prints the
-violations of the last detailed-route iteration and the worst slacks. The flow's `make lvs`
-fails as installed, so the script leaves LVS out and pa_ctrl has no LVS check. It stops
-after routing and streams no GDS.
+violations of the last detailed-route iteration and the worst slacks. The whole bench takes
+about a minute. The flow's `make lvs` fails as installed, so the script leaves LVS out and
+pa_ctrl has no LVS check. It stops after routing and streams no GDS.
 
 | figure | value | row |
 |---|---|---|
@@ -186,9 +186,10 @@ after routing and streams no GDS.
 
 The flow figures are from `signoff sim signoff/hinge_e.toml flow --corner tt` of
 2026-12-23 on the routed pa_ctrl (98 cells after synthesis), and the logic figures from
-`signoff sim signoff/hinge_e.toml logic --corner tt` of the same day on the RTL. The worst
-hold slacks are removal checks of the reset, and they include the constraint's 0.1 ns of
-clock uncertainty.
+`signoff sim signoff/hinge_e.toml logic --corner tt` of the same day on the RTL. Both hold
+figures include the constraint's 0.1 ns of clock uncertainty. The worst hold path at the
+fast corner is the removal check of the tick counter's reset, and at the slow corner a
+register-to-register path of the same counter.
 
 `rtl/pa_ctrl_cosim.sv` packs the ports into one input vector {CLK, RST_N, EN_REQ,
 PC_SET[3:0]} and one output vector {EN, PC[3:0]}, so that pa_ctrl can run inside ngspice
