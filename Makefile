@@ -73,3 +73,15 @@ layout-plots: layout
 
 clean:
 	rm -rf build
+
+# Verilog-A model of the output stage
+.PHONY: model
+model: build/model/pa_switch.osdi
+
+build/model/pa_switch.osdi: model/pa_switch.va
+	@mkdir -p build/model
+	@echo "compiling pa_switch"
+	openvaf $< -o $@
+
+# The model bench loads the compiled model.
+signoff: model

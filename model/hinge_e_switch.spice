@@ -1,0 +1,17 @@
+* hinge-e top level with the pa_switch model in place of pa_cascode
+.include pa_switch_fit.spice
+
+.subckt hinge_e RFIN RFOUT VDD VDDD VDDIO IREF EN PC[3] PC[2] PC[1] PC[0] VSS
+
+* input match and tapered driver
+xdrv RFIN gsw EN VDDD VSS pa_driver
+
+* switch and cascode, modelled
+nswitch d gsw vg VSS pa_switch_fit
+
+* cascode-gate bias
+xbias IREF vg EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS pa_bias
+
+* choke, resonator, match and trap
+xload d RFOUT VDD VSS pa_load
+.ends hinge_e

@@ -1,0 +1,28 @@
+model switch: pa_switch with known parameters
+.model sw pa_switch beta1=2 vt1=0.4 beta2=0.5 vt2=0.6 ksat=0.05 vtsat=0.9 asat=1 cinf=0.4p cj=2p vc=1 cgate=1.5p vsoft=0.01
+
+* switch on, 0.1 V and 3 V on the drain
+vgon gon 0 1.2
+vvg vg 0 1.8
+vdlin dlin 0 0.1
+nlin dlin gon vg 0 sw
+vdsat dsat 0 3
+nsat dsat gon vg 0 sw
+
+* switch off, drain ramped to 2 V
+vgoff goff 0 0
+vramp dramp 0 pwl(0 0 0.1n 0 1.1n 2)
+noff dramp goff vg 0 sw
+
+.control
+pre_osdi @OSDI@
+set wr_singlescale
+set wr_vecnames
+op
+let ilin = -i(vdlin)
+let isat = -i(vdsat)
+print ilin isat
+tran 1p 1.2n 0 1p
+wrdata charge.txt v(dramp) i(vramp)
+.endc
+.end
