@@ -85,3 +85,8 @@ build/model/pa_switch.osdi: model/pa_switch.va
 
 # The model bench loads the compiled model.
 signoff: model
+
+# records of the model at tt, outside CI
+.PHONY: records
+records: netlists layout model
+	tclsh model/records.tcl

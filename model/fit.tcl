@@ -5,6 +5,7 @@ set model_dir [file dirname [file normalize [info script]]]
 
 # Run one ngspice deck in its folder and stop on any error
 proc run_deck {folder deck} {
+    set folder [file normalize $folder]
     set log [file join $folder [file rootname $deck].log]
     set here [pwd]
     cd $folder
@@ -74,6 +75,8 @@ proc fit_switch {folder vdd} {
     lassign [fit_conductance $vgs $rons2] beta2 vt2 rms2
     lassign [read_columns [file join $folder isat.txt] {v(vgsat) isat}] sat_vgs currents
     set isat [fit_isat $sat_vgs $currents]
+    lassign [read_columns [file join $folder isat1.txt] {v(g1sat) isat1}] sat_gates currents1
+    set isat1 [fit_isat $sat_gates $currents1]
 
     # drain charge with the switch off, and gate charge
     set channel [open [file join $folder fit_point.spice] w]
@@ -93,6 +96,7 @@ proc fit_switch {folder vdd} {
     set parameters [dict create beta1 $beta1 vt1 $vt1 beta2 $beta2 vt2 $vt2]
     set card [list beta1=$beta1 vt1=$vt1 beta2=$beta2 vt2=$vt2]
     foreach name {ksat vtsat asat} {lappend card $name=[dict get $isat $name]}
+    foreach name {ksat vtsat asat} {lappend card [string map {sat 1sat} $name]=[dict get $isat1 $name]}
     foreach name {cinf cj vc} {lappend card $name=[dict get $charge $name]}
     lappend card cgate=$cgate
     set channel [open [file join $folder pa_switch_fit.spice] w]
@@ -108,6 +112,8 @@ proc fit_switch {folder vdd} {
         ron_fit_rms_ohm [expr {hypot($rms1, $rms2)}] \
         isat_ma [expr {1e3 * [isat_of $isat $vg]}] \
         isat_fit_rms_ma [expr {1e3 * [dict get $isat rms_a]}] \
+        m1_isat_ma [expr {1e3 * [isat_of $isat1 $vdd]}] \
+        m1_isat_fit_rms_ma [expr {1e3 * [dict get $isat1 rms_a]}] \
         cdrain_pf [expr {1e12 * ([dict get $charge cinf] + [dict get $charge cj] / (1.0 + $vdd / [dict get $charge vc]))}] \
         qdrain_fit_rms_fc [expr {1e15 * [dict get $charge rms_c]}] \
         cgate_pf [expr {1e12 * $cgate}]]

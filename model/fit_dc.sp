@@ -14,6 +14,12 @@ vvgsat vgsat 0 1.8
 vdsat dsat 0 {2*vdd}
 xsat dsat gsat vgsat 0 pa_cascode
 
+* M1's saturation current, M2's gate high enough not to limit it
+vg1sat g1sat 0 {vdd}
+vvg1sat vg1sat 0 3.0
+vd1sat d1sat 0 {2*vdd}
+x1sat d1sat g1sat vg1sat 0 pa_cascode
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -30,5 +36,10 @@ wrdata ron.txt v(vg) v(gate) ron1 ron2
 dc vvgsat 0.9 2.2 0.05
 let isat = -i(vdsat)
 wrdata isat.txt v(vgsat) isat
+
+* M1's saturation current over its gate voltage
+dc vg1sat 0.5 1.3 0.05
+let isat1 = -i(vd1sat)
+wrdata isat1.txt v(g1sat) isat1
 .endc
 .end

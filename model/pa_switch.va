@@ -11,6 +11,10 @@ module pa_switch(D, G, VG, VSS);
     // M2, held at VG
     parameter real beta2 = 0.1 from (0:inf);      // S/V
     parameter real vt2 = 0.6;                     // V
+    // current limit of M1 while its gate swings, k1sat (G - vt1sat)^a1sat
+    parameter real k1sat = 1.0 from (0:inf);      // A/V^a1sat
+    parameter real vt1sat = 0.4;                  // V
+    parameter real a1sat = 1.5 from [1:2];
     // current limit of M2 at low VG, ksat (VG - vtsat)^asat
     parameter real ksat = 0.1 from (0:inf);       // A/V^asat
     parameter real vtsat = 0.6;                   // V
@@ -25,7 +29,7 @@ module pa_switch(D, G, VG, VSS);
     // width of the smooth turn-on
     parameter real vsoft = 0.05 from (0:inf);     // V
 
-    real vgs1, vgs2, ov1, ov2, ovsat, g1, g2, gon, isat, vds, qd;
+    real vgs1, vgs2, ov1, ov2, ov1sat, ovsat, g1, g2, gon, isat1, isat2, isat, vds, qd;
 
     analog function real softplus;
         input x, width;
@@ -46,6 +50,7 @@ module pa_switch(D, G, VG, VSS);
         // overdrive of each device, smooth through its turn-on
         ov1 = softplus(vgs1 - vt1, vsoft);
         ov2 = softplus(vgs2 - vt2, vsoft);
+        ov1sat = softplus(vgs1 - vt1sat, vsoft);
         ovsat = softplus(vgs2 - vtsat, vsoft);
 
         // series on-conductance of the pair
@@ -53,8 +58,10 @@ module pa_switch(D, G, VG, VSS);
         g2 = beta2 * ov2;
         gon = g1 * g2 / (g1 + g2 + 1e-30) + 1e-12;
 
-        // channel current, limited to M2's saturation current
-        isat = ksat * pow(ovsat, asat) + 1e-9;
+        // channel current, limited by the lesser of the two saturation currents
+        isat1 = k1sat * pow(ov1sat, a1sat) + 1e-9;
+        isat2 = ksat * pow(ovsat, asat) + 1e-9;
+        isat = isat1 * isat2 / sqrt(isat1 * isat1 + isat2 * isat2);
         I(D, VSS) <+ isat * tanh(vds * gon / isat);
 
         // drain charge: mid and the junctions fill below vc, then a fixed part

@@ -155,12 +155,12 @@ case "pa_switch gives its on-current, current limit and drain charge" {
     fill_case model_switch.sp [file join $folder model_switch.sp] [list @OSDI@ $osdi]
     set values [figures [ngspice_run $folder model_switch.sp]]
 
-    # on-resistance 1/1.6 + 1/0.6 ohm at 0.1 V, and 0.05 A/V * 0.9 V at 3 V
+    # on-resistance 1/1.6 + 1/0.6 ohm, limits of 81 mA (M1) and 45 mA (M2)
     set gon [expr {1.0 / (1.0 / 1.6 + 1.0 / 0.6)}]
-    set isat 0.045
+    set isat [expr {0.081 * 0.045 / hypot(0.081, 0.045)}]
     expect_near $values ilin [expr {$isat * tanh(0.1 * $gon / $isat)}] 1e-5
     expect_near $values isat [expr {$isat * tanh(3.0 * $gon / $isat)}] 1e-5
-    if {[dict get $values isat] > 0.0451} {error "the current limit did not hold"}
+    if {[dict get $values isat] > 0.0394} {error "the current limit did not hold"}
 
     lassign [read_columns [file join $folder charge.txt] {time v(dramp) i(vramp)}] times voltages currents
     lassign [charge_at $voltages [source_charge $times $currents] {1.0 2.0}] q1 q2

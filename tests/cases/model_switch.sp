@@ -1,5 +1,5 @@
 model switch: pa_switch with known parameters
-.model sw pa_switch beta1=2 vt1=0.4 beta2=0.5 vt2=0.6 ksat=0.05 vtsat=0.9 asat=1 cinf=0.4p cj=2p vc=1 cgate=1.5p vsoft=0.01
+.model sw pa_switch beta1=2 vt1=0.4 beta2=0.5 vt2=0.6 k1sat=0.09 vt1sat=0.3 a1sat=1 ksat=0.05 vtsat=0.9 asat=1 cinf=0.4p cj=2p vc=1 cgate=1.5p vsoft=0.01
 
 * switch on, 0.1 V and 3 V on the drain
 vgon gon 0 1.2
