@@ -38,6 +38,7 @@ if {[catch {
     if {![info exists env(SIGNOFF_DIR)] || ![file isdirectory $env(SIGNOFF_DIR)]} {error "SIGNOFF_DIR is not a folder"}
     if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {error "SIGNOFF_VDD is not a number"}
     if {![file isfile $osdi]} {error "$osdi is missing (make model)"}
+    if {[file mtime $osdi] < [file mtime [file join $model_dir pa_switch.va]]} {error "$osdi is older than pa_switch.va (make model)"}
     set folder $env(SIGNOFF_DIR)
 
     # fit at this corner

@@ -28,6 +28,7 @@ if {[catch {
     }
     if {![file isdirectory $env(SIGNOFF_DIR)]} {error "SIGNOFF_DIR is not a folder"}
     if {![file isfile $osdi]} {error "$osdi is missing (make model)"}
+    if {[file mtime $osdi] < [file mtime [file join $model_dir pa_switch.va]]} {error "$osdi is older than pa_switch.va (make model)"}
     set folder $env(SIGNOFF_DIR)
     set vdd [setting SIGNOFF_VDD {}]
     set pin_dbm [setting SIGNOFF_PIN_DBM 0]
