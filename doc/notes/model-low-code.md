@@ -29,3 +29,11 @@ The charge that `mid` takes can't be gated by the switch's state inside a two-te
 charge without creating energy (see the note on the switch model's turn-on). A model with an inner node for
 `mid`, charged from the drain through M2 and discharged through M1, would carry it, at the
 cost of a second switch inside pa_switch. It was not tried in this first cut.
+
+## Codes 0 and 1
+
+At code 0 VG is pulled to VSS, so the model's switch conducts nothing, and pa_switch has no
+capacitance from the gate to the drain. The code record (`make records`, 2026-12-23, tt)
+therefore reads -257 dBm at code 0, where the transistors pass whatever the gate couples to
+the drain, and -16.3 dBm at code 1 (VG 0.77 V). These two rows describe the model, not the
+amplifier, and no comparison with the transistors was run at those codes.
