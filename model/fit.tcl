@@ -83,11 +83,12 @@ proc fit_switch {folder vdd} {
     puts $channel ".param vg_fit=$vg"
     close $channel
     run_deck $folder fit_tran.sp
-    lassign [read_columns [file join $folder charge.txt] {time v(d) i(vdramp) i(vgramp)}] times drains drain_currents gate_currents
-    set levels {}
-    for {set i 1} {$i <= 44} {incr i} {lappend levels [expr {0.1 * $i}]}
-    set charges [charge_at $drains [source_charge $times $drain_currents] $levels]
-    set charge [fit_charge $levels $charges]
+    lassign [read_columns [file join $folder charge.txt] {time v(d) i(vdramp) v(xoff.mid) i(vgramp)}] \
+        times drains drain_currents mids gate_currents
+    set drain_charges [source_charge $times $drain_currents]
+    set levels {3.0 3.2 3.4 3.6 3.8 4.0 4.2 4.4}
+    set charge [fit_mid_charge $levels [charge_at $drains $drain_charges $levels] [charge_at $drains $mids $levels]]
+    lassign [charge_at $drains $drain_charges [list [expr {$vdd - 0.1}] [expr {$vdd + 0.1}]]] below above
     set gate_charge [lindex [source_charge $times $gate_currents] end]
     if {!($gate_charge > 0)} {error "the gate ramp delivered no charge"}
     set cgate [expr {$gate_charge / $vdd}]
@@ -97,7 +98,7 @@ proc fit_switch {folder vdd} {
     set card [list beta1=$beta1 vt1=$vt1 beta2=$beta2 vt2=$vt2]
     foreach name {ksat vtsat asat} {lappend card $name=[dict get $isat $name]}
     foreach name {ksat vtsat asat} {lappend card [string map {sat 1sat} $name]=[dict get $isat1 $name]}
-    foreach name {cinf cj vc} {lappend card $name=[dict get $charge $name]}
+    foreach name {cd cm} {lappend card $name=[dict get $charge $name]}
     lappend card cgate=$cgate
     set channel [open [file join $folder pa_switch_fit.spice] w]
     puts $channel "* pa_switch fitted to pa_cascode at corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : {?}}]"
@@ -114,7 +115,9 @@ proc fit_switch {folder vdd} {
         isat_fit_rms_ma [expr {1e3 * [dict get $isat rms_a]}] \
         m1_isat_ma [expr {1e3 * [isat_of $isat1 $vdd]}] \
         m1_isat_fit_rms_ma [expr {1e3 * [dict get $isat1 rms_a]}] \
-        cdrain_pf [expr {1e12 * ([dict get $charge cinf] + [dict get $charge cj] / (1.0 + $vdd / [dict get $charge vc]))}] \
+        cdrain_pf [expr {1e12 * ($above - $below) / 0.2}] \
+        cd_pf [expr {1e12 * [dict get $charge cd]}] \
+        cmid_pf [expr {1e12 * [dict get $charge cm]}] \
         qdrain_fit_rms_fc [expr {1e15 * [dict get $charge rms_c]}] \
         cgate_pf [expr {1e12 * $cgate}]]
     foreach name [dict keys $figures] {check_finite $name [dict get $figures $name]}

@@ -20,6 +20,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 0.8n 0 1p
-wrdata charge.txt v(d) i(vdramp) v(gon) i(vgramp)
+wrdata charge.txt v(d) i(vdramp) v(xoff.mid) v(gon) i(vgramp)
 .endc
 .end

@@ -68,27 +68,6 @@ proc fit_line {xs ys} {
     return [list $slope $intercept]
 }
 
-# Least squares y = a u + b w, returning a, b and the squared residue
-proc fit_pair {us ws ys} {
-    set suu 0.0; set sww 0.0; set suw 0.0; set suy 0.0; set swy 0.0
-    foreach u $us w $ws y $ys {
-        set suu [expr {$suu + $u * $u}]
-        set sww [expr {$sww + $w * $w}]
-        set suw [expr {$suw + $u * $w}]
-        set suy [expr {$suy + $u * $y}]
-        set swy [expr {$swy + $w * $y}]
-    }
-    set determinant [expr {$suu * $sww - $suw * $suw}]
-    if {abs($determinant) <= 1e-12 * $suu * $sww} {return {}}
-    set a [expr {($suy * $sww - $swy * $suw) / $determinant}]
-    set b [expr {($swy * $suu - $suy * $suw) / $determinant}]
-    set residue 0.0
-    foreach u $us w $ws y $ys {
-        set residue [expr {$residue + ($a * $u + $b * $w - $y) ** 2}]
-    }
-    return [list $a $b $residue]
-}
-
 # Fit one device's on-conductance, 1/ron = beta (vgate - vt)
 proc fit_conductance {gates rons} {
     check_finite "on-resistance" $rons
@@ -190,30 +169,24 @@ proc charge_at {voltages charges levels} {
     return $result
 }
 
-# Fit Q = cinf v + cj vc tanh(v/vc)
-proc fit_charge {voltages charges} {
+# Split the drain charge between the drain and mid
+# Above the plateau of mid, Q = cd v + cm vmid, and vmid = p v + q, so a line
+# Q = a v + b through the same points gives cm = b / q and cd = a - cm p.
+proc fit_mid_charge {voltages charges mids} {
     check_finite "drain charge" $charges
-    if {[llength $voltages] < 4} {error "the charge fit needs four or more points"}
-    set best {}
-    for {set i 0} {$i < 400} {incr i} {
-        set vc [expr {0.02 * 1.02 ** $i}]
-        set us $voltages
-        set ws [lmap v $voltages {expr {$vc * tanh($v / $vc)}}]
-        set fit [fit_pair $us $ws $charges]
-        if {$fit eq ""} continue
-        lassign $fit cinf cj residue
-        if {$cinf < 0 || $cj < 0} continue
-        if {$best eq "" || $residue < [lindex $best 3]} {set best [list $cinf $cj $vc $residue]}
+    check_finite "mid voltage" $mids
+    if {[llength $voltages] < 3} {error "the charge split needs three or more points"}
+    lassign [fit_line $voltages $charges] a b
+    lassign [fit_line $voltages $mids] p q
+    if {!($q > 0)} {error "mid holds no charge above its plateau"}
+    set cm [expr {$b / $q}]
+    set cd [expr {$a - $cm * $p}]
+    if {!($cm > 0) || !($cd > 0)} {error [format "the charge split gives cd %.3g F and cm %.3g F" $cd $cm]}
+    set residue 0.0
+    foreach v $voltages charge $charges mid $mids {
+        set residue [expr {$residue + ($cd * $v + $cm * $mid - $charge) ** 2}]
     }
-    if {$best eq ""} {error "no positive charge fit"}
-    lassign $best cinf cj vc residue
-    return [dict create cinf $cinf cj $cj vc $vc rms_c [expr {sqrt($residue / [llength $charges])}]]
-}
-
-proc charge_of {parameters voltage} {
-    dict with parameters {
-        return [expr {$cinf * $voltage + $cj * $vc * tanh($voltage / $vc)}]
-    }
+    return [dict create cd $cd cm $cm rms_c [expr {sqrt($residue / [llength $charges])}]]
 }
 
 # Fundamental amplitude over a window

@@ -4,32 +4,29 @@
 module pa_switch(D, G, VG, VSS);
     inout D, G, VG, VSS;
     electrical D, G, VG, VSS;
+    electrical mid;
 
-    // M1, driven from G (which swings to the driver's supply)
+    // M1, from mid to VSS, driven from G (which swings to the driver's supply)
     parameter real beta1 = 0.1 from (0:inf);      // on-conductance per volt of overdrive, S/V
     parameter real vt1 = 0.4;                     // turn-on voltage, V
-    // M2, held at VG
-    parameter real beta2 = 0.1 from (0:inf);      // S/V
-    parameter real vt2 = 0.6;                     // V
-    // current limit of M1 while its gate swings, k1sat (G - vt1sat)^a1sat
-    parameter real k1sat = 1.0 from (0:inf);      // A/V^a1sat
+    parameter real k1sat = 1.0 from (0:inf);      // saturation current k1sat (G - vt1sat)^a1sat, A
     parameter real vt1sat = 0.4;                  // V
     parameter real a1sat = 1.5 from [1:2];
-    // current limit of M2 at low VG, ksat (VG - vtsat)^asat
-    parameter real ksat = 0.1 from (0:inf);       // A/V^asat
+    // M2, from D to mid, held at VG
+    parameter real beta2 = 0.1 from (0:inf);      // S/V
+    parameter real vt2 = 0.6;                     // V
+    parameter real ksat = 0.1 from (0:inf);       // saturation current ksat (VG - vtsat)^asat, A
     parameter real vtsat = 0.6;                   // V
     parameter real asat = 1.5 from [1:2];
-    // drain charge with the switch off, mid's share included,
-    // cinf v + cj vc tanh(v / vc)
-    parameter real cinf = 1e-12 from [0:inf);     // F
-    parameter real cj = 1e-12 from [0:inf);       // F
-    parameter real vc = 1.0 from (0:inf);         // V
+    // charge: the drain's own, and what mid takes through M2 with the switch off
+    parameter real cd = 0.4e-12 from [0:inf);     // F
+    parameter real cm = 2e-12 from [0:inf);       // F
     // gate charge seen by the driver
     parameter real cgate = 1e-12 from [0:inf);    // F
     // width of the smooth turn-on
     parameter real vsoft = 0.05 from (0:inf);     // V
 
-    real vgs1, vgs2, ov1, ov2, ov1sat, ovsat, g1, g2, gon, isat1, isat2, isat, vds, qd;
+    real vd, vm, vlow, vgs1, vgs2, g1, g2, isat1, isat2;
 
     analog function real softplus;
         input x, width;
@@ -43,32 +40,27 @@ module pa_switch(D, G, VG, VSS);
     endfunction
 
     analog begin
+        vd = V(D, VSS);
+        vm = V(mid, VSS);
         vgs1 = V(G, VSS);
-        vgs2 = V(VG, VSS);
-        vds = V(D, VSS);
 
-        // overdrive of each device, smooth through its turn-on
-        ov1 = softplus(vgs1 - vt1, vsoft);
-        ov2 = softplus(vgs2 - vt2, vsoft);
-        ov1sat = softplus(vgs1 - vt1sat, vsoft);
-        ovsat = softplus(vgs2 - vtsat, vsoft);
+        // M2's source is the lower of D and mid, so it conducts both ways
+        vlow = 0.5 * (vd + vm - sqrt((vd - vm) * (vd - vm) + 1e-4));
+        vgs2 = V(VG, VSS) - vlow;
 
-        // series on-conductance of the pair
-        g1 = beta1 * ov1;
-        g2 = beta2 * ov2;
-        gon = g1 * g2 / (g1 + g2 + 1e-30) + 1e-12;
+        // M1: on-conductance, limited to its saturation current
+        g1 = beta1 * softplus(vgs1 - vt1, vsoft) + 1e-12;
+        isat1 = k1sat * pow(softplus(vgs1 - vt1sat, vsoft), a1sat) + 1e-9;
+        I(mid, VSS) <+ isat1 * tanh(vm * g1 / isat1);
 
-        // channel current, limited by the lesser of the two saturation currents
-        isat1 = k1sat * pow(ov1sat, a1sat) + 1e-9;
-        isat2 = ksat * pow(ovsat, asat) + 1e-9;
-        isat = isat1 * isat2 / sqrt(isat1 * isat1 + isat2 * isat2);
-        I(D, VSS) <+ isat * tanh(vds * gon / isat);
+        // M2: on-conductance, limited to its saturation current
+        g2 = beta2 * softplus(vgs2 - vt2, vsoft) + 1e-12;
+        isat2 = ksat * pow(softplus(vgs2 - vtsat, vsoft), asat) + 1e-9;
+        I(D, mid) <+ isat2 * tanh((vd - vm) * g2 / isat2);
 
-        // drain charge: mid and the junctions fill below vc, then a fixed part
-        qd = cinf * vds + cj * vc * tanh(vds / vc);
-        I(D, VSS) <+ ddt(qd);
-
-        // gate charge
+        // charge of the drain, of mid and of the gate
+        I(D, VSS) <+ ddt(cd * vd);
+        I(mid, VSS) <+ ddt(cm * vm);
         I(G, VSS) <+ ddt(cgate * vgs1);
     end
 endmodule

@@ -87,15 +87,18 @@ case "charge of a garbled or backward time fails" {
     expect_error {charge_at {0 1 2} {0 1 2} {3.0}} {never reaches}
 }
 
-case "drain charge 0.4 pF v + 2 pF tanh(v) is recovered" {
-    set levels {}
-    for {set i 1} {$i <= 40} {incr i} {lappend levels [expr {0.1 * $i}]}
-    set charges [lmap v $levels {expr {0.4e-12 * $v + 2e-12 * tanh($v)}}]
-    set charge [fit_charge $levels $charges]
-    expect_close cinf [dict get $charge cinf] 0.4e-12 0.01e-12
-    expect_close cj [dict get $charge cj] 2e-12 0.04e-12
-    expect_close vc [dict get $charge vc] 1.0 0.02
-    expect_close "charge at 1.2 V" [charge_of $charge 1.2] [expr {0.48e-12 + 2e-12 * tanh(1.2)}] 1e-15
+case "drain charge 0.4 pF v + 2 pF vmid, vmid = 0.1 v + 1.2, splits into 0.4 pF and 2 pF" {
+    set levels {3.0 3.5 4.0 4.5}
+    set mids [lmap v $levels {expr {0.1 * $v + 1.2}}]
+    set charges [lmap v $levels mid $mids {expr {0.4e-12 * $v + 2e-12 * $mid}}]
+    set charge [fit_mid_charge $levels $charges $mids]
+    expect_close cd [dict get $charge cd] 0.4e-12 1e-16
+    expect_close cm [dict get $charge cm] 2e-12 1e-16
+}
+
+case "a mid that holds no charge, or a garbled one, fails the split" {
+    expect_error {fit_mid_charge {3.0 3.5 4.0} {1e-12 1.2e-12 1.4e-12} {0 0 0}} {no charge}
+    expect_error {fit_mid_charge {3.0 3.5 4.0} {1e-12 1.2e-12 1.4e-12} {1 x 1}} {not a finite}
 }
 
 # Output power and the error
@@ -147,7 +150,22 @@ case "the error is absolute, and the signed error is the model's excess, in both
 }
 
 # The compiled model
-case "pa_switch gives its on-current, current limit and drain charge" {
+# Current of the pair in model_switch.sp, G at 1.2 V and VG at 1.8 V, found by bisection on mid
+proc pair_current {vd} {
+    set low 0.0
+    set high $vd
+    for {set i 0} {$i < 60} {incr i} {
+        set vm [expr {0.5 * ($low + $high)}]
+        set i1 [expr {0.9 * tanh($vm * 1.6 / 0.9)}]
+        set g2 [expr {0.5 * (1.8 - $vm - 0.6)}]
+        set isat2 [expr {0.05 * (1.8 - $vm - 0.9)}]
+        set i2 [expr {$isat2 * tanh(($vd - $vm) * $g2 / $isat2)}]
+        if {$i1 > $i2} {set high $vm} else {set low $vm}
+    }
+    return $i1
+}
+
+case "pa_switch gives its on-current, current limit and the charge of the drain and of mid" {
     set folder [scratch model_switch]
     set osdi [file join $folder pa_switch.osdi]
     set result [run openvaf [file join $root model pa_switch.va] -o $osdi]
@@ -155,17 +173,18 @@ case "pa_switch gives its on-current, current limit and drain charge" {
     fill_case model_switch.sp [file join $folder model_switch.sp] [list @OSDI@ $osdi]
     set values [figures [ngspice_run $folder model_switch.sp]]
 
-    # on-resistance 1/1.6 + 1/0.6 ohm, limits of 81 mA (M1) and 45 mA (M2)
-    set gon [expr {1.0 / (1.0 / 1.6 + 1.0 / 0.6)}]
-    set isat [expr {0.081 * 0.045 / hypot(0.081, 0.045)}]
-    expect_near $values ilin [expr {$isat * tanh(0.1 * $gon / $isat)}] 1e-5
-    expect_near $values isat [expr {$isat * tanh(3.0 * $gon / $isat)}] 1e-5
-    if {[dict get $values isat] > 0.0394} {error "the current limit did not hold"}
+    # 0.1 V and 3 V across the pair, from the model's equations
+    expect_near $values ilin [pair_current 0.1] 2e-5
+    expect_near $values isat [pair_current 3.0] 2e-5
+    if {[dict get $values isat] > 0.045} {error "the current limit did not hold"}
 
-    lassign [read_columns [file join $folder charge.txt] {time v(dramp) i(vramp)}] times voltages currents
-    lassign [charge_at $voltages [source_charge $times $currents] {1.0 2.0}] q1 q2
-    expect_close "charge at 1 V" $q1 [expr {0.4e-12 + 2e-12 * tanh(1.0)}] 5e-15
-    expect_close "charge at 2 V" $q2 [expr {0.8e-12 + 2e-12 * tanh(2.0)}] 5e-15
+    # drain alone with VG at 0 V, drain and mid with VG at 5 V
+    foreach {file vcolumn icolumn cap} {charge_off.txt v(dramp) i(vramp) 0.4e-12 charge_on.txt v(dramp2) vramp_i 2.4e-12} {
+        lassign [read_columns [file join $folder $file] [list time $vcolumn $icolumn]] times voltages currents
+        lassign [charge_at $voltages [source_charge $times $currents] {1.0 2.0}] q1 q2
+        expect_close "charge at 1 V in $file" $q1 $cap 1e-14
+        expect_close "charge at 2 V in $file" $q2 [expr {2 * $cap}] 2e-14
+    }
 }
 
 # The bench's own failures
