@@ -17,10 +17,11 @@ below. The run took 5 min 16 s on one core.
 
 The 40 ns window reads 0.008 dB under the 100 ns one, against the row's 0.5 dB. The bench
 prints the change of each run's output power from the 10 periods before the window
-(`pout_change_*_db`). In the run of `signoff sim signoff/hinge_e.toml model --corner tt
+(`pout_change_*_db`). In the last run of `signoff sim signoff/hinge_e.toml model --corner tt
 --samples 0` of 2026-12-23 it was under 0.005 dB for all four runs.
 
 ## Time
 
-That run took 6 min 46 s, from the corner's header to the last figure: the fit about 30 s,
-each transistor run 140 to 152 s and each model run 41 to 47 s.
+That run took 7 min 29 s on one core, from the corner's header to the last figure, while
+another bench ran beside it: the fit about 30 s, the transistor runs 189 s and 135 s and the
+model runs 49 s and 51 s. An earlier run with the machine less loaded took 6 min 46 s.

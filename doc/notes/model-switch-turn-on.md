@@ -41,3 +41,10 @@ at VSS, that share was tried scaled by the switch's off-state, a tanh of G. The 
 at turn-off, with the drain low, was then released at turn-on, with the drain high, which
 creates energy. The scratch run gave 13.43 dBm at 50.8 % PAE and a drain peak of 8.7 V at
 code 15, so the change was taken out again.
+
+## Inner mid node
+
+The charge that `mid` takes now sits on an inner node of pa_switch, charged from the drain
+through M2 and emptied through M1, as in the transistors. The turn-on delay while M1 empties
+`mid`, the plateau of `mid` near VG - vt2 and its dependence on VG then follow from the
+model's own equations. The note on the low-code error gives the fit and the figures.
