@@ -44,6 +44,7 @@ checked by a run, is the large `cm`, which the model empties through M1 at every
 ## Codes 0 and 1
 
 At code 0 VG is pulled to VSS, so the model's switch conducts nothing, and pa_switch has no
-capacitance from the gate to the drain. The code record can read a very low output power at
-code 0, where the transistors pass whatever the gate couples to the drain. No comparison
-with the transistors was run at codes 0 and 1.
+capacitance from the gate to the drain. The code record (`make records` of 2026-12-23, tt)
+reads -280.8 dBm at code 0, where the transistors pass whatever the gate couples to the
+drain, and -21.4 dBm at code 1 (VG 0.77 V). These rows describe the model, not the
+amplifier, and no comparison with the transistors was run at codes 0 and 1.
