@@ -81,3 +81,20 @@ logic:
 
 flow:
 	signoff sim signoff/hinge_e.toml flow --corner tt --samples 0
+
+# Verilog-A model of the output stage
+.PHONY: model
+model: build/model/pa_switch.osdi
+
+build/model/pa_switch.osdi: model/pa_switch.va
+	@mkdir -p build/model
+	@echo "compiling pa_switch"
+	openvaf $< -o $@
+
+# The model bench loads the compiled model.
+signoff: model
+
+# records of the model at tt, outside CI
+.PHONY: records
+records: netlists layout model
+	tclsh model/records.tcl
