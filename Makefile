@@ -73,3 +73,21 @@ layout-plots: layout
 
 clean:
 	rm -rf build
+
+# transistor records, outside CI, in doc/records/ and doc/records.md
+.PHONY: vswr-stress transistor-records records-table record-plots
+vswr-stress: netlists layout
+	tclsh doc/records.tcl run vswr
+	tclsh doc/records.tcl table
+
+transistor-records: netlists layout
+	tclsh doc/records.tcl run code vdd
+	tclsh doc/records.tcl table
+
+records-table:
+	tclsh doc/records.tcl table
+
+# plots of the records and of the pa run at tt of the last sign-off run
+record-plots:
+	tclsh doc/plots/plot_records.tcl
+	tclsh doc/plots/plot_pa.tcl build/signoff/hinge_e/spec/pa/tt doc/plots/pa_waveforms_tt.png

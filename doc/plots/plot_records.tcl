@@ -1,0 +1,137 @@
+# Plots of the amplifier records
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set records_library 1
+source [file join $root doc records.tcl]
+cd $root
+
+set records_dir doc/records
+set plots_dir doc/plots
+set line_styles {model {dashtype 2 pointtype 6} extracted {dashtype 1 pointtype 7}}
+set view_names {model model extracted transistors}
+
+# Run label of a record for a title
+proc run_label {record view} {
+    global view_names
+    set run [dict get $record run]
+    set date [expr {[regexp {\d{4}-\d\d-\d\d} $run date] ? $date : "undated"}]
+    set command [dict get $record command]
+    regexp {^(make \S+)} $command -> command
+    return "[dict get $view_names $view] ([expr {$view eq "model" ? "model" : "extracted"}]): $command of $date"
+}
+
+# Write the ok rows of a record as columns for gnuplot
+proc write_data {path rows columns} {
+    set channel [open $path w]
+    foreach row $rows {
+        if {[dict get $row status] ne "ok"} continue
+        set fields {}
+        foreach column $columns {
+            if {$column eq "angle"} {
+                lappend fields [reflection_angle [dict get $row phase_step]]
+            } else {
+                lappend fields [dict get $row $column]
+            }
+        }
+        puts $channel [join $fields " "]
+    }
+    close $channel
+}
+
+# Run gnuplot on a script and remove its files
+proc gnuplot_run {script temporary} {
+    set status [catch {exec gnuplot << $script 2>@1} message]
+    file delete {*}$temporary
+    if {$status} {error "gnuplot failed: $message"}
+}
+
+# Output power and PAE against one swept column, model and transistors together
+proc plot_sweep {name column xlabel title out} {
+    global records_dir line_styles
+    set plots {}
+    set labels {}
+    set temporary {}
+    foreach view {model extracted} {
+        set path [file join $records_dir ${view}_$name.csv]
+        if {![file exists $path]} continue
+        set record [read_record $path]
+        set data [file join [file dirname $out] .$view.$name.dat]
+        write_data $data [dict get $record rows] [list $column pout_dbm pae_pct]
+        lappend temporary $data
+        lappend labels [run_label $record $view]
+        set style [dict get $line_styles $view]
+        lappend plots "'$data' using 1:2 axes x1y1 with linespoints $style linecolor 1 title 'pout, $view'"
+        lappend plots "'$data' using 1:3 axes x1y2 with linespoints $style linecolor 2 title 'PAE, $view'"
+    }
+    if {[llength $plots] == 0} {
+        puts "plot_records: no $name record, [file tail $out] not made"
+        return
+    }
+    set script "set terminal pngcairo size 800,500 font ',10' noenhanced\n"
+    append script "set output '$out'\n"
+    append script "set title \"$title\\n[join $labels {\n}]\"\n"
+    append script "set xlabel '$xlabel'\nset ylabel 'output power (dBm)'\nset y2label 'PAE (%)'\n"
+    append script "set ytics nomirror\nset y2tics\nset grid\nset key bottom right\n"
+    append script "plot [join $plots {, }]\n"
+    gnuplot_run $script $temporary
+    puts "plot_records: wrote $out"
+}
+
+# Power, PAE and drain peak over VG against the load's phase, one line per corner
+proc plot_vswr {out} {
+    global records_dir line_styles
+    set panels {pout_dbm {output power (dBm)} pae_pct {PAE (%)} drain_over_vg_v {drain peak - VG (V)}}
+    set labels {}
+    set sets {}
+    set temporary {}
+    foreach view {model extracted} {
+        set path [file join $records_dir ${view}_vswr.csv]
+        if {![file exists $path]} continue
+        set record [read_record $path]
+        lappend labels [run_label $record $view]
+        foreach corner {tt ff_cold} {
+            set rows {}
+            foreach row [dict get $record rows] {
+                if {[dict get $row corner] eq $corner} {lappend rows $row}
+            }
+            if {[llength $rows] == 0} continue
+            set data [file join [file dirname $out] .$view.$corner.vswr.dat]
+            write_data $data $rows {angle pout_dbm pae_pct drain_over_vg_v}
+            lappend temporary $data
+            lappend sets [list $view $corner $data]
+        }
+    }
+    if {[llength $sets] == 0} {
+        puts "plot_records: no vswr record, [file tail $out] not made"
+        return
+    }
+    set script "set terminal pngcairo size 960,450 font ',10' noenhanced\n"
+    append script "set output '$out'\n"
+    append script "set multiplot layout 1,3 title \"Amplifier into a 2:1 VSWR, reflection angle -45 degrees times phase_step\\n[join $labels {\n}]\"\n"
+    append script "set xlabel 'reflection angle (degrees)'\nset xrange \[-330:15\]\nset xtics 45\nset xtics rotate by -45\nset grid\nset key bottom left\n"
+    set column 2
+    foreach {figure label} $panels {
+        set plots {}
+        foreach set $sets {
+            lassign $set view corner data
+            set style [dict get $line_styles $view]
+            lappend plots "'$data' using 1:$column with linespoints $style linecolor [expr {$corner eq "tt" ? 1 : 2}] title '$corner, $view'"
+        }
+        append script "set ylabel '$label'\nplot [join $plots {, }]\n"
+        incr column
+    }
+    append script "unset multiplot\n"
+    gnuplot_run $script $temporary
+    puts "plot_records: wrote $out"
+}
+
+if {[catch {
+    plot_sweep code code {power-control code} {Output power and PAE against code at tt, 50 ohm} \
+        [file join $plots_dir records_code.png]
+    plot_sweep vdd vdd_v {VDD (V)} {Output power and PAE against VDD at tt, code 15, 50 ohm} \
+        [file join $plots_dir records_vdd.png]
+    plot_vswr [file join $plots_dir records_vswr.png]
+} message]} {
+    puts stderr "plot_records: error: $message"
+    exit 1
+}
