@@ -115,7 +115,7 @@ set script [file rootname $out_png].gp
 set handle [open $script w]
 puts $handle "set terminal pngcairo size 800,450 font ',10' noenhanced"
 puts $handle "set output '$out_png'"
-puts $handle "set title \"Drain and mid over the last three periods, $view\\n[file tail [file dirname $run_dir]] run at [file tail $run_dir] of $date ($run_dir)\""
+puts $handle "set title \"Drain and mid of the [file tail [file dirname $run_dir]] bench at [file tail $run_dir], last three periods, $view\\nrun of $date in $run_dir\""
 puts $handle "set xlabel 'time (ns)'"
 puts $handle "set ylabel 'voltage (V)'"
 puts $handle "set grid"

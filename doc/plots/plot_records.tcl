@@ -8,7 +8,7 @@ cd $root
 set records_dir doc/records
 set plots_dir doc/plots
 set line_styles {model {dashtype 2 pointtype 6} extracted {dashtype 1 pointtype 7}}
-set view_names {model model extracted transistors}
+set view_names {model model extracted {transistors, extracted core}}
 
 # Run label of a record for a title
 proc run_label {record view} {
@@ -17,7 +17,7 @@ proc run_label {record view} {
     set date [expr {[regexp {\d{4}-\d\d-\d\d} $run date] ? $date : "undated"}]
     set command [dict get $record command]
     regexp {^(make \S+)} $command -> command
-    return "[dict get $view_names $view] ([expr {$view eq "model" ? "model" : "extracted"}]): $command of $date"
+    return "[dict get $view_names $view]: $command of $date"
 }
 
 # Write the ok rows of a record as columns for gnuplot
