@@ -169,32 +169,6 @@ the EXTBlock layer that Magic leaves off rppd), and `make layout-plots` redraws
 shortest bench at the crossings of the specification's ranges that the corners leave out, and
 writes `doc/crossings.md`.
 
-## Records
-
-The records sweep the amplifier over conditions that the sign-off rows leave out, and they are
-what the datasheet compares the model with. Each record is a small CSV file in `doc/records/`,
-and `doc/records.md` shows them all as tables, with every run that failed and every stress
-figure above its oxide rating. Every run uses the deck `benches/pa_record.sp` through
-`records/hinge_e_records.toml`, which lives outside `signoff/`, so CI never runs it.
-
-| target | runs | writes |
-|---|---|---|
-| `make vswr-stress` | the 2:1 VSWR at its eight phases (`phase_step` 0 to 7, `load_ohm` 100) at tt and ff_cold, 16 runs | `doc/records/extracted_vswr.csv` |
-| `make transistor-records` | codes 0 to 15 at 50 ohms, then VDD 1.1 to 1.3 V in steps of 0.05 V at code 15, at tt, 21 runs | `doc/records/extracted_code.csv`, `doc/records/extracted_vdd.csv` |
-| `make records-table` | no run | `doc/records.md` from every record present |
-| `make record-plots` | no run | `doc/plots/records_code.png`, `records_vdd.png`, `records_vswr.png`, and `pa_waveforms_tt.png` from the `pa` run at tt of the last sign-off run |
-
-Both record targets simulate pa_cascode and pa_bias extracted, with the driver, the load and
-the coils as schematics. They run `signoff sim` with `-j 3`, and each run takes about 3 to
-10 minutes on one core. The model's records (`model_*.csv`) have the same columns, with the
-stress columns left empty. The first line of a record names the command that wrote it and
-the `signoff sim` run that it comes from, with its date and view.
-
-The 2:1 VSWR load is 100 ohms behind a 50 ohm line, so the reflection at the amplifier is 1/3
-at an angle of -45 degrees times `phase_step`. Phase step 0 presents 100 ohms and step 4
-presents 25 ohms. A failed run keeps its row, with status `failed: REASON` and its figures
-left empty.
-
 ## Repository layout
 
 | folder | contents |
@@ -205,7 +179,7 @@ left empty.
 | `benches/` | ngspice decks and the scripts that measure their runs |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | known-answer tests of the measurements and the coil model, with `cases/` for their inputs and `faults/` for the planted faults |
-| `doc/` | the design review, design notes, records, plots and the scripts that make the results table, records and plots |
+| `doc/` | the design review, design notes, plots and the scripts that make the results table and plots |
 
 ## Open items
 
