@@ -23,7 +23,7 @@ set sweeps {
 set record_titles {
     code {Power-control code} vdd {Supply} vswr {2:1 VSWR at eight phases}
 }
-set view_titles {model {model} extracted {transistors}}
+set view_titles {model {model} extracted {transistors (extracted)}}
 
 proc read_text {path} {
     set channel [open $path r]

@@ -133,7 +133,7 @@ case "the page names the run and states each exceeded rating" {
     set text [records_page $directory [file join $cases records_limits.toml]]
     foreach pattern {
         {(?n)^## Power-control code, model$}
-        {(?n)^## 2:1 VSWR at eight phases, transistors$}
+        {(?n)^## 2:1 VSWR at eight phases, transistors \(extracted\)$}
         {(?n)^From `no run, extracted view`, written by `a test case`\.$}
         {(?n)^\| tt \| 15 \| 1\.2 \| 100 \| 4 \(-180 deg\) \| 1\.8 \| 12\.9 \| 30\.2 \| 60\.3 \| 1\.31 \| 1\.25 \| 1\.31 \| 3\.2 \| 3\.1 \| ok \|$}
         {(?n)^\| ff_cold \| 15 \| 1\.3 \| 100 \| 6 \(-270 deg\) \|(  \|){9} failed: Timestep too small \|$}
