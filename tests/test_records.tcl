@@ -134,7 +134,7 @@ case "the page names the run and states each exceeded rating" {
     foreach pattern {
         {(?n)^## Power-control code, model$}
         {(?n)^## 2:1 VSWR at eight phases, transistors \(extracted\)$}
-        {(?n)^From `no run, extracted view`, written by `a test case`\.$}
+        {(?n)^Written by `a test case` from the run no run, extracted view\.$}
         {(?n)^\| tt \| 15 \| 1\.2 \| 100 \| 4 \(-180 deg\) \| 1\.8 \| 12\.9 \| 30\.2 \| 60\.3 \| 1\.31 \| 1\.25 \| 1\.31 \| 3\.2 \| 3\.1 \| ok \|$}
         {(?n)^\| ff_cold \| 15 \| 1\.3 \| 100 \| 6 \(-270 deg\) \|(  \|){9} failed: Timestep too small \|$}
         {(?n)^At tt, phase_step 4 \(-180 degrees\), vgd_hv reaches 3\.100 V, above its rating of 3\.0 V\.$}

@@ -108,7 +108,7 @@ proc plot_vswr {out} {
     set script "set terminal pngcairo size 960,450 font ',10' noenhanced\n"
     append script "set output '$out'\n"
     append script "set multiplot layout 1,3 title \"Amplifier into a 2:1 VSWR, reflection angle -45 degrees times phase_step\\n[join $labels {\n}]\"\n"
-    append script "set xlabel 'reflection angle (degrees)'\nset xrange \[-330:15\]\nset xtics 45\nset xtics rotate by -45\nset grid\nset key bottom left\n"
+    append script "set xlabel 'reflection angle (degrees)'\nset xrange \[-330:15\]\nset xtics 45\nset xtics rotate by -45\nset grid\nset key below\n"
     set column 2
     foreach {figure label} $panels {
         set plots {}
