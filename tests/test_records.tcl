@@ -219,3 +219,79 @@ case "the phase step names the reflection angle" {
         if {[reflection_angle $step] != $angle} {error "phase_step $step gave [reflection_angle $step] degrees"}
     }
 }
+
+case "the record plots are drawn, and a garbled record draws none" {
+    set directory [scratch plots]
+    file mkdir [file join $directory records] [file join $directory plots]
+    file copy [file join $cases records_vswr.csv] [file join $directory records extracted_vswr.csv]
+    file copy [file join $cases records_model_code.csv] [file join $directory records model_code.csv]
+    set script [file join $root doc plots plot_records.tcl]
+    expect_success [run tclsh $script [file join $directory records] [file join $directory plots]]
+    foreach name {records_code records_vswr} {
+        if {![file exists [file join $directory plots $name.png]]} {error "$name.png was not drawn"}
+    }
+    if {[file exists [file join $directory plots records_vdd.png]]} {error "records_vdd.png was drawn without a record"}
+    if {[llength [glob -nocomplain -directory [file join $directory plots] *.dat *.gp]] > 0} {error "temporary files were left"}
+
+    file delete {*}[glob [file join $directory plots *.png]]
+    set text [read_text [file join $directory records extracted_vswr.csv]]
+    write_text [file join $directory records extracted_vswr.csv] [string map {12.9,30.2 12.9,x30.2} $text]
+    set result [run tclsh $script [file join $directory records] [file join $directory plots]]
+    if {[dict get $result status] == 0 || ![regexp {pae_pct 'x30\.2' is not a number} [dict get $result errors]]} {
+        error "a garbled record gave exit [dict get $result status]: [dict get $result errors]"
+    }
+}
+
+# Write a binary raw file of the given vectors and rows
+proc write_raw {path names rows} {
+    set text "Title: test\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+    append text "No. Variables: [llength $names]\nNo. Points: [llength $rows]\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append text "\t$index\t$name\t[expr {$index == 0 ? "time" : "voltage"}]\n"
+        incr index
+    }
+    append text "Binary:\n"
+    set channel [open $path wb]
+    puts -nonewline $channel $text
+    foreach row $rows {puts -nonewline $channel [binary format q* $row]}
+    close $channel
+}
+
+# Make a pa run folder with three periods of waves
+proc fake_pa_run {directory raw_names} {
+    set run [file join $directory signoff spec pa tt]
+    file mkdir $run [file join $directory signoff netlists]
+    write_text [file join $directory signoff netlists pa_cascode.spice] "* pa_cascode\n"
+    set text "time v(rfsource) v(rfout) v(xdut.d) v(xdut.gsw)\n"
+    set rows {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set time [expr {$i * 1.25e-9 / 1200}]
+        append text "$time 0 [expr {sin(1.508e10 * $time)}] 1.2 0.6\n"
+        lappend rows [list $time 1.2 [expr {0.4 + 0.1 * sin(1.508e10 * $time)}]]
+    }
+    write_text [file join $run pa_wave.txt] $text
+    write_raw [file join $run stress_full.raw] $raw_names $rows
+    return $run
+}
+
+case "the waveform plot reads mid from the stress file, and fails without it" {
+    set directory [scratch waves]
+    set script [file join $root doc plots plot_pa.tcl]
+    set run [fake_pa_run $directory {time xdut.d xdut.xcas.mid}]
+    set png [file join $directory waves.png]
+    expect_success [run tclsh $script $run $png]
+    if {![file exists $png]} {error "no plot was drawn"}
+
+    set run [fake_pa_run [file join $directory other] {time xdut.d xdut.xcas.other}]
+    set result [run tclsh $script $run [file join $directory other.png]]
+    if {[dict get $result status] == 0 || ![regexp {has no vector xdut\.xcas\.mid} [dict get $result errors]]} {
+        error "a stress file without mid gave exit [dict get $result status]: [dict get $result errors]"
+    }
+    file delete [file join $run stress_full.raw]
+    set result [run tclsh $script $run [file join $directory other.png]]
+    if {[dict get $result status] == 0 || ![regexp {no .*stress_full\.raw} [dict get $result errors]]} {
+        error "a run without a stress file gave exit [dict get $result status]: [dict get $result errors]"
+    }
+    if {[file exists [file join $directory other.png]]} {error "a plot was drawn from a failed run"}
+}

@@ -1,12 +1,19 @@
 # Plots of the amplifier records
 
+# read arguments
+if {[llength $argv] ni {0 2}} {
+    puts stderr "usage: tclsh doc/plots/plot_records.tcl ?RECORDS_DIR PLOTS_DIR?"
+    exit 2
+}
+set records_dir doc/records
+set plots_dir doc/plots
+if {[llength $argv] == 2} {lassign [lmap path $argv {file normalize $path}] records_dir plots_dir}
+
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set records_library 1
 source [file join $root doc records.tcl]
 cd $root
 
-set records_dir doc/records
-set plots_dir doc/plots
 set line_styles {model {dashtype 2 pointtype 6} extracted {dashtype 1 pointtype 7}}
 set view_names {model model extracted {transistors, extracted core}}
 
