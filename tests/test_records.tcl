@@ -295,3 +295,11 @@ case "the waveform plot reads mid from the stress file, and fails without it" {
     }
     if {[file exists [file join $directory other.png]]} {error "a plot was drawn from a failed run"}
 }
+
+case "the command ends at the first 'from' of line 1" {
+    set path [edited_case records_vswr.csv "a test case from no run" "make records from a run from build/records"]
+    set record [read_record $path]
+    if {[dict get $record command] ne "make records" || [dict get $record run] ne "a run from build/records, extracted view"} {
+        error "line 1 read as '[dict get $record command]' from '[dict get $record run]'"
+    }
+}
