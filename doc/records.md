@@ -11,6 +11,31 @@ and its reflection at the amplifier is 1/3 at -45 degrees times phase_step.
 `drain_over_vg_v` is the drain peak minus VG, which the cascode's gate-to-drain sees.
 The oxide ratings are 1.5 V (vgs_lv and vgd_lv) and 3.3 V (vgs_hv and vgd_hv).
 
+## Power-control code, transistors (extracted)
+
+Written by `make transistor-records (tclsh doc/records.tcl run code)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic.
+
+| corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.2 | 50 | 0 | 1.385e-07 | -41.04 | -13.72 | 7.288 | 1.215 | 1.228 | 1.228 | 2.373 | 2.373 | ok |
+| tt | 1 | 1.2 | 50 | 0 | 0.7672 | -15.99 | -8.936 | 10.91 | 0.5671 | 1.228 | 1.228 | 1.2 | 1.182 | ok |
+| tt | 2 | 1.2 | 50 | 0 | 0.8736 | -7.29 | -5.66 | 14.37 | 0.5812 | 1.228 | 1.228 | 1.2 | 1.182 | ok |
+| tt | 3 | 1.2 | 50 | 0 | 0.9637 | -1.89 | -1.935 | 18.23 | 0.6267 | 1.228 | 1.228 | 1.2 | 1.191 | ok |
+| tt | 4 | 1.2 | 50 | 0 | 1.045 | 1.792 | 2.29 | 22.32 | 0.6964 | 1.228 | 1.228 | 1.2 | 1.183 | ok |
+| tt | 5 | 1.2 | 50 | 0 | 1.123 | 4.537 | 6.946 | 26.53 | 0.7817 | 1.228 | 1.228 | 1.2 | 1.192 | ok |
+| tt | 6 | 1.2 | 50 | 0 | 1.197 | 6.627 | 11.75 | 30.63 | 0.8711 | 1.228 | 1.228 | 1.2 | 1.192 | ok |
+| tt | 7 | 1.2 | 50 | 0 | 1.268 | 8.248 | 16.46 | 34.51 | 0.9557 | 1.228 | 1.228 | 1.261 | 1.261 | ok |
+| tt | 8 | 1.2 | 50 | 0 | 1.337 | 9.484 | 20.73 | 38 | 1.027 | 1.228 | 1.228 | 1.32 | 1.32 | ok |
+| tt | 9 | 1.2 | 50 | 0 | 1.405 | 10.4 | 24.28 | 41.04 | 1.079 | 1.228 | 1.228 | 1.4 | 1.4 | ok |
+| tt | 10 | 1.2 | 50 | 0 | 1.471 | 11.04 | 26.91 | 43.55 | 1.11 | 1.228 | 1.228 | 1.468 | 1.468 | ok |
+| tt | 11 | 1.2 | 50 | 0 | 1.536 | 11.5 | 28.75 | 45.61 | 1.121 | 1.228 | 1.228 | 1.539 | 1.539 | ok |
+| tt | 12 | 1.2 | 50 | 0 | 1.6 | 11.82 | 30.01 | 47.34 | 1.118 | 1.228 | 1.228 | 1.602 | 1.602 | ok |
+| tt | 13 | 1.2 | 50 | 0 | 1.663 | 12.07 | 30.89 | 48.85 | 1.103 | 1.228 | 1.228 | 1.67 | 1.67 | ok |
+| tt | 14 | 1.2 | 50 | 0 | 1.725 | 12.25 | 31.47 | 50.19 | 1.079 | 1.228 | 1.228 | 1.735 | 1.735 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.787 | 12.4 | 31.85 | 51.4 | 1.049 | 1.228 | 1.228 | 1.801 | 1.801 | ok |
+
+Every stress figure is within its rating. The highest are vgs_lv 1.228 V of 1.5 V (tt, phase_step 0), vgd_lv 1.228 V of 1.5 V (tt, phase_step 0), vgs_hv 2.373 V of 3.3 V (tt, phase_step 0) and vgd_hv 2.373 V of 3.3 V (tt, phase_step 0).
+
 ## 2:1 VSWR at eight phases, transistors (extracted)
 
 Written by `make vswr-stress (tclsh doc/records.tcl run vswr)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt,ff_cold --samples 0 -j 3 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7 --out build/records/vswr on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic.
