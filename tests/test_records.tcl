@@ -173,6 +173,7 @@ proc fake_sweep {out points} {
         file mkdir $path
         write_text [file join $path run.sp] ".param vdd=1.2\n.param load_ohm=100.0\n.param phase_step=$phase_step\n.param pin_dbm=0 code=15 load_ohm=100 phase_step=0\n.param load_ohm=100.0\n.param phase_step=$phase_step\n"
         write_text [file join $path run.log] $log
+        write_text [file join $path pa_wave.txt] "time v(xdut.d)\n0 1.2\n"
         if {$post ne ""} {write_text [file join $path post.log] $post}
     }
 }

@@ -2,9 +2,10 @@
 
 The amplifier was run at full power into a 2:1 VSWR at its eight phases, at tt and ff_cold,
 with pa_cascode and pa_bias extracted and the driver, load and coils as schematics. The run
-was `make vswr-stress` of 2026-12-23, which ran
-`signoff sim records/hinge_e_records.toml pa_record --corner tt,ff_cold --samples 0 -j 3 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7`.
-Every figure below is from that run, and the whole record is in `doc/records.md`.
+of 2026-12-23 was
+`signoff sim records/hinge_e_records.toml pa_record --corner tt,ff_cold --samples 0 -j 3 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7 --out build/records/vswr`,
+the command that `make vswr-stress` runs, and `tclsh doc/records.tcl collect vswr` wrote the
+record from it. Every figure below is from that run, and the whole record is in `doc/records.md`.
 
 No stress figure exceeds its oxide rating at any phase. The highest of each are:
 
