@@ -174,7 +174,8 @@ proc worst_stress {rows} {
             set value [dict get $row $column]
             if {![dict exists $worst $column] || $value > [dict get $worst $column value]} {
                 dict set worst $column [dict create value $value corner [dict get $row corner] \
-                    phase_step [dict get $row phase_step]]
+                    phase_step [dict get $row phase_step] code [dict get $row code] vdd_v [dict get $row vdd_v] \
+                    load_ohm [dict get $row load_ohm]]
             }
         }
     }
@@ -235,8 +236,10 @@ proc stress_findings {record ratings} {
         if {[dict size $worst] == 0} {return $text}
         set parts {}
         dict for {column peak} $worst {
-            lappend parts [format "%s %.3f V of %s V (%s, phase_step %s)" [string range $column 0 end-2] \
-                [dict get $peak value] [dict get $ratings $column] [dict get $peak corner] [format_cell [dict get $peak phase_step]]]
+            set point [expr {[dict get $peak load_ohm] != 50 ? "phase_step [format_cell [dict get $peak phase_step]]" :
+                "code [format_cell [dict get $peak code]], VDD [format_cell [dict get $peak vdd_v]] V"}]
+            lappend parts [format "%s %.3f V of %s V (%s, %s)" [string range $column 0 end-2] \
+                [dict get $peak value] [dict get $ratings $column] [dict get $peak corner] $point]
         }
         append text "Every stress figure is within its rating. The highest are [join [lrange $parts 0 end-1] {, }] and [lindex $parts end].\n\n"
         return $text

@@ -34,7 +34,7 @@ Written by `make transistor-records (tclsh doc/records.tcl run code)` from the r
 | tt | 14 | 1.2 | 50 | 0 | 1.725 | 12.25 | 31.47 | 50.19 | 1.079 | 1.228 | 1.228 | 1.735 | 1.735 | ok |
 | tt | 15 | 1.2 | 50 | 0 | 1.787 | 12.4 | 31.85 | 51.4 | 1.049 | 1.228 | 1.228 | 1.801 | 1.801 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.228 V of 1.5 V (tt, phase_step 0), vgd_lv 1.228 V of 1.5 V (tt, phase_step 0), vgs_hv 2.373 V of 3.3 V (tt, phase_step 0) and vgd_hv 2.373 V of 3.3 V (tt, phase_step 0).
+Every stress figure is within its rating. The highest are vgs_lv 1.228 V of 1.5 V (tt, code 9, VDD 1.2 V), vgd_lv 1.228 V of 1.5 V (tt, code 9, VDD 1.2 V), vgs_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V) and vgd_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V).
 
 ## Supply, transistors (extracted)
 
@@ -50,7 +50,7 @@ Written by `tclsh doc/records.tcl collect vdd` from the run signoff sim records/
 
 1 of 5 runs failed, and their figures are left empty.
 
-Every stress figure is within its rating. The highest are vgs_lv 1.329 V of 1.5 V (tt, phase_step 0), vgd_lv 1.329 V of 1.5 V (tt, phase_step 0), vgs_hv 1.809 V of 3.3 V (tt, phase_step 0) and vgd_hv 1.809 V of 3.3 V (tt, phase_step 0).
+Every stress figure is within its rating. The highest are vgs_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V).
 
 ## 2:1 VSWR at eight phases, transistors (extracted)
 
