@@ -79,6 +79,8 @@ proc plot_sweep {name column xlabel title out} {
     append script "set title \"$title\\n[join $labels {\n}]\"\n"
     append script "set xlabel '$xlabel'\nset ylabel 'output power (dBm)'\nset y2label 'PAE (%)'\n"
     append script "set ytics nomirror\nset y2tics\nset grid\nset key bottom right\n"
+    # Hold the code plot's power axis to -45 dBm and up, because the model gives near -300 dBm at code 0.
+    if {$name eq "code"} {append script "set yrange \[-45:15\]\n"}
     append script "plot [join $plots {, }]\n"
     gnuplot_run $script $temporary
     puts "plot_records: wrote $out"

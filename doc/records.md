@@ -11,6 +11,29 @@ and its reflection at the amplifier is 1/3 at -45 degrees times phase_step.
 `drain_over_vg_v` is the drain peak minus VG, which the cascode's gate-to-drain sees.
 The oxide ratings are 1.5 V (vgs_lv and vgd_lv) and 3.3 V (vgs_hv and vgd_hv).
 
+## Power-control code, model
+
+Written by `make records (model/records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at load_ohm=50, run of 2026-12-23, model view (pa_switch fitted at tt in each run).
+
+| corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.2 | 50 | 0 | 3.303e-09 | -280.8 | -11.73 | 8.529 | 1.2 | ok |
+| tt | 1 | 1.2 | 50 | 0 | 0.7725 | -21.44 | -9.312 | 10.66 | 0.4671 | ok |
+| tt | 2 | 1.2 | 50 | 0 | 0.8801 | -7.367 | -5.365 | 15.22 | 0.5413 | ok |
+| tt | 3 | 1.2 | 50 | 0 | 0.9714 | -1.115 | -1.111 | 20.38 | 0.6977 | ok |
+| tt | 4 | 1.2 | 50 | 0 | 1.054 | 2.643 | 3.287 | 25.5 | 0.8701 | ok |
+| tt | 5 | 1.2 | 50 | 0 | 1.133 | 5.232 | 7.718 | 30.27 | 0.9947 | ok |
+| tt | 6 | 1.2 | 50 | 0 | 1.207 | 7.166 | 12.15 | 34.63 | 1.066 | ok |
+| tt | 7 | 1.2 | 50 | 0 | 1.28 | 8.679 | 16.49 | 38.68 | 1.116 | ok |
+| tt | 8 | 1.2 | 50 | 0 | 1.35 | 9.813 | 20.3 | 42.25 | 1.156 | ok |
+| tt | 9 | 1.2 | 50 | 0 | 1.419 | 10.59 | 23.15 | 45.21 | 1.181 | ok |
+| tt | 10 | 1.2 | 50 | 0 | 1.486 | 11.12 | 25.07 | 47.58 | 1.187 | ok |
+| tt | 11 | 1.2 | 50 | 0 | 1.552 | 11.49 | 26.39 | 49.57 | 1.177 | ok |
+| tt | 12 | 1.2 | 50 | 0 | 1.617 | 11.76 | 27.31 | 51.28 | 1.155 | ok |
+| tt | 13 | 1.2 | 50 | 0 | 1.682 | 11.98 | 27.96 | 52.82 | 1.125 | ok |
+| tt | 14 | 1.2 | 50 | 0 | 1.746 | 12.15 | 28.4 | 54.2 | 1.09 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.809 | 12.28 | 28.7 | 55.47 | 1.05 | ok |
+
 ## Power-control code, transistors (extracted)
 
 Written by `make transistor-records (tclsh doc/records.tcl run code)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic.
@@ -36,6 +59,18 @@ Written by `make transistor-records (tclsh doc/records.tcl run code)` from the r
 
 Every stress figure is within its rating. The highest are vgs_lv 1.228 V of 1.5 V (tt, code 9, VDD 1.2 V), vgd_lv 1.228 V of 1.5 V (tt, code 9, VDD 1.2 V), vgs_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V) and vgd_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V).
 
+## Supply, model
+
+Written by `make records (model/records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at vdd=1.1,1.15,1.2,1.25,1.3 --at code=15 --at load_ohm=50, run of 2026-12-23, model view (pa_switch fitted at tt in each run).
+
+| corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 1.1 | 50 | 0 | 1.804 | 11.43 | 27.38 | 47.12 | 0.7919 | ok |
+| tt | 15 | 1.15 | 50 | 0 | 1.806 | 11.88 | 28.1 | 51.25 | 0.9239 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.809 | 12.28 | 28.7 | 55.47 | 1.05 | ok |
+| tt | 15 | 1.25 | 50 | 0 | 1.811 | 12.67 | 29.26 | 59.76 | 1.179 | ok |
+| tt | 15 | 1.3 | 50 | 0 | 1.813 | 13.03 | 29.75 | 64.15 | 1.305 | ok |
+
 ## Supply, transistors (extracted)
 
 Written by `tclsh doc/records.tcl collect vdd` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic.
@@ -51,6 +86,21 @@ Written by `tclsh doc/records.tcl collect vdd` from the run signoff sim records/
 1 of 5 runs failed, and their figures are left empty.
 
 Every stress figure is within its rating. The highest are vgs_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V).
+
+## 2:1 VSWR at eight phases, model
+
+Written by `make records (model/records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=15 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7, run of 2026-12-23, model view (pa_switch fitted at tt in each run).
+
+| corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.809 | 11.23 | 25.08 | 48.89 | 1.574 | ok |
+| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.809 | 11.58 | 24.23 | 55.22 | 1.517 | ok |
+| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.809 | 12.02 | 24.25 | 61.55 | 1.151 | ok |
+| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.809 | 12.15 | 23.87 | 64.57 | 0.5472 | ok |
+| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.809 | 12.03 | 23.79 | 62.81 | 0.9837 | ok |
+| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.809 | 11.76 | 24.52 | 57.03 | 1.619 | ok |
+| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.809 | 11.36 | 25.46 | 49.83 | 1.736 | ok |
+| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.809 | 11.13 | 25.87 | 46.33 | 1.629 | ok |
 
 ## 2:1 VSWR at eight phases, transistors (extracted)
 
