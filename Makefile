@@ -116,3 +116,8 @@ records-table:
 record-plots:
 	tclsh doc/plots/plot_records.tcl
 	tclsh doc/plots/plot_pa.tcl build/signoff/hinge_e/spec/pa/tt doc/plots/pa_waveforms_tt.png
+
+# amplifier on the model with pa_ctrl in d_cosim, outside CI
+.PHONY: cosim-record
+cosim-record: netlists layout model
+	tclsh model/cosim_record.tcl

@@ -198,6 +198,45 @@ order, most significant first. A scratch deck in ngspice 45 (2026-12-23, PC_SET 
 one clock after the request, code 1 at 2.0 us and code 8 at 16.0 us after EN, as the
 testbench does. That deck is not kept, and no bench runs pa_ctrl with the amplifier.
 
+## Model and records
+
+`model/pa_switch.va` is a Verilog-A model of pa_cascode for OpenVAF, with the same ports (D G
+VG VSS). M2 runs from D to an inner node `mid` and M1 from `mid` to VSS, each with an
+on-conductance that rises with its gate overdrive and a saturation current, so the model
+limits its current where M2's saturation current falls under the class-E peak at low VG. The
+drain and `mid` each carry a capacitance. The model is continuous-time only. `make model`
+compiles it into `build/model/pa_switch.osdi`.
+
+The `model` bench (`model/model_bench.tcl`) fits the parameters at the corner being run from
+block simulations of the extracted pa_cascode (on-resistance against VG and VDD, saturation
+current against VG and VDD, drain and `mid` charge on a drain ramp with the switch off), and
+then runs the whole amplifier for 40 ns once with the transistors and once with the model. It
+prints the absolute error of the output power at code 15 (`pout_error_db`, held to 0.5 dB at
+tt by the `model_pout` row), the same at code 8 as a record (`pout_error_low_db`), and the
+fit's own figures. The project row `model_m2_ron` holds the fit's M2 on-resistance to the
+cascode's own 6 ohm budget, and the planted fault `tests/faults/pa_cascode_m2_half.patch`
+(M2 drawn and netlisted with half its fingers) must fail it. In `signoff sim
+signoff/hinge_e.toml model --corner tt` of 2026-12-23 (extracted core) the model read
+12.29 dBm against 12.39 dBm on transistors at code 15 (0.10 dB) and 9.81 against 9.43 dBm at
+code 8 (0.38 dB), and its PAE at code 15 was 3.1 points under the transistors'. The notes
+`doc/notes/model-*.md` give the fit and the errors.
+
+The records too long for CI run outside it, through `records/hinge_e_records.toml` and the
+deck `benches/pa_record.sp`, whose 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
+phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`.
+
+| target | record |
+|---|---|
+| `make records` | the model at tt: every code, VDD from 1.1 to 1.3 V, and the 2:1 VSWR at eight phases |
+| `make vswr-stress` | transistors (extracted core) into the 2:1 VSWR at eight phases, at tt and ff_cold, with the stress scan |
+| `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
+| `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
+| `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
+
+Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's
+gate-to-drain voltage, 2.77 V against 3.3 V, at ff_cold with the reflection at -270 degrees
+(`make vswr-stress` of 2026-12-23, extracted core, note on VSWR stress).
+
 ## Getting started
 
 You need the tools of this machine (ngspice 45, xschem, tclsh with tcllib, Python 3) and the
@@ -236,6 +275,9 @@ signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
 | `bias` | `benches/bias.sp` | VG at codes 15 and 8, VG with EN low, VG settling, bias power |
 | `ron` | `benches/pa_cascode_ron.sp` (`signoff/pa_cascode.toml`) | on-resistance of M1, M2 and the pair at 20 mA, drain capacitance with the switch off |
 | `vg` | `benches/pa_bias_vg.sp` (`signoff/pa_bias.toml`) | VG at codes 15 and 8 from operating points |
+| `model` | command `model/model_bench.tcl` | fit of `pa_switch` from pa_cascode runs (`ron_ohm`, `m2_ron_ohm`, `isat_ma`, `cdrain_pf` and others), and the amplifier with transistors and with the model at codes 15 and 8 (`pout_error_db`, `pout_error_low_db`) |
+| `logic` | command `benches/logic.tcl` | failures of the self-checking testbench and unknown outputs after reset (Icarus) |
+| `flow` | command `flow/flow.tcl` | detailed-route violations, and setup and hold slack at the slow and fast corners with a 5 % derate |
 
 The `pa` run starts from the DC operating point with the drive applied at t = 0 and runs
 100 ns. Its figures are taken over the last 10 whole periods, and the change from the 10
@@ -267,7 +309,11 @@ writes `doc/crossings.md`.
 | `benches/` | ngspice decks and the scripts that measure their runs |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | known-answer tests of the measurements and the coil model, with `cases/` for their inputs and `faults/` for the planted faults |
-| `doc/` | the design review, design notes, plots and the scripts that make the results table and plots |
+| `model/` | the Verilog-A model `pa_switch`, its fit, the model bench and the model's record scripts |
+| `rtl/` | `pa_ctrl` and its Icarus testbenches |
+| `flow/` | the stock OpenROAD flow script of `pa_ctrl` and its constraints |
+| `records/` | the configuration of the record runs, outside CI |
+| `doc/` | the datasheet, the design review, design notes, records, plots and the scripts that make the tables and plots |
 
 ## Open items
 
