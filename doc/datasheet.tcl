@@ -27,6 +27,29 @@ set characteristics {
     {startup settle_ns "First stage settling after VDDD ramps up" ns "schematic"}
 }
 
+# Figures of benches run at tt alone: bench, figure, parameter, unit, view
+set typical {
+    {model pout_error_db "Model against transistors, output power at code 15" dB "model and extracted core"}
+    {model pout_error_low_db "Model against transistors, output power at code 8" dB "model and extracted core"}
+    {model ron_ohm "Fitted on-resistance of the pair, code 15" ohm "model fit, extracted"}
+    {model m2_ron_ohm "Fitted on-resistance of M2, 20 mA, VG 1.9 V" ohm "model fit, extracted"}
+    {model isat_ma "Fitted saturation current of M2, code 15" mA "model fit, extracted"}
+    {model cdrain_pf "Drain capacitance at VDD, switch off" pF "model fit, extracted"}
+    {logic failures "Failed checks of the pa_ctrl testbench" "" "RTL in Icarus"}
+    {logic reset_unknowns "Unknown output bits after reset" "" "RTL in Icarus"}
+    {flow route_violations "Detailed-route violations of pa_ctrl" "" "stock OpenROAD flow"}
+    {flow setup_slack_slow_ns "Worst setup slack, slow corner, 5 % derate" ns "routed pa_ctrl"}
+    {flow hold_slack_slow_ns "Worst hold slack, slow corner, 5 % derate" ns "routed pa_ctrl"}
+    {flow setup_slack_fast_ns "Worst setup slack, fast corner, 5 % derate" ns "routed pa_ctrl"}
+    {flow hold_slack_fast_ns "Worst hold slack, fast corner, 5 % derate" ns "routed pa_ctrl"}
+}
+
+# Model against transistors: label, transistor and model figures of output power and PAE
+set comparison {
+    {"code 15" pout_transistors_dbm pae_transistors_pct pout_model_dbm pae_model_pct}
+    {"code 8" pout_transistors_low_dbm pae_transistors_low_pct pout_model_low_dbm pae_model_low_pct}
+}
+
 # Ratings: figure, device class, quantity, row of the limits file
 set ratings {
     {vgs_lv_v sg13_lv "peak gate-to-source" vgs_lv}
@@ -64,14 +87,14 @@ proc figures_of {text} {
 proc run_figures {folder} {
     set values [dict create]
     set found 0
-    foreach name {run.log post.log} {
+    foreach name {run.log post.log command.log} {
         set path [file join $folder $name]
         if {[file exists $path]} {
             incr found
             set values [dict merge $values [figures_of [read_text $path]]]
         }
     }
-    if {$found == 0} {error "no run.log in $folder"}
+    if {$found == 0} {error "no run.log or command.log in $folder"}
     return $values
 }
 
@@ -130,6 +153,38 @@ proc characteristics_table {spec} {
             set spread "[llength $samples]: [number [lindex $sorted 0]] to [number [lindex $sorted end]]"
         }
         lappend lines "| $parameter | $unit | [number [lindex $low 0]] | [number [dict get $runs tt]] | [number [lindex $high 0]] | [join $cells { | }] | $spread | $view |"
+    }
+    return [join $lines \n]
+}
+
+# Figures of one run at tt
+proc typical_value {spec bench figure} {
+    set folder [file join $spec $bench tt]
+    if {![file isdirectory $folder]} {error "no run of $bench at tt in $spec"}
+    set values [run_figures $folder]
+    if {![dict exists $values $figure]} {error "$bench at tt printed no $figure"}
+    return [dict get $values $figure]
+}
+
+# Table of the benches run at tt alone
+proc typical_table {spec} {
+    global typical
+    set lines [list "| parameter | unit | tt | view |" "|---|---|---|---|"]
+    foreach item $typical {
+        lassign $item bench figure parameter unit view
+        lappend lines "| $parameter | $unit | [number [typical_value $spec $bench $figure]] | $view |"
+    }
+    return [join $lines \n]
+}
+
+# Table of the model against the transistors
+proc comparison_table {spec} {
+    global comparison
+    set lines [list "| drive | transistors, output power (dBm) | transistors, PAE (%) | model, output power (dBm) | model, PAE (%) |" "|---|---|---|---|---|"]
+    foreach item $comparison {
+        set cells [list [lindex $item 0]]
+        foreach figure [lrange $item 1 end] {lappend cells [number [typical_value $spec model $figure]]}
+        lappend lines "| [join $cells { | }] |"
     }
     return [join $lines \n]
 }
@@ -193,6 +248,8 @@ if {[catch {
     set text [read_text $datasheet]
     set text [fill_block $text characteristics [characteristics_table $spec]]
     set text [fill_block $text ratings [ratings_table $spec $limits]]
+    set text [fill_block $text typical [typical_table $spec]]
+    set text [fill_block $text comparison [comparison_table $spec]]
     write_text $datasheet $text
 } message]} {
     puts stderr "datasheet: error: $message"

@@ -157,8 +157,9 @@ amplifier with pa_cascode and pa_bias drawn and extracted.
    * - 17
      - The 2:1 VSWR records run on the model, which has no ``mid`` and prints no stress.
      - reliability record
-     - Open: the model and its records are not built yet.
-     - the VSWR record, when built
+     - The eight phases also run on transistors (extracted core) at tt and ff_cold with the
+       stress scan. No rating is exceeded; M2's gate-to-drain reaches 2.77 V at ff_cold.
+     - ``make vswr-stress``; the note on VSWR stress
    * - 18
      - Each ``pa`` run writes about 300 MB of raw files.
      - CI disk and time
@@ -169,9 +170,9 @@ amplifier with pa_cascode and pa_bias drawn and extracted.
      - The turn-on budget equalled its limit, and a resistive model of M2 overstates the output
        at low VG.
      - margin; model records
-     - The turn-on budget is 10 %, and the row is open. The model, with its low-code
-       comparison, is not built yet.
-     - ``zvs``; ``model_pout``, when built
+     - The turn-on budget is 10 %, and the row is open. The model limits the current of M1 and
+       M2 and is also compared at code 8 (0.38 dB in the run of 2026-12-23).
+     - ``zvs``; ``model_pout`` and ``pout_error_low_db``
 
 Faults found in simulation
 --------------------------

@@ -98,3 +98,19 @@ case "a block is filled between its markers, and a missing marker fails" {
     }
     if {![catch {fill_block $text characteristics new}]} {error "a block with no markers was filled"}
 }
+
+case "the model's comparison and the tt-only figures come from their benches' command logs" {
+    set spec [scratch datasheet_typical]
+    fake_run $spec model tt {}
+    write_text [file join $spec model tt command.log] "pout_transistors_dbm = 12.4\npae_transistors_pct = 31.8\npout_model_dbm = 12.3\npae_model_pct = 28.7\npout_transistors_low_dbm = 9.4\npae_transistors_low_pct = 20.5\npout_model_low_dbm = 9.8\npae_model_low_pct = 20.3\n"
+    set lines [split [comparison_table $spec] \n]
+    if {[lindex $lines 2] ne "| code 15 | 12.4 | 31.8 | 12.3 | 28.7 |" || [lindex $lines 3] ne "| code 8 | 9.4 | 20.5 | 9.8 | 20.3 |"} {
+        error "table:\n[join $lines \n]"
+    }
+    if {![catch {typical_value $spec logic failures} message] || ![string match *logic* $message]} {
+        error "a missing logic run was accepted: $message"
+    }
+    if {![catch {typical_value $spec model ron_ohm} message] || ![string match *ron_ohm* $message]} {
+        error "a missing ron_ohm was accepted: $message"
+    }
+}
