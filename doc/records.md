@@ -73,17 +73,15 @@ Written by `make records (model/records.tcl)` from the run signoff sim records/h
 
 ## Supply, transistors (extracted)
 
-Written by `tclsh doc/records.tcl collect vdd` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic.
+Written by `tclsh doc/records.tcl collect vdd` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic; the 1.25 V point did not finish in that run and was rerun alone the same day by signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 --at code=15 --at load_ohm=50 --at vdd=1.25 --out build/records/vdd125, whose folder was copied into build/records/vdd before the collect.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 15 | 1.1 | 50 | 0 | 1.783 | 11.53 | 30.43 | 43.48 | 0.7656 | 1.128 | 1.128 | 1.79 | 1.79 | ok |
 | tt | 15 | 1.15 | 50 | 0 | 1.785 | 11.98 | 31.19 | 47.43 | 0.9107 | 1.178 | 1.178 | 1.796 | 1.796 | ok |
 | tt | 15 | 1.2 | 50 | 0 | 1.787 | 12.4 | 31.85 | 51.4 | 1.049 | 1.228 | 1.228 | 1.801 | 1.801 | ok |
-| tt | 15 | 1.25 | 50 | 0 |  |  |  |  |  |  |  |  |  | failed: the simulation wrote no pa_wave.txt |
+| tt | 15 | 1.25 | 50 | 0 | 1.789 | 12.78 | 32.41 | 55.46 | 1.184 | 1.279 | 1.279 | 1.805 | 1.805 | ok |
 | tt | 15 | 1.3 | 50 | 0 | 1.792 | 13.14 | 32.88 | 59.64 | 1.317 | 1.329 | 1.329 | 1.809 | 1.809 | ok |
-
-1 of 5 runs failed, and their figures are left empty.
 
 Every stress figure is within its rating. The highest are vgs_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V).
 
