@@ -134,7 +134,47 @@ proc plot_vswr {out} {
     puts "plot_records: wrote $out"
 }
 
+# The VSWR circle: each load on the reflection plane, labelled with the transistors' output power
+proc plot_vswr_circle {out} {
+    global records_dir
+    set path [file join $records_dir extracted_vswr.csv]
+    if {![file exists $path]} {
+        puts "plot_records: no extracted vswr record, [file tail $out] not made"
+        return
+    }
+    set record [read_record $path]
+    set panels {}
+    set temporary {}
+    foreach corner {tt ff_cold} {
+        set data [file join [file dirname $out] .$corner.circle.dat]
+        set channel [open $data w]
+        foreach row [dict get $record rows] {
+            if {[dict get $row corner] ne $corner || [dict get $row status] ne "ok"} continue
+            set angle [expr {[reflection_angle [dict get $row phase_step]] * acos(-1) / 180.0}]
+            puts $channel [format "%.6f %.6f %.2f %.2f" [expr {cos($angle) / 3.0}] [expr {sin($angle) / 3.0}] \
+                [dict get $row pout_dbm] [dict get $row drain_over_vg_v]]
+        }
+        close $channel
+        lappend temporary $data
+        lappend panels $corner $data
+    }
+    set script "set terminal pngcairo size 900,470 font ',10' noenhanced\n"
+    append script "set output '$out'\n"
+    append script "set multiplot layout 1,2 title \"2:1 VSWR circle, reflection at RFOUT, labels: output power (dBm) / drain peak - VG (V)\\n[run_label $record extracted]\"\n"
+    append script "set size ratio -1\nset xrange \[-0.62:0.62\]\nset yrange \[-0.5:0.5\]\nset grid\nunset key\n"
+    append script "set xlabel 'Re(reflection)'\nset ylabel 'Im(reflection)'\nset parametric\nset trange \[0:2*pi\]\n"
+    foreach {corner data} $panels {
+        append script "set title '$corner'\n"
+        append script "plot cos(t)/3, sin(t)/3 linecolor rgb 'gray', '$data' using 1:2 with points pointtype 7 linecolor 1, "
+        append script "'$data' using (\$1*1.5):(\$2*1.3):(sprintf('%.2f / %.2f', \$3, \$4)) with labels font ',8'\n"
+    }
+    append script "unset multiplot\n"
+    gnuplot_run $script $temporary
+    puts "plot_records: wrote $out"
+}
+
 if {[catch {
+    plot_vswr_circle [file join $plots_dir records_vswr_circle.png]
     plot_sweep code code {power-control code} {Output power and PAE against code at tt, 50 ohm} \
         [file join $plots_dir records_code.png]
     plot_sweep vdd vdd_v {VDD (V)} {Output power and PAE against VDD at tt, code 15, 50 ohm} \

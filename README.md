@@ -15,7 +15,8 @@ off, under 1.4 V, and M2's gate-to-drain swing within its thick-oxide rating. Th
 at a higher current density than M2, so VG rises with temperature (1.81 V at tt and 2.05 V at
 ss_hot, `bias` bench of the sign-off run of 2026-12-23, extracted pa_bias) and offsets M2's higher on-resistance at 125 C. The PA supply
 is 1.1 to 1.3 V. The core, pa_cascode and pa_bias, is drawn in Magic and every row of the
-amplifier is simulated on its extracted netlist.
+amplifier is simulated on its extracted netlist. The datasheet, `doc/datasheet.md`, is the
+user guide of the IP.
 
 ## Block diagram
 
@@ -317,7 +318,7 @@ writes `doc/crossings.md`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification not
-built yet: the Verilog-A model and its records, the power-control logic with its flow, the
-model's and the logic's planted faults and the datasheet. Two rows are open on the extracted
-core, PAE at ss_hot and zero-voltage switching at tt, each after recorded attempts.
+`signoff/pending` lists every row that is not met. Two rows are open on the extracted core,
+PAE at ss_hot (23.3 %) and zero-voltage switching at tt (76.7 % of the drain peak at turn-on),
+each with its best figure and its recorded attempts (three and four). The datasheet,
+`doc/datasheet.md`, states them and the limits of the IP as a user guide.
