@@ -34,29 +34,7 @@ set rewritten {
         about "ss, 125 C, VDD 1.1 V, VDDIO 3.0 V, res bcs, cap and hbt bcs (lowest VG)"}
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Figures as name = number lines
-proc figures_of {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|with)=.*)?\s*$} $line -> name value]} {
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
-}
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 # Devices that set the stress figures
 proc peak_notes {text} {

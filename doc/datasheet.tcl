@@ -58,30 +58,7 @@ set ratings {
     {vgd_hv_v sg13_hv "peak gate-to-drain" vgd_hv}
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Read name = number lines, the last of each name
-# A measure's own line carries its window after the value (at=, from=), and counts too.
-proc figures_of {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from)=.*)?\s*$} $line -> name value]} {
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
-}
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 # Collect the figures of one run folder
 proc run_figures {folder} {

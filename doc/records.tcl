@@ -25,18 +25,7 @@ set record_titles {
 }
 set view_titles {model {model} extracted {transistors (extracted)}}
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 proc is_number {text} {
     global number_pattern
@@ -312,17 +301,6 @@ proc run_errors {text} {
         }
     }
     return $found
-}
-
-# Figures as name = number lines
-proc figures_of {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|with)=.*)?\s*$} $line -> name value]} {
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
 }
 
 # Parameters of a run deck, the later setting winning

@@ -41,18 +41,7 @@ proc run {args} {
     return [dict create status $status output $output errors $errors]
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root doc text.tcl]
 
 # Copy a case file with placeholders filled in
 proc fill_case {name target mapping} {
