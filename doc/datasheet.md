@@ -1,0 +1,338 @@
+# hinge-e datasheet
+
+hinge-e is a 2.4 GHz class-E power amplifier hard macro for IHP SG13G2. You feed it 0 dBm from a
+50 ohm source, and it delivers at least 9 dBm into a 50 ohm load at every corner of a 1.1 to
+1.3 V PA supply, a 3.0 to 3.6 V I/O rail and -40 to 125 C, so that a sensor node can transmit
+without an external PA module. The output stage is a common-source sg13_lv switch under an
+sg13_hv common-gate cascode. It has no shunt capacitor of its own, because the cascode's drawn
+drain capacitance is the class-E shunt capacitance. You set the output power through the cascode-gate
+voltage VG with a 4-bit code, and the `pa_ctrl` logic ramps that code up and down one step at a
+time.
+
+Every figure below names the run that made it and its view. The tables between generated
+markers come from the sign-off run of 2026-12-23 that `.ci/run` made in a fresh clone at commit 0c6984a (exit 0 in 56 minutes on 8 cores), written into this page by
+`tclsh doc/datasheet.tcl build/signoff/hinge_e/spec signoff/hinge_e.limits.toml doc/datasheet.md`.
+
+| view | meaning |
+|---|---|
+| extracted core | pa_cascode and pa_bias simulated from their drawn and extracted layouts (capacitance only), pa_driver, pa_load and the coils from their schematics |
+| extracted | the block simulated alone from its extracted layout |
+| schematic | the block's schematic, with junction areas and estimated wire loads (the driver is not drawn) |
+| model | the Verilog-A switch `pa_switch` in place of pa_cascode, fitted at the same corner |
+
+## Block diagram
+
+```
+           VDD 1.1-1.3 V                                     VDD
+                |                                             |
+RFIN --Cg--+--[pa_driver]---- GSW --+                       feed (4.7 nH)
+ 50 ohm    Lg  self-biased inverter,|                         |
+           |   tapered chain on VDDD|   [pa_cascode]          |             +-- RFOUT 50 ohm
+         cmim  Rs (rppd)            +-> M1 sg13_lv  D --------+--Cs--Lx||Cx--Lm||C3-+
+                                        M2 sg13_hv  Cmid (mid)     [pa_load]        Lt
+                                         ^ VG                                       Ct  (2f0 trap)
+                IREF 10 uA, EN, PC[3:0] --[pa_bias]  replica + rppd + 22 pF, VDDIO 3.0-3.6 V
+                          ^
+CLK, RST_N, EN_REQ, PC_SET[3:0] --[pa_ctrl] (synthesised logic on the 1.2 V logic supply)
+```
+
+| block | function |
+|---|---|
+| `pa_driver` | Lg-Cg high-pass match to 50 ohm, a self-biased first inverter with rppd feedback, and a tapered inverter chain on VDDD that drives the switch gate GSW. Without drive, GSW idles low. |
+| `pa_cascode` | M1 (sg13_lv, 760 um / 0.13 um) switches; M2 (sg13_hv, 745 um / 0.45 um) holds off the drain swing; 0.75 pF of cap_cmim at `mid`, M1's drain. Drawn, 112 x 47 um. |
+| `pa_bias` | Mirrors IREF into code-weighted legs and a replica of M2 on an rppd resistor, so VG follows M2's threshold. 22 pF holds VG at RF. Drawn, 461 x 88 um. |
+| `pa_load` | 4.72 nH feed, series Cs with a 2f0 blocking tank, an L-match whose coil carries a 3f0 blocking tank, and a 2f0 series trap to ground. Coils are off the drawn core. |
+| `pa_ctrl` | Raises EN, waits for VG to settle, then steps PC to the requested code; steps PC down to 0 before EN falls. |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| RFIN | input | 0 dBm available from 50 ohm, 2.4 GHz | RF drive, AC-coupled by the input match |
+| RFOUT | output | 50 ohm load | RF output; DC path to ground through the trap coil only |
+| VDD | supply | 1.1 to 1.3 V | output stage, through the feed coil |
+| VDDD | supply | same rail as VDD | driver |
+| VDDIO | supply | 3.0 to 3.6 V | cascode-gate bias |
+| IREF | input | 10 uA sunk | bias reference from the chip's reference |
+| EN | input | 1.2 V logic | enables the bias; low pulls VG to 0 V |
+| PC[3:0] | input | 1.2 V logic | power-control code, 15 for full power, 0 pulls VG to 0 V |
+| VSS | supply | 0 V | ground |
+
+Drive EN and PC[3:0] from `pa_ctrl` (its own pins are under Power control). The benches feed them
+through 1 kohm with 50 ps edges.
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, VDDD | 1.1 | 1.2 | 1.3 | V |
+| VDDIO | 3.0 | 3.3 | 3.6 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| IREF | | 10 | | uA |
+| carrier frequency | | 2.4 | | GHz |
+| available input power | | 0 | | dBm |
+| load | | 50 | | ohm |
+
+The sign-off corners combine these as follows. The mismatch run takes 10 fixed-seed samples at
+tt.
+
+| corner | process | VDD | temperature | VDDIO | resistors, capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | 3.3 V | typical |
+| ss_hot | ss | 1.1 V | 125 C | 3.0 V | worst |
+| ss_cold | ss | 1.1 V | -40 C | 3.0 V | worst |
+| ff_cold | ff | 1.3 V | -40 C | 3.6 V | best |
+
+## Electrical characteristics
+
+EN high, code 15, 0 dBm available at 2.4 GHz, 50 ohm load. Min and max are over the four
+corners and the 10 samples, and typ is tt. The figures are from the sign-off run named above.
+
+<!-- characteristics: generated by doc/datasheet.tcl, begin -->
+| parameter | unit | min | typ | max | tt | ss_hot | ss_cold | ff_cold | samples at tt | view |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Output power, code 15, 0 dBm available | dBm | 10.42 | 12.4 | 13.54 | 12.4 | 10.42 | 11.77 | 13.54 | 10: 12.33 to 12.47 | extracted core |
+| Power-added efficiency | % | 23.3 | 31.85 | 37.39 | 31.85 | 23.3 | 31.83 | 37.39 | 10: 31.64 to 32 | extracted core |
+| Drain efficiency (VDD rail) | % | 30.42 | 40.63 | 47.79 | 40.63 | 30.42 | 40.3 | 47.79 | 10: 40.11 to 41.04 | extracted core |
+| Total supply power | mW | 42.97 | 51.4 | 57.79 | 51.4 | 42.97 | 44.13 | 57.79 | 10: 50.33 to 52.68 | extracted core |
+| Driver power (VDDD) | mW | 6.425 | 8.256 | 10.04 | 8.256 | 6.425 | 6.449 | 10.04 | 10: 8.234 to 8.279 | extracted core |
+| Bias power (VDDIO and IREF) | mW | 0.3484 | 0.3958 | 0.4411 | 0.3958 | 0.3538 | 0.3484 | 0.4411 | 10: 0.391 to 0.3987 | extracted core |
+| Second harmonic at the load | dBc | -34.6 | -33.92 | -31.25 | -33.92 | -31.66 | -33 | -31.25 | 10: -34.6 to -33.21 | extracted core |
+| Third harmonic at the load | dBc | -52.02 | -47.42 | -38.85 | -47.42 | -39.9 | -38.85 | -39.74 | 10: -52.02 to -43.6 | extracted core |
+| Drain voltage at switch turn-on, share of its peak | % | 59.34 | 76.7 | 94.94 | 76.7 | 94.94 | 81.37 | 59.34 | 10: 75.93 to 77.75 | extracted core |
+| Drain peak | V | 2.212 | 2.836 | 3.412 | 2.836 | 2.212 | 2.443 | 3.412 | 10: 2.787 to 2.897 | extracted core |
+| Peak of mid (M1 drain) at full power | V | 0.9182 | 1.018 | 1.118 | 1.018 | 1.118 | 0.9894 | 0.9182 | 10: 0.9954 to 1.024 | extracted core |
+| VG ripple at full power | mV | 58.19 | 69.65 | 77.85 | 69.65 | 63.42 | 58.19 | 77.85 | 10: 67.87 to 70.72 | extracted core |
+| VDD current, EN high, no drive | uA | -0.001056 | 0.03545 | 0.2351 | 0.03545 | 0.2351 | -0.001056 | 0.02882 | 10: 0.03483 to 0.04326 | extracted core |
+| VG at code 15 | V | 1.598 | 1.809 | 2.053 | 1.809 | 2.053 | 1.868 | 1.598 |  | extracted |
+| VG at code 8 | V | 1.197 | 1.35 | 1.517 | 1.35 | 1.517 | 1.407 | 1.197 |  | extracted |
+| VG settling to 2 % after EN rises | ns | 836.7 | 1066 | 1369 | 1066 | 1369 | 1210 | 836.7 |  | extracted |
+| VG with EN low | V | 0.0001919 | 0.0004418 | 0.001304 | 0.0004418 | 0.001304 | 0.0004192 | 0.0001919 |  | extracted |
+| Least Rollett K, 1 to 6 GHz |  | 1.591e+09 | 3.162e+10 | 1.122e+11 | 3.162e+10 | 1.591e+09 | 1.122e+11 | 5.135e+10 |  | schematic |
+| Largest \|Delta\|, 1 to 6 GHz |  | 0.4065 | 0.7852 | 0.801 | 0.7852 | 0.4065 | 0.7713 | 0.801 |  | schematic |
+| Phase margin of the first stage's loop | deg | 82.47 | 86.93 | 87.85 | 86.93 | 87.85 | 82.47 | 87.12 |  | schematic |
+| First stage settling after VDDD ramps up | ns | 109.4 | 117.1 | 145.6 | 117.1 | 132.5 | 145.6 | 109.4 |  | schematic |
+<!-- characteristics: end -->
+
+The model, the logic and the flow are judged at tt alone, in the same run.
+
+<!-- typical: generated by doc/datasheet.tcl, begin -->
+| parameter | unit | tt | view |
+|---|---|---|---|
+| Model against transistors, output power at code 15 | dB | 0.1007 | model and extracted core |
+| Model against transistors, output power at code 8 | dB | 0.3832 | model and extracted core |
+| Fitted on-resistance of the pair, code 15 | ohm | 4.16 | model fit, extracted |
+| Fitted on-resistance of M2, 20 mA, VG 1.9 V | ohm | 3.097 | model fit, extracted |
+| Fitted saturation current of M2, code 15 | mA | 113.2 | model fit, extracted |
+| Drain capacitance at VDD, switch off | pF | 1.14 | model fit, extracted |
+| Failed checks of the pa_ctrl testbench |  | 0 | RTL in Icarus |
+| Unknown output bits after reset |  | 0 | RTL in Icarus |
+| Detailed-route violations of pa_ctrl |  | 0 | stock OpenROAD flow |
+| Worst setup slack, slow corner, 5 % derate | ns | 48.33 | routed pa_ctrl |
+| Worst hold slack, slow corner, 5 % derate | ns | 0.3724 | routed pa_ctrl |
+| Worst setup slack, fast corner, 5 % derate | ns | 49.25 | routed pa_ctrl |
+| Worst hold slack, fast corner, 5 % derate | ns | 0.0927 | routed pa_ctrl |
+<!-- typical: end -->
+
+PAE counts the driver, bias and input power: (Pout - 1 mW) / total supply power. H2 and H3 are
+taken at the load. The drain voltage at turn-on is the drain voltage when GSW crosses half of
+VDD, as a share of the drain peak. The stability figures are taken at the driver's self-biased
+point with no drive, so the forward gain is very small and K is very large.
+
+## Absolute maximum ratings
+
+The oxide ratings of the kit's devices are the specification's stress limits. The peaks below
+are over every sg13_lv and sg13_hv device of the netlist that was simulated, at full power and in
+standby, at codes 0, 4, 8 and 12, with IREF absent, with each supply alone and through EN steps,
+at every corner of the sign-off run named above.
+
+<!-- ratings: generated by doc/datasheet.tcl, begin -->
+| device | quantity | rating | worst peak, every corner and mode | where | margin |
+|---|---|---|---|---|---|
+| sg13_lv | peak gate-to-source | 1.5 V | 1.368 V | ff_cold | 0.1317 V |
+| sg13_lv | peak gate-to-drain | 1.5 V | 1.368 V | ff_cold | 0.1317 V |
+| sg13_hv | peak gate-to-source | 3.3 V | 2.589 V | ff_cold | 0.7111 V |
+| sg13_hv | peak gate-to-drain | 3.3 V | 2.589 V | ff_cold | 0.7111 V |
+<!-- ratings: end -->
+
+Into a 2:1 VSWR at any phase, on the extracted core at tt and ff_cold at full power, no rating
+is exceeded (`make vswr-stress` of 2026-12-23). The highest figure is M2's gate-to-drain
+voltage, 2.77 V against 3.3 V at ff_cold with the reflection at -270 degrees (40 + j30 ohm),
+0.18 V above its figure into 50 ohm. The lv devices reach 1.33 V. Only the full-power run was
+scanned into the mismatch, not standby, the lower codes or missing supplies, and ss_hot,
+ss_cold and overdrive were not run into it.
+
+Don't operate the macro with VDDIO above 3.6 V or VDD above 1.3 V, because the ratings above
+were only shown inside the operating conditions.
+
+## Power control
+
+You set the output power with the code PC[3:0]. Each code switches binary-weighted mirror legs
+of pa_bias, so VG, and with it M2's on-resistance and saturation current, rises with the code.
+Code 0, or EN low, pulls VG to 0 V. The figures below are from the code record at tt on the
+extracted core (`make transistor-records` of 2026-12-23, 0 dBm drive, 50 ohm), and the full table
+is in `doc/records.md`.
+
+| code | VG (V) | output power (dBm) | PAE (%) |
+|---|---|---|---|
+| 0 | 0.00 | -41.0 | |
+| 2 | 0.87 | -7.3 | |
+| 4 | 1.05 | 1.8 | 2.3 |
+| 8 | 1.34 | 9.5 | 20.7 |
+| 12 | 1.60 | 11.8 | 30.0 |
+| 15 | 1.79 | 12.4 | 31.9 |
+
+From code 8 up, the output stays within 3 dB of full power. Below code 8 each step down
+costs more, from 1.2 dB (code 8 to 7) to 8.7 dB (code 2 to 1).
+
+![output power and PAE against code](plots/records_code.png)
+
+Against the supply at code 15 (tt, extracted core, `make transistor-records` of 2026-12-23),
+the output rises from 11.53 dBm at 1.1 V to 13.14 dBm at 1.3 V, and PAE from 30.4 % to 32.9 %.
+The model follows within 0.15 dB, with PAE about 3 points low.
+
+![output power and PAE against VDD](plots/records_vdd.png)
+
+### pa_ctrl
+
+Drive EN and PC[3:0] from `pa_ctrl` (`rtl/pa_ctrl.sv`), so that VG never steps by more than
+one code at a time and has settled before the next step. It runs on the chip's 16 MHz clock
+and 1.2 V logic supply, and its outputs come straight from registers.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | 16 MHz clock |
+| RST_N | in | reset, asserted low asynchronously, released through two registers |
+| EN_REQ | in | power request, from CLK's own domain |
+| PC_SET[3:0] | in | requested code, from CLK's own domain |
+| EN | out | to the macro's EN |
+| PC[3:0] | out | to the macro's PC[3:0] |
+
+When you raise EN_REQ, EN rises on the next clock, and PC then steps by one code every tick
+of 32 clocks (2.0 us) up to PC_SET. A change of PC_SET is followed the same way. When you
+drop EN_REQ, PC steps down to 0, and EN falls one tick later. A new request during the ramp
+down turns it around without dropping EN. The tick covers the 2000 ns bound of the
+`vg_settle` row, against 837 to 1369 ns measured over the corners. If you clock pa_ctrl at
+another frequency, set its parameter TICK_CYCLES to at least 2.0 us of cycles.
+
+| sequence | time at 16 MHz |
+|---|---|
+| EN_REQ rises to EN high | 62.5 ns |
+| EN high to the first code | 2.0 us |
+| EN_REQ rises to code 15 | 30.06 us |
+| EN_REQ falls at code 15 to EN low | 30.06 us |
+
+RST_N low clears EN and PC at once, without a ramp down. pa_ctrl was taken through the kit's
+stock OpenROAD flow to detailed routing with no violation and positive setup and hold slack at
+the slow and fast corners with a 5 % derate (`flow` bench, figures under Electrical
+characteristics). The flow's `make lvs` fails as installed, so pa_ctrl has no LVS check.
+
+`make cosim-record` runs the amplifier on the model with pa_ctrl inside ngspice through
+`d_cosim` (Icarus), with the drive on, PC_SET at 2 and EN_REQ high from 0.25 to 4.75 us, and
+writes the sequence of EN, PC, VG and output power to `doc/records/cosim.md`. It is a record
+outside CI.
+
+## Verilog-A model
+
+`model/pa_switch.va` models pa_cascode for OpenVAF with the same ports (D G VG VSS). It is
+two switches in series, M2 from D to an inner node `mid` and M1 from `mid` to VSS, each with an
+on-conductance that rises with its gate overdrive and a saturation current, so that the model
+limits its current at low VG. The drain and `mid` each carry a capacitance, so the charge that
+`mid` takes is in the model. Its gate G swings to the driver's supply, so the on-resistance
+depends on VDD and VG. It is continuous-time only. `make model` compiles it into
+`build/model/pa_switch.osdi`, and you load it with `pre_osdi`.
+
+The `model` bench fits the parameters at the corner being run from block simulations of the
+extracted pa_cascode, and then runs the whole amplifier once with the transistors and once
+with the model, at code 15 and at code 8. The table is from the sign-off run named above, at tt.
+
+<!-- comparison: generated by doc/datasheet.tcl, begin -->
+| drive | transistors, output power (dBm) | transistors, PAE (%) | model, output power (dBm) | model, PAE (%) |
+|---|---|---|---|---|
+| code 15 | 12.39 | 31.8 | 12.29 | 28.69 |
+| code 8 | 9.429 | 20.5 | 9.812 | 20.27 |
+<!-- comparison: end -->
+
+The `model_pout` row holds the error at code 15 within 0.5 dB at tt. The project row
+`model_m2_ron` holds the fit's M2 on-resistance within 6 ohm, the cascode's own budget for M2,
+and the planted fault that draws M2 with half its fingers must fail it.
+
+In the code record (`doc/records.md`) the model reads within 0.5 dB of the transistors from
+code 7 up and within 0.9 dB from code 2 up. It has no gate-to-drain coupling, so it reads far
+too low at codes 0 and 1. Its PAE at code
+15 is about 3 points under the transistors', because it draws more supply current. Use it for
+output power, not for efficiency or stress, because it has no oxide and prints no stress figures.
+
+## Records
+
+The records run outside CI (`doc/records.md` has every table, with failures). The 2:1 VSWR
+is a 100 ohm load behind a lossless 50 ohm line of (8 + phase_step)/16 of a wavelength, so the
+reflection at RFOUT is 1/3 at -45 degrees times phase_step (0 degrees is 100 ohm, -180 degrees
+is 25 ohm).
+
+| record | view | run |
+|---|---|---|
+| output power and PAE against code | model and extracted core | `make records`, `make transistor-records`, tt, 2026-12-23 |
+| output power and PAE against VDD, 1.1 to 1.3 V | model and extracted core | the same |
+| output power, PAE and drain peak minus VG into the 2:1 VSWR at eight phases | model at tt, extracted core at tt and ff_cold with the stress scan | `make records`, `make vswr-stress`, 2026-12-23 |
+
+Into the 2:1 VSWR at tt on the extracted core, the output stays between 11.25 dBm (0 degrees)
+and 12.32 dBm (-180 degrees), and PAE between 25.1 and 30.9 %. At ff_cold the output is 12.29 to
+13.55 dBm, and the drain peak minus VG reaches 2.75 V at -270 degrees. The model follows the
+transistors' output within 0.4 dB at every phase at tt, and their drain peak minus VG within
+0.07 V.
+
+![output power, PAE and drain peak minus VG into a 2:1 VSWR](plots/records_vswr.png)
+
+The same transistor runs on the VSWR circle, each load at its reflection at RFOUT:
+
+![the 2:1 VSWR circle](plots/records_vswr_circle.png)
+
+The drain and `mid` at tt, from the `pa` bench on the extracted core:
+
+![drain and mid waveforms at tt](plots/pa_waveforms_tt.png)
+
+## Layout
+
+The drawn core is two blocks, placed by the chip's integrator beside the coils:
+
+| block | size | contents |
+|---|---|---|
+| pa_cascode | 112 x 47 um | M1 and M2 as interleaved finger rows, the cap_cmim at `mid` |
+| pa_bias | 461 x 88 um | mirror legs with dummies, the replica, the rppd resistor and 22 pF of cap_cmim |
+
+Both are clean in the kit's KLayout DRC decks and match their schematics in LVS (kind-analog
+configurations `signoff/pa_cascode.toml` and `signoff/pa_bias.toml`, in the same CI run). The coils,
+the load's capacitors and the driver are not drawn.
+
+![pa_cascode layout](plots/pa_cascode.png)
+
+![pa_bias layout](plots/pa_bias.png)
+
+## Changes from the 0.18 um original
+
+The design carries over the single-stage cascode class-E of "A CMOS Class-E Cascode Power
+Amplifier for GSM Application" (sections III and IV), with two changes.
+
+| change | reason |
+|---|---|
+| PA supply of 1.1 to 1.3 V instead of 2.5 V | The node has a 1.2 V rail and no higher supply for the PA, and the macro must work over the rail's tolerance. At a given drain load the output power falls with VDD squared, so the switch, the drive and the load network were sized for 9 dBm at 1.1 V. The drain peak then stays near 2.6 VDD (3.41 V at ff_cold in the sign-off run), which the cascode splits between M2 and M1. |
+| cascode gate biased near 2 V from the I/O rail instead of tied to the supply | With its gate on the 1.2 V supply, the sg13_hv cascode would get about 1.2 V of gate drive, and M2's on-resistance is already the largest loss of the stage at 1.81 V. From the 3.0 to 3.6 V I/O rail, VG is set where two ratings meet. A higher VG lowers M2's on-resistance, but M2 charges `mid` to about VG - 0.55 V with the switch off, and `mid` is M1's drain, rated at 1.5 V. A lower VG raises M2's gate-to-drain swing, the drain peak less VG, rated at 3.3 V. VG of 1.81 V at tt and 2.05 V at ss_hot (it rises with temperature to offset M2's higher on-resistance when hot) keeps every sg13_hv gate-to-drain voltage at or below 2.59 V and every sg13_lv one at or below 1.37 V over the corners. VG also gives the power control. |
+
+## Open items
+
+These items are open, and each stands in `signoff/pending` with its best figure.
+
+| item | status |
+|---|---|
+| PAE at ss_hot | 23.3 % against the specification's 25 %. PAE is 31.6 % or more at every other corner and in every sample. Three recorded attempts and the analysis in the note on slow-corner power find the charge of `mid`, not the switch's Ron C, sets the limit at 125 C and 1.1 V, with H2 and H3 both held to -30 dBc. |
+| drain voltage at turn-on at tt | 76.7 % of the peak against the specification's 15 %. The stage is hard-switched. Four recorded attempts, the last from the finite-feed design equations, reached 22.6 % only at 8.25 dBm and 16.6 % PAE. |
+
+These limits of the IP are stated, not pending:
+
+- The driver, the load network and the coils are not drawn, so their figures are schematic.
+- pa_ctrl has no LVS check, because the flow's `make lvs` fails as installed, and the flow
+  streams no GDS.
+- The model is fitted at the corner of each run but compared with the transistors at tt only.
+  It is poor at codes 0 and 1 and reads PAE about 3 points low.
+- The 2:1 VSWR was run at full power only, at tt and ff_cold.
