@@ -328,6 +328,10 @@ These items are open, and each stands in `signoff/pending` with its best figure.
 | PAE at ss_hot | 23.3 % against the specification's 25 %. PAE is 31.6 % or more at every other corner and in every sample. Three recorded attempts and the analysis in the note on slow-corner power find the charge of `mid`, not the switch's Ron C, sets the limit at 125 C and 1.1 V, with H2 and H3 both held to -30 dBc. |
 | drain voltage at turn-on at tt | 76.7 % of the peak against the specification's 15 %. The stage is hard-switched. Four recorded attempts, the last from the finite-feed design equations, reached 22.6 % only at 8.25 dBm and 16.6 % PAE. |
 
+The two stretch rows of the specification, which gate nothing, are missed in the same run. PAE
+at tt is 31.85 % against the stretch of 40 %, and the output power spreads 3.12 dB over the
+corners (10.42 to 13.54 dBm) against 3 dB.
+
 These limits of the IP are stated, not pending:
 
 - The driver, the load network and the coils are not drawn, so their figures are schematic.
