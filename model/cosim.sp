@@ -45,6 +45,8 @@ rload rfout 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 when a deck holds 'A' devices; keep 7, as in every analogue bench
+set xtrtol=7
 pre_osdi pa_switch.osdi
 save rfout en pc3 pc2 pc1 pc0 xdut.vg
 
