@@ -4,8 +4,10 @@ source [file join [file dirname [info script]] fit.tcl]
 
 set root [pwd]
 set osdi [file join $root build model pa_switch.osdi]
-set request_on 250e-9
-set request_off 4.75e-6
+# EN_REQ changes halfway between clock edges, as a signal of CLK's own domain does; the run of
+# 2026-12-23 moved it on an edge (250 ns), where the event order decided which edge took it.
+set request_on 281.25e-9
+set request_off 4.78125e-6
 set run_stop 10.75e-6
 set sample_step 0.25e-6
 set period [expr {1.0 / 2.4e9}]
@@ -16,8 +18,11 @@ set period [expr {1.0 / 2.4e9}]
 proc measure_lines {vdd} {
     global run_stop sample_step period
     set half [expr {$vdd / 2.0}]
+    # The run goes 10 ns past the last sample, because a find at the stop time itself can fall
+    # out of the interval (the run of 2026-12-23 failed so on its last sample).
+    set stop [format %.6g [expr {$run_stop + 10e-9}]]
     set lines [list "*ng_script" \
-        "tran 20p $run_stop 0 20p" \
+        "tran 20p $stop 0 20p" \
         "let code = (v(pc3)*8 + v(pc2)*4 + v(pc1)*2 + v(pc0))/$vdd" \
         "meas tran en_rise_s when v(en)=$half rise=1" \
         "meas tran en_fall_s when v(en)=$half fall=1"]

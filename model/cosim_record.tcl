@@ -46,7 +46,7 @@ if {[catch {
     append text "The amplifier runs at tt with the Verilog-A switch `pa_switch` in place of pa_cascode (model\n"
     append text "view, fitted in the same run) and pa_driver, pa_bias and pa_load as in the `model` bench.\n"
     append text "`pa_ctrl` runs in Icarus through `d_cosim` on a 16 MHz clock, with PC_SET at 2. EN_REQ is\n"
-    append text "high from 0.25 to 4.75 us, and the drive of 0 dBm is on throughout. EN and PC reach the macro\n"
+    append text "high from 0.28 to 4.78 us, halfway between clock edges, and the drive of 0 dBm is on throughout. EN and PC reach the macro\n"
     append text "through 1 kohm from 50 ps bridges. The step is bounded at 20 ps, so the output power is\n"
     append text "a guide to the sequence, not a figure to 0.1 dB.\n\n"
     append text "| event | time (us) |\n|---|---|\n"

@@ -5,7 +5,7 @@ source [file join $root model cosim_bench.tcl]
 
 case "the measures sample every quarter microsecond with the run's own step bound" {
     set lines [split [measure_lines 1.2] \n]
-    if {[lindex $lines 0] ne "*ng_script" || [lindex $lines 1] ne "tran 20p 10.75e-6 0 20p"} {error "head: [lrange $lines 0 1]"}
+    if {[lindex $lines 0] ne "*ng_script" || [lindex $lines 1] ne "tran 20p 1.076e-05 0 20p"} {error "head: [lrange $lines 0 1]"}
     foreach pattern {
         {^let code = \(v\(pc3\)\*8 \+ v\(pc2\)\*4 \+ v\(pc1\)\*2 \+ v\(pc0\)\)/1\.2$}
         {^meas tran en_rise_s when v\(en\)=0\.6 rise=1$}

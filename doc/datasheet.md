@@ -228,9 +228,14 @@ the slow and fast corners with a 5 % derate (`flow` bench, figures under Electri
 characteristics). The flow's `make lvs` fails as installed, so pa_ctrl has no LVS check.
 
 `make cosim-record` runs the amplifier on the model with pa_ctrl inside ngspice through
-`d_cosim` (Icarus), with the drive on, PC_SET at 2 and EN_REQ high from 0.25 to 4.75 us, and
-writes the sequence of EN, PC, VG and output power to `doc/records/cosim.md`. It is a record
-outside CI.
+`d_cosim` (Icarus), with the drive on, PC_SET at 2 and EN_REQ high from 0.28 to 4.78 us, and
+writes the sequence of EN, PC, VG and output power to `doc/records/cosim.md`, a record outside
+CI. That record is not written yet: its run of 2026-12-23 simulated the whole sequence but failed
+on its last sample, and it has not been rerun. The note on the d_cosim record gives the
+sequence read from that run's log (model view). PC stepped once a tick up to 2 and back, and EN
+fell one tick after code 0. At code 1, VG rises at about 0.27 V/us and had reached 0.35 V, not
+its settled 0.77 V, when the next tick came, so at the lowest codes VG does not settle within
+one tick; it then rises more slowly than the steps, never faster. Code 2 gave -7.7 dBm.
 
 ## Verilog-A model
 
@@ -340,3 +345,5 @@ These limits of the IP are stated, not pending:
 - The model is fitted at the corner of each run but compared with the transistors at tt only.
   It is poor at codes 0 and 1 and reads PAE about 3 points low.
 - The 2:1 VSWR was run at full power only, at tt and ff_cold.
+- The d_cosim record (`make cosim-record`) has not been written; its only full run failed on
+  its last sample, and the figures above come from that run's log.
