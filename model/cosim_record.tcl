@@ -13,12 +13,10 @@ set events {
     en_fall_us "EN falls"
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+# the bench's request times, and the doc scripts' text reader and writer
+set cosim_bench_library 1
+source [file join [file dirname [file normalize [info script]]] cosim_bench.tcl]
+source [file join $root doc text.tcl]
 
 # Run the bench unless asked only to write the page
 if {[lindex $argv 0] ne "--page"} {
@@ -46,9 +44,10 @@ if {[catch {
     append text "The amplifier runs at tt with the Verilog-A switch `pa_switch` in place of pa_cascode (model\n"
     append text "view, fitted in the same run) and pa_driver, pa_bias and pa_load as in the `model` bench.\n"
     append text "`pa_ctrl` runs in Icarus through `d_cosim` on a 16 MHz clock, with PC_SET at 2. EN_REQ is\n"
-    append text "high from 0.28 to 4.78 us, halfway between clock edges, and the drive of 0 dBm is on throughout. EN and PC reach the macro\n"
-    append text "through 1 kohm from 50 ps bridges. The step is bounded at 20 ps, so the output power is\n"
-    append text "a guide to the sequence, not a figure to 0.1 dB.\n\n"
+    append text "high from [format %.2f [expr {$request_on * 1e6}]] to [format %.2f [expr {$request_off * 1e6}]] us, halfway between clock edges, and the drive\n"
+    append text "of 0 dBm is on throughout. EN and PC reach the macro through 1 kohm from 50 ps bridges. The\n"
+    append text "step is bounded at 20 ps, so the output power is a guide to the sequence, not a figure to\n"
+    append text "0.1 dB.\n\n"
     append text "| event | time (us) |\n|---|---|\n"
     foreach {name label} $::events {
         if {![dict exists $figures $name]} {error "the run printed no $name"}
@@ -62,9 +61,7 @@ if {[catch {
         if {[llength $fields] != 4} {error "sequence.csv has the line '$line'"}
         append text "| [join $fields { | }] |\n"
     }
-    set channel [open $page w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $page $text
 } message]} {
     puts stderr "cosim_record: error: $message"
     exit 1

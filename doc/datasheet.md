@@ -230,8 +230,8 @@ characteristics). The flow's `make lvs` fails as installed, so pa_ctrl has no LV
 `make cosim-record` runs the amplifier on the model with pa_ctrl inside ngspice through
 `d_cosim` (Icarus), with the drive on, PC_SET at 2 and EN_REQ high from 0.28 to 4.78 us, and
 writes the sequence of EN, PC, VG and output power to `doc/records/cosim.md`, a record outside
-CI. That record is not written yet: its run of 2026-12-23 simulated the whole sequence but failed
-on its last sample, and it has not been rerun. The note on the d_cosim record gives the
+CI. That record is not written yet: its run of 2026-12-23, with EN_REQ then high from 0.25 to
+4.75 us, simulated the whole sequence but failed on its last sample, and it has not been rerun. The note on the d_cosim record gives the
 sequence read from that run's log (model view). PC stepped once a tick up to 2 and back, and EN
 fell one tick after code 0. At code 1, VG rises at about 0.27 V/us and had reached 0.35 V, not
 its settled 0.77 V, when the next tick came, so at the lowest codes VG does not settle within
