@@ -3,11 +3,13 @@
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
-CELLS := pa_driver pa_cascode pa_bias pa_load
+CELLS := pa_driver pa_cascode pa_bias pa_load pa_resonator
+# cells whose symbols carry parameters
+PARAMETER_CELLS := pa_resonator
 NETLISTS := $(CELLS:%=build/%.spice)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout pa check signoff test plots layout-plots clean
+.PHONY: all netlists layout pex pa check signoff test plots layout-plots clean
 
 all: layout pa
 
@@ -22,6 +24,7 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@rm -f $@
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build $< >build/$*.xschem.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*, see build/$*.xschem.log"; exit 1; }
+	@if echo " $(PARAMETER_CELLS) " | grep -q " $* "; then tclsh cells/subckt_params.tcl cells/$*.sym $@; fi
 
 # draw the core in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -38,7 +41,20 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { echo "Magic wrote no layout for $*, see build/gds/$*.magic.log"; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
-pa: netlists layout
+# project's own extraction of the drawn blocks, with parallel fingers merged
+PEX := build/pex/pa_cascode.spice build/pex/pa_bias.spice
+
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds build/%.spice layout/extract.tcl
+	@mkdir -p build/pex
+	@echo "extracting $*"
+	@rm -f $@
+	EXTRACT_CELL=$* EXTRACT_GDS=$(CURDIR)/$< EXTRACT_SCHEMATIC=$(CURDIR)/build/$*.spice EXTRACT_OUT=$(CURDIR)/$@ \
+	  $(MAGIC) layout/extract.tcl >build/pex/$*.magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no netlist for $*, see build/pex/$*.magic.log"; exit 1; }
+
+pa: netlists layout pex
 	signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
 
 # project tests
@@ -46,7 +62,7 @@ check:
 	tclsh tests/run.tcl
 
 # whole sign-off of every configuration
-signoff: netlists layout
+signoff: netlists layout pex
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
