@@ -273,7 +273,7 @@ C {lab_pin.sym} 1920 -280 0 1 {name=l73 lab=X}
 C {lab_pin.sym} 1880 -250 0 0 {name=l74 lab=EN}
 C {lab_pin.sym} 1920 -220 0 1 {name=l75 lab=Z}
 C {lab_pin.sym} 1920 -250 0 1 {name=l76 lab=VSS}
-T {X low only with EN and a nonzero code} 1840 -205 0 0 0.2 0.2 {}
+T {X low only with EN, a nonzero code and IREF} 1840 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -100 0 0 {name=MX0
 l=0.45u
 w=2u
@@ -284,7 +284,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1920 -130 0 1 {name=l77 lab=Z}
 C {lab_pin.sym} 1880 -100 0 0 {name=l78 lab=PC[0]}
-C {lab_pin.sym} 1920 -70 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1920 -70 0 1 {name=l79 lab=W}
 C {lab_pin.sym} 1920 -100 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -100 0 0 {name=MX1
 l=0.45u
@@ -296,7 +296,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -130 0 1 {name=l81 lab=Z}
 C {lab_pin.sym} 2080 -100 0 0 {name=l82 lab=PC[1]}
-C {lab_pin.sym} 2120 -70 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 2120 -70 0 1 {name=l83 lab=W}
 C {lab_pin.sym} 2120 -100 0 1 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -100 0 0 {name=MX2
 l=0.45u
@@ -308,7 +308,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2320 -130 0 1 {name=l85 lab=Z}
 C {lab_pin.sym} 2280 -100 0 0 {name=l86 lab=PC[2]}
-C {lab_pin.sym} 2320 -70 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 2320 -70 0 1 {name=l87 lab=W}
 C {lab_pin.sym} 2320 -100 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -100 0 0 {name=MX3
 l=0.45u
@@ -320,7 +320,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2520 -130 0 1 {name=l89 lab=Z}
 C {lab_pin.sym} 2480 -100 0 0 {name=l90 lab=PC[3]}
-C {lab_pin.sym} 2520 -70 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 2520 -70 0 1 {name=l91 lab=W}
 C {lab_pin.sym} 2520 -100 0 1 {name=l92 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=MPD
 l=0.45u
@@ -344,3 +344,16 @@ C {iopin.sym} -300 -750 0 0 {name=p6 lab=PC[1]}
 C {iopin.sym} -300 -720 0 0 {name=p7 lab=PC[0]}
 C {iopin.sym} -300 -690 0 0 {name=p8 lab=VDDIO}
 C {iopin.sym} -300 -660 0 0 {name=p9 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -100 0 0 {name=MXI
+l=0.45u
+w=20u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -130 0 1 {name=l97 lab=W}
+C {lab_pin.sym} 2680 -100 0 0 {name=l98 lab=IREF}
+C {lab_pin.sym} 2720 -70 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 2720 -100 0 1 {name=l100 lab=VSS}
+T {IREF sense: sinks the divider's 9 uA only while IREF flows, so a lost IREF pulls VG low} 2640 -55 0 0 0.2 0.2 {}

@@ -18,6 +18,7 @@ set leg_switches    {{MS0 1 5.0} {MS1 1 5.0} {MS2 1 5.0} {MS3 2 5.0}}
 set enable_fingers  4
 set cascode_fingers 2
 set pulldown_fingers 2
+set sense_fingers   4
 set logic_w         2.0
 
 # PMOS mirror and cascode
@@ -62,7 +63,7 @@ proc rect {layer x0 y0 x1 y1} {
 
 # Tracks: one Metal3 line for each net under the device row
 # IREF runs between VSS and VDDIO, away from the logic lines
-set nets {VG VSS IREF VDDIO EN PC[3] PC[2] PC[1] PC[0] J0 J1 J2 J3 K K2 P PCAS Q S X Z}
+set nets {VG VSS IREF VDDIO EN PC[3] PC[2] PC[1] PC[0] J0 J1 J2 J3 K K2 P PCAS Q S W X Z}
 set track_pitch 1.5
 set track_w 0.5
 
@@ -265,7 +266,7 @@ foreach group $groups {
     rect m1 [expr {$gx0 + 0.07}] [expr {$bar_y + 0.32}] [expr {$gx1 - 0.07}] [expr {$bar_y + 0.68}]
 }
 
-# Replica, pull-down, leg switches, enable, cascode and the X logic
+# Replica, pull-down, leg switches, enable, cascode, the X logic and the IREF sense
 set x [expr {$x + 3.0}]
 set x [expr {[mos n $x $replica_fingers $replica_w $replica_l S VG VG] + 3.0}]
 set x [expr {[mos n $x $pulldown_fingers 5.0 $switch_l VSS X VG] + 3.0}]
@@ -277,8 +278,9 @@ set x [expr {[mos n $x $enable_fingers 5.0 $switch_l K2 EN K] + 3.0}]
 set x [expr {[mos n $x $cascode_fingers 5.0 $switch_l K PCAS P] + 3.0}]
 set x [expr {[mos n $x 1 $logic_w $switch_l Z EN X] + 3.0}]
 foreach index {0 1 2 3} {
-    set x [expr {[mos n $x 1 $logic_w $switch_l VSS PC\[$index\] Z] + 3.0}]
+    set x [expr {[mos n $x 1 $logic_w $switch_l W PC\[$index\] Z] + 3.0}]
 }
+set x [expr {[mos n $x $sense_fingers 5.0 $switch_l VSS IREF W] + 3.0}]
 set nmos_end $x
 
 # Substrate ties above the NMOS part
@@ -411,6 +413,13 @@ set x_track0 [expr {$x_start - 4.0}]
 foreach net $nets {
     set y [track_y $net]
     rect m3 $x_track0 [expr {$y - $track_w / 2.0}] $x_end [expr {$y + $track_w / 2.0}]
+}
+# Name the inner nets too, so that an extracted netlist keeps the schematic's names
+foreach net $nets {
+    if {$net in {IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS}} continue
+    set y [track_y $net]
+    box values [snap [expr {$x_end - 1.0}]]um [snap [expr {$y - 0.25}]]um [snap $x_end]um [snap [expr {$y + 0.25}]]um
+    label $net c m3
 }
 set index 1
 foreach port {IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS} {
