@@ -411,11 +411,21 @@ proc read_raw_header {path} {
     return [list $offset $count $points $columns]
 }
 
+# Terminals of a device as the scan sees them: gate, both diffusions in a fixed order, polarity
+# The kit's MOS is symmetric, so its source is taken at each instant as the diffusion at the
+# lower potential (NMOS) or the higher one (PMOS), whichever one the netlist names the source.
+# An extraction that merges fingers writes each device in one orientation only.
+proc stress_key {device} {
+    lassign $device name model kind d g s
+    set polarity [expr {[string match *pmos $model] ? "p" : "n"}]
+    return [list $g {*}[lsort [list $d $s]] $polarity]
+}
+
 proc stress_scan {path devices} {
     lassign [read_raw_header $path] offset count points columns
 
-    # list the node pairs to watch
-    set pairs {}
+    # list the terminals to watch
+    set keys {}
     set missing {}
     foreach device $devices {
         lassign $device name model kind d g s
@@ -424,34 +434,39 @@ proc stress_scan {path devices} {
                 lappend missing "$net (device $name)"
             }
         }
-        lappend pairs "$g $s" "$g $d"
+        lappend keys [stress_key $device]
     }
     if {[llength $missing] > 0} {
         error "[file tail $path] lacks nodes: [join [lrange [lsort -unique $missing] 0 9] {, }]"
     }
-    set pairs [lsort -unique $pairs]
+    set keys [lsort -unique $keys]
 
-    # build the scan loop for these pairs
+    # build the scan loop for these devices
     set variables {}
     for {set i 0} {$i < $count} {incr i} {lappend variables v$i}
     set state {}
     set body ""
     set k 0
-    foreach pair $pairs {
+    foreach key $keys {
+        lassign $key gate first second polarity
         set operands {}
-        foreach net $pair {
+        foreach net [list $gate $first $second] {
             if {$net eq "0"} {lappend operands 0.0} else {lappend operands "\$v[dict get $columns $net]"}
         }
-        set difference "abs([lindex $operands 0] - [lindex $operands 1])"
-        append body "if {$difference > \$p$k} {set p$k \[expr {$difference}\]; set t$k \$v0}\n"
-        lappend state p$k t$k
+        lassign $operands vg va vb
+        lassign [expr {$polarity eq "n" ? {min max} : {max min}}] source_pick drain_pick
+        append body "set s \[expr {$source_pick\($va, $vb\)}\]\n"
+        append body "set d \[expr {$drain_pick\($va, $vb\)}\]\n"
+        append body "if {abs($vg - \$s) > \$s$k} {set s$k \[expr {abs($vg - \$s)}\]; set ts$k \$v0}\n"
+        append body "if {abs($vg - \$d) > \$d$k} {set d$k \[expr {abs($vg - \$d)}\]; set td$k \$v0}\n"
+        lappend state s$k ts$k d$k td$k
         incr k
     }
     set script "lassign \$state $state\nforeach {$variables} \$values {\n$body}\nreturn \[list \$[join $state { $}]\]"
 
     # read the data in chunks
-    set values_now [lrepeat [llength $state] 0.0]
-    for {set i 0} {$i < [llength $pairs]} {incr i} {lset values_now [expr {2 * $i}] -1.0}
+    set values_now {}
+    foreach key $keys {lappend values_now -1.0 0.0 -1.0 0.0}
     set lambda [list {state values} $script]
     set channel [open $path rb]
     seek $channel $offset
@@ -471,8 +486,8 @@ proc stress_scan {path devices} {
     close $channel
 
     set result [dict create]
-    foreach pair $pairs {peak when} $values_now {
-        dict set result $pair [list $peak $when]
+    foreach key $keys {source_peak source_when drain_peak drain_when} $values_now {
+        dict set result $key [dict create vgs [list $source_peak $source_when] vgd [list $drain_peak $drain_when]]
     }
     return $result
 }
@@ -500,8 +515,9 @@ proc stress_figures {directory} {
         set peaks [stress_scan $path $devices]
         foreach device $devices {
             lassign $device name model kind d g s
-            foreach quantity {vgs vgd} pair [list "$g $s" "$g $d"] {
-                lassign [dict get $peaks $pair] peak when
+            set device_peaks [dict get $peaks [stress_key $device]]
+            foreach quantity {vgs vgd} {
+                lassign [dict get $device_peaks $quantity] peak when
                 set figure ${quantity}_${kind}_v
                 if {$peak > [lindex $worst($figure) 0]} {
                     set worst($figure) [list $peak $name [file tail $path] $when]

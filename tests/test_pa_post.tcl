@@ -191,6 +191,26 @@ case "stress peaks with the worst device last" {
     }
 }
 
+case "stress is the same with drain and source named the other way" {
+    set folder [scratch swapped_diffusions]
+    foreach path [glob -directory $good *] {file copy $path $folder}
+    set path [file join $folder cells.spice]
+    write_text $path [string map {
+        "xm1 out half vss vss" "xm1 vss half out vss"
+        "xm3 drain vg sw vss" "xm3 sw vg drain vss"
+        "xm4 vg vss vio vio" "xm4 vio vss vg vio"
+    } [read_text $path]]
+    if {[read_text $path] eq [read_text [file join $good cells.spice]]} {error "the devices were not rewritten"}
+    set result [run tclsh $post $folder]
+    expect_success $result
+    expect_stress $result {
+        vgs_lv_v 1.45 xa stress_full.raw
+        vgd_lv_v 1.15 xa stress_full.raw
+        vgs_hv_v 3.3 xdut.xm4 stress_standby.raw
+        vgd_hv_v 3.1 xdut.xm3 stress_standby.raw
+    }
+}
+
 case "SIGNOFF_DIR stands in for the folder argument" {
     set env(SIGNOFF_DIR) $good
     try {
