@@ -4,11 +4,11 @@ source [file join [file dirname [info script]] netlist.tcl]
 set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
 proc usage {} {
-    error "usage: tclsh pa_post.tcl ?DIR? ?--f0 HZ? ?--rload OHM? ?--rsource OHM? ?--pin-mw MW? (DIR defaults to \$SIGNOFF_DIR, the input power to what v(rfsource) makes available)"
+    error "usage: tclsh pa_post.tcl ?DIR? ?--f0 HZ? ?--rload OHM? ?--rsource OHM? ?--pin-mw MW? ?--settle? (DIR defaults to \$SIGNOFF_DIR, the input power to what v(rfsource) makes available; --settle reads VG's settling runs)"
 }
 
 proc parse_arguments {arguments} {
-    set options [dict create f0 2.4e9 rload 50.0 rsource 50.0 pin_mw ""]
+    set options [dict create f0 2.4e9 rload 50.0 rsource 50.0 pin_mw "" settle 0]
     set directory ""
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set word [lindex $arguments $i]
@@ -22,6 +22,7 @@ proc parse_arguments {arguments} {
                 }
                 dict set options [string map {- _} [string range $word 2 end]] [expr {double($value)}]
             }
+            --settle {dict set options settle 1}
             default {
                 if {[string match -* $word] || $directory ne ""} usage
                 set directory $word
@@ -344,6 +345,60 @@ proc wave_figures {options netlist} {
     return [list $figures $notes]
 }
 
+# VG settled under drive
+# The start run leaves VG at its operating value, and the full run presets it higher by
+# about the drop that the drive start gives. Over the same windows after t = 0 both
+# recover towards one settled value with one slow time constant (the bias, about 250 ns),
+# so the ratio of their differences in two windows gives the recovery per window, and
+# the full run's own two windows then give the settled value. The windows start at 40 ns,
+# because a faster part of the start (about 16 ns, under 0.5 mV) is common to both runs
+# and would be read as the slow recovery.
+proc window_of {path start stop} {
+    lassign [read_wave $path {time v(xdut.vg)}] times values
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error [format "%s covers %.3f to %.3f ns, not %.3f to %.3f ns" [file tail $path] \
+            [expr {[lindex $times 0] * 1e9}] [expr {[lindex $times end] * 1e9}] [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+    }
+    return [window_mean $times $values $start $stop]
+}
+
+proc settle_figures {options} {
+    set directory [dict get $options directory]
+    set period [expr {1.0 / [dict get $options f0]}]
+    set windows {40e-9 50e-9 60e-9}
+    foreach run {start full} {
+        set path [file join $directory vg_$run.txt]
+        set first($run) [window_of $path [lindex $windows 0] [lindex $windows 1]]
+        set second($run) [window_of $path [lindex $windows 1] [lindex $windows 2]]
+    }
+
+    # recovery per window from the difference of the two runs
+    set offset [expr {$first(full) - $first(start)}]
+    if {abs($offset) < 1e-3} {
+        error [format "the full run starts VG only %.3f mV from the start run, too close to measure its recovery" [expr {1e3 * $offset}]]
+    }
+    set ratio [expr {($second(full) - $second(start)) / $offset}]
+    if {!($ratio > 0 && $ratio < 1)} {
+        error [format "VG's offset between the runs goes from %.3f to %.3f mV, which is no decay" \
+            [expr {1e3 * $offset}] [expr {1e3 * ($second(full) - $second(start))}]]
+    }
+    set settled [expr {$second(full) + ($second(full) - $first(full)) * $ratio / (1.0 - $ratio)}]
+
+    # VG over the last ten periods of the measured window
+    lassign [read_wave [file join $directory pa_wave.txt] {time v(xdut.vg)}] times values
+    set stop [lindex $times end]
+    set measured [window_mean $times $values [expr {$stop - 10 * $period}] $stop]
+    set step [expr {[lindex $windows 1] - [lindex $windows 0]}]
+    set figures [dict create \
+        vg_settled_v $settled \
+        vg_measured_v $measured \
+        vg_distance_mv [expr {1e3 * abs($measured - $settled)}] \
+        vg_recovery_ns [expr {-1e9 * $step / log($ratio)}]]
+    set notes [list [format "pa_post: VG windows %.5f, %.5f V (start run) and %.5f, %.5f V (full run)" \
+        $first(start) $second(start) $first(full) $second(full)]]
+    return [list $figures $notes]
+}
+
 # Raw file reading
 
 proc read_raw_header {path} {
@@ -543,13 +598,18 @@ if {[catch {
     set netlist [read_netlist [dict get $options directory]]
     lassign [wave_figures $options $netlist] wave_values wave_notes
     lassign [stress_figures [dict get $options directory]] stress_values stress_notes
+    set settle_values {}
+    set settle_notes {}
+    if {[dict get $options settle]} {
+        lassign [settle_figures $options] settle_values settle_notes
+    }
 } message]} {
     puts stderr "pa_post: error: $message"
     exit 1
 }
 
-foreach line [concat $wave_notes $stress_notes] {puts $line}
-dict for {name value} [dict merge $wave_values $stress_values] {
+foreach line [concat $wave_notes $stress_notes $settle_notes] {puts $line}
+dict for {name value} [dict merge $wave_values $stress_values $settle_values] {
     if {[string is integer -strict $value]} {
         puts "$name = $value"
     } else {

@@ -69,15 +69,39 @@ set channel [open [file tail $env(EXTRACT_OUT)] r]
 set lines [split [read $channel] \n]
 close $channel
 set marked 0
-set channel [open [file tail $env(EXTRACT_OUT)] w]
+set result {}
 foreach line $lines {
     if {[regexp {^X\S+(\s+\S+){4}\s+sg13_(lv|hv)_(nmos|pmos)\s} $line]} {
         append line " pre_layout=0"
         incr marked
     }
-    puts $channel $line
+    lappend result $line
 }
-close $channel
 puts "extract: $marked MOS instances marked as drawn"
+
+# Give an island that only capacitors reach a path to VSS of 1e15 ohm, so that the
+# operating point can be solved. Magic leaves such a piece of poly at one head of
+# every rppd when it reads the GDS back.
+set wired $ports
+set coupled {}
+foreach line $result {
+    set words [regexp -all -inline {\S+} $line]
+    switch -regexp -- [lindex $words 0] {
+        {^X} {lappend wired {*}[lrange [lsearch -all -inline -not -glob $words *=*] 1 end-1]}
+        {^C} {lappend coupled {*}[lrange $words 1 2]}
+    }
+}
+set floating {}
+foreach net [lsort -unique $coupled] {
+    if {[lsearch -exact $wired $net] < 0} {lappend floating $net}
+}
+set index [lsearch -glob $result {.ends*}]
+set ties [lmap net $floating {format "Rfloat%d %s VSS 1e15" [lsearch -exact $floating $net] $net}]
+set result [linsert $result $index {*}$ties]
+puts "extract: [llength $floating] floating islands tied to VSS"
+
+set channel [open [file tail $env(EXTRACT_OUT)] w]
+puts -nonewline $channel [join $result \n]
+close $channel
 puts "extract: wrote $env(EXTRACT_OUT)"
 quit -noprompt

@@ -424,14 +424,14 @@ proc run_pa {name gsw mid vg {edit {}}} {
 
 # Compare with the sampled waveforms
 proc expect_pa {values} {
-    set from 95.8333e-9
-    lassign [extremes vg_wave $from 100e-9] vg_low vg_high
+    set from 55.8333e-9
+    lassign [extremes vg_wave $from 60e-9] vg_low vg_high
     set gsw_peak [lindex [extremes gsw_wave 2.3e-6 2.6e-6] 1]
     set idle_vdd [expr {1e6 * (1.2 / 4.8e3 + 2e-3 * [average gsw_wave 2.3e-6 2.6e-6])}]
     puts [format "    VG ripple %.3f mV, gsw peak %.5f V, VDD idle %.2f uA" \
         [expr {1e3 * ($vg_high - $vg_low)}] $gsw_peak $idle_vdd]
     expect_near $values vg_ripple_mv [expr {1e3 * ($vg_high - $vg_low)}] 0.2
-    expect_near $values mid_peak_v [lindex [extremes mid_wave $from 100e-9] 1] 2e-4
+    expect_near $values mid_peak_v [lindex [extremes mid_wave $from 60e-9] 1] 2e-4
     expect_near $values gsw_idle_v $gsw_peak 1e-4
     expect_near $values idle_vdd_ua $idle_vdd 0.5
     expect_near $values idle_vddd_ua [expr {1e6 * 1.2 / 2.4e3}] 0.5

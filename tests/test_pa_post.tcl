@@ -19,7 +19,7 @@ set wave {
     vddd 1.1 ivddd -0.008 ivddd_before -0.012
     vddio 3.3 ivddio -1e-4 vref 0.8 ivref -1.25e-5
     drive 0.7 drive_before 0.9 coil_r1 0.004 coil_r1_ripple 0.003 coil_r1_before 0.009
-    coil_r2 0.001 coil_r2_ripple 0.0005
+    coil_r2 0.001 coil_r2_ripple 0.0005 vg_measured 1.8004
 }
 
 proc gate_level {phase rise fall edge high} {
@@ -35,7 +35,8 @@ proc write_wave {path {drop ""}} {
     dict with wave {}
     set omega [expr {2 * $pi / $period}]
     set names {v(xdut.gsw) time v(vddio) i(vvdd) v(rfout) v(vdd) v(xdut.mid) i(vvddd)
-        v(xdut.d) v(vddd) i(vvddio) v(vref) i(vvref) v(rfsource) @r.xload.xlch.r1[p] @r.xload.xlch.r2[p]}
+        v(xdut.d) v(vddd) i(vvddio) v(vref) i(vvref) v(rfsource) @r.xload.xlch.r1[p] @r.xload.xlch.r2[p]
+        v(xdut.vg)}
     set keep [lsearch -all -not -exact $names $drop]
     set lines [list [join [lmap index $keep {lindex $names $index}] "  "]]
     set count [expr {$points * $periods}]
@@ -58,7 +59,7 @@ proc write_wave {path {drop ""}} {
         set coil1 [expr {$late ? $coil_r1 + $coil_r1_ripple * sin($omega * $t) : $coil_r1_before}]
         set coil2 [expr {$coil_r2 + $coil_r2_ripple * cos(2 * $omega * $t)}]
         set row [list $gate $t $vddio $isupply $rfout $supply 0.9 $idriver $drain $vddd $ivddio $vref $ivref \
-            $source $coil1 $coil2]
+            $source $coil1 $coil2 $vg_measured]
         lappend lines [join [lmap index $keep {format %.10e [lindex $row $index]}] "  "]
     }
     write_text $path [join $lines \n]\n
@@ -297,4 +298,92 @@ case "a device on a node that was not simulated fails" {
     set path [file join $folder cells.spice]
     write_text $path [string map {".ends stage" "xm5 spare vg vss vss sg13_hv_nmos w=1u l=0.45u\n.ends stage"} [read_text $path]]
     expect_failure [run tclsh $post $folder] {lacks nodes: xdut\.spare \(device xdut\.xm5\)}
+}
+
+# VG settling runs
+# Both runs recover towards 1.8 V with 250 ns, the full one from 1 mV under it and the
+# start one from 32 mV under it, so the settled value is 1.8 V and the measured window's
+# 1.8004 V lies 0.4 mV from it.
+proc write_vg {path offset {fast 0.0} {stop 60e-9}} {
+    set lines [list "time  v(xdut.vg)"]
+    for {set n 0} {$n <= 6000} {incr n} {
+        set t [expr {$n * $stop / 6000}]
+        set v [expr {1.8 + $offset * exp(-$t / 250e-9) + $fast * exp(-$t / 16e-9)}]
+        lappend lines [format "%.12e  %.12e" $t $v]
+    }
+    write_text $path [join $lines \n]\n
+}
+
+proc settle_folder {name start_offset full_offset {fast 0.0}} {
+    set folder [broken_copy $name]
+    write_vg [file join $folder vg_start.txt] $start_offset $fast
+    write_vg [file join $folder vg_full.txt] $full_offset $fast
+    return $folder
+}
+
+case "VG settling gives the settled value and the distance from it" {
+    set result [run tclsh $post [settle_folder settle -0.032 -0.001] --settle]
+    expect_success $result
+    set values [figures $result]
+    expect_near $values vg_settled_v 1.8 1e-6
+    expect_near $values vg_measured_v 1.8004 1e-6
+    expect_near $values vg_distance_mv 0.4 1e-3
+    expect_near $values vg_recovery_ns 250 0.01
+}
+
+case "VG settling from above reads the same settled value" {
+    set values [figures [run tclsh $post [settle_folder settle_above -0.032 0.003] --settle]]
+    expect_near $values vg_settled_v 1.8 1e-6
+}
+
+case "VG settling with the runs exchanged reads the same settled value" {
+    set values [figures [run tclsh $post [settle_folder settle_exchanged -0.001 -0.032] --settle]]
+    expect_near $values vg_settled_v 1.8 1e-6
+}
+
+case "a fast part common to both runs moves the settled value by under 0.5 mV" {
+    set values [figures [run tclsh $post [settle_folder settle_fast -0.032 -0.001 -0.0004] --settle]]
+    expect_near $values vg_settled_v 1.8 0.5e-3
+}
+
+case "VG settling runs too close together fail" {
+    expect_failure [run tclsh $post [settle_folder settle_close -0.0010 -0.0005] --settle] {too close}
+}
+
+case "VG runs that drift apart fail" {
+    set folder [broken_copy settle_apart]
+    write_vg [file join $folder vg_start.txt] -0.032
+    set lines [list "time  v(xdut.vg)"]
+    for {set n 0} {$n <= 6000} {incr n} {
+        set t [expr {$n * 60e-9 / 6000}]
+        lappend lines [format "%.12e  %.12e" $t [expr {1.8 - 0.001 + 0.1 * $t / 60e-9}]]
+    }
+    write_text [file join $folder vg_full.txt] [join $lines \n]\n
+    expect_failure [run tclsh $post $folder --settle] {no decay}
+}
+
+case "a missing VG settling run fails" {
+    set folder [settle_folder settle_missing -0.032 -0.001]
+    file delete [file join $folder vg_full.txt]
+    expect_failure [run tclsh $post $folder --settle] {vg_full\.txt is missing}
+}
+
+case "a VG settling run too short for its windows fails" {
+    set folder [settle_folder settle_short -0.032 -0.001]
+    write_vg [file join $folder vg_start.txt] -0.032 0.0 45e-9
+    expect_failure [run tclsh $post $folder --settle] {vg_start\.txt covers}
+}
+
+case "a garbled VG settling run fails" {
+    set folder [settle_folder settle_garbled -0.032 -0.001]
+    set path [file join $folder vg_full.txt]
+    set lines [split [read_text $path] \n]
+    lset lines 100 "4.95e-10  1.79x"
+    write_text $path [join $lines \n]
+    expect_failure [run tclsh $post $folder --settle] {line 101 is not}
+}
+
+case "without --settle no VG settling figure is printed" {
+    set values [figures [run tclsh $post [settle_folder settle_off -0.032 -0.001]]]
+    if {[dict exists $values vg_settled_v]} {error "vg_settled_v printed without --settle"}
 }
