@@ -157,7 +157,7 @@ proc rail_power {times voltages currents start stop} {
 }
 
 # Names of the coils' loss figures
-set coil_roles {xlch choke xlf feed xlm match xlt trap xls series xlg input}
+set coil_roles {xlch choke xlf feed xlm match xlt trap xls series xlg input xlr gate}
 
 proc coil_figure {path} {
     global coil_roles

@@ -85,8 +85,8 @@ T {EN low parks out1 high, so GSW low} -260 345 0 0 0.2 0.2 {}
 T {skewed stage} 100 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -150 0 0 {name=MP2
 l=0.13u
-w=18u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -95,11 +95,11 @@ C {lab_pin.sym} 170 -180 0 1 {name=l27 lab=VDDD}
 C {lab_pin.sym} 130 -150 0 0 {name=l28 lab=out1}
 C {lab_pin.sym} 170 -120 0 1 {name=l29 lab=out2}
 C {lab_pin.sym} 170 -150 0 1 {name=l30 lab=VDDD}
-T {trip below out1 at idle, so out2 idles low} 90 -105 0 0 0.2 0.2 {}
+T {trip below out1 at idle, so out2 idles low; sized for the smaller predriver} 90 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=MN2
 l=0.13u
-w=18u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -111,8 +111,8 @@ C {lab_pin.sym} 170 0 0 1 {name=l34 lab=VSS}
 T {predriver} 400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -150 0 0 {name=MP3
 l=0.13u
-w=33u
-ng=7
+w=17u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -121,11 +121,11 @@ C {lab_pin.sym} 470 -180 0 1 {name=l35 lab=VDDD}
 C {lab_pin.sym} 430 -150 0 0 {name=l36 lab=out2}
 C {lab_pin.sym} 470 -120 0 1 {name=l37 lab=out3}
 C {lab_pin.sym} 470 -150 0 1 {name=l38 lab=VDDD}
-T {low trip, GSW on for 59 % at tt and 64 % at ss_hot} 390 -105 0 0 0.2 0.2 {}
+T {low trip, GSW on for 53 % at tt and 56 % at ss_hot; a longer on-time costs PAE at ss_hot} 390 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=MN3
 l=0.13u
-w=44u
-ng=6
+w=22u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -137,8 +137,8 @@ C {lab_pin.sym} 470 0 0 1 {name=l42 lab=VSS}
 T {output stage} 700 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -150 0 0 {name=MP4
 l=0.13u
-w=200u
-ng=30
+w=80u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -147,11 +147,11 @@ C {lab_pin.sym} 770 -180 0 1 {name=l43 lab=VDDD}
 C {lab_pin.sym} 730 -150 0 0 {name=l44 lab=out3}
 C {lab_pin.sym} 770 -120 0 1 {name=l45 lab=GSW}
 C {lab_pin.sym} 770 -150 0 1 {name=l46 lab=VDDD}
-T {200/100 um, 0.39 um per um of M1} 690 -105 0 0 0.2 0.2 {}
+T {80/50 um: the resonator at GSW carries M1's gate charge, the stage only the loss; the NMOS holds GSW near VSS when the drive stops} 690 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=MN4
 l=0.13u
-w=100u
-ng=14
+w=50u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
