@@ -73,7 +73,7 @@ test: signoff check
 
 # crossing runs, outside CI, recorded in doc/crossings.md
 .PHONY: crossings
-crossings: netlists layout
+crossings: netlists layout pex
 	tclsh doc/crossings.tcl
 
 # plots and results table of the last sign-off run
@@ -112,16 +112,16 @@ signoff: model
 
 # records of the model at tt, outside CI
 .PHONY: records
-records: netlists layout model
+records: netlists layout pex model
 	tclsh model/records.tcl
 
 # transistor records, outside CI, in doc/records/ and doc/records.md
 .PHONY: vswr-stress transistor-records records-table record-plots
-vswr-stress: netlists layout
+vswr-stress: netlists layout pex
 	tclsh doc/records.tcl run vswr
 	tclsh doc/records.tcl table
 
-transistor-records: netlists layout
+transistor-records: netlists layout pex
 	tclsh doc/records.tcl run code vdd
 	tclsh doc/records.tcl table
 
@@ -135,5 +135,11 @@ record-plots:
 
 # amplifier on the model with pa_ctrl in d_cosim, outside CI
 .PHONY: cosim-record
-cosim-record: netlists layout model
+cosim-record: netlists layout pex model
 	tclsh model/cosim_record.tcl
+
+# EN rising and code steps with the drive on, at every corner, outside CI
+.PHONY: transitions-record
+transitions-record: netlists layout pex
+	signoff sim records/hinge_e_transitions.toml transitions --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/signoff/transitions
+	tclsh records/transitions_record.tcl build/signoff/transitions doc/records/transitions.md

@@ -341,6 +341,10 @@ proc wave_figures {options netlist} {
         error [format "v(xdut.gsw) never rises through %.3f V in the last window" $threshold]
     }
     dict set figures vturnon_pct $worst
+
+    # share of the last window with the switch gate above half the supply
+    set above [lmap v $gate {expr {$v >= $threshold ? 1.0 : 0.0}}]
+    dict set figures on_time_pct [expr {100.0 * [window_mean $times $above $middle $stop]}]
     lappend notes [format "pa_post: %d turn-ons in the last window, the worst at %.4f ns" $turn_ons [expr {$worst_time * 1e9}]]
     return [list $figures $notes]
 }

@@ -109,7 +109,7 @@ proc fit_switch {folder vdd} {
     set figures [dict create \
         vg_v $vg \
         ron_ohm [ron_of $parameters $vdd $vg] \
-        m2_ron_ohm [expr {1.0 / ($beta2 * (1.9 - $vt2))}] \
+        m2_ron_ohm [expr {1.0 / ($beta2 * ($vg - $vt2))}] \
         ron_fit_rms_ohm [expr {hypot($rms1, $rms2)}] \
         isat_ma [expr {1e3 * [isat_of $isat $vg]}] \
         isat_fit_rms_ma [expr {1e3 * [dict get $isat rms_a]}] \

@@ -6,6 +6,9 @@
 * input match and tapered driver
 xdrv RFIN gsw EN VDDD VSS pa_driver
 
+* resonator at the switch gate: 4.2 nH with 5.0 pF
+xresgate gsw VSS pa_resonator l=4.2n side=57.6u
+
 * switch and cascode, modelled
 nswitch d gsw vg VSS pa_switch_fit
 

@@ -89,13 +89,14 @@ proc expected_wave {} {
         pin_mw $pin_mw drain_eff_pct [expr {100 * $pout_mw / $rail_vdd}] \
         loss_choke_mw $choke pload_mw $pload loss_stage_mw [expr {$rail_vdd - $choke - $pload}] \
         vdpeak_v $peak \
+        on_time_pct [expr {100 * (9 * ($fall - $rise) + ($fall - $rise_late)) / 10.0}] \
         vturnon_pct [expr {100 * (2.0 + $drain_swing * sin(2 * $pi * $crossing)) / $peak}]]
 }
 
 set tolerances {
     pout_dbm 0.001 pout_change_db 0.001 h2_dbc 0.01 h3_dbc 0.01
     psupply_mw 0.001 pdriver_mw 0.0005 pbias_mw 0.0001 pae_pct 0.002
-    vdpeak_v 0.0005 vturnon_pct 0.02 pin_mw 0.0005 drain_eff_pct 0.002
+    vdpeak_v 0.0005 vturnon_pct 0.02 on_time_pct 0.3 pin_mw 0.0005 drain_eff_pct 0.002
     loss_choke_mw 0.001 pload_mw 0.001 loss_stage_mw 0.002
 }
 

@@ -25,3 +25,8 @@ rdamp vdd d 100
 rbleed vdd vss 4.8k
 cout d rfout 1p
 .ends
+
+* gate resonator stand-in, a light load on the set switch gate
+.subckt pa_resonator a vss l=1n side=1u
+rres a vss 1meg
+.ends
