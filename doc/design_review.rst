@@ -4,8 +4,8 @@ Design review
 The plan of hinge-e was read by reviewers who had no part in it and worked concrete cases
 through it by hand. Each row below is a fault that they showed, with its failing case, how
 severe it is, what the design does about it and the test or run that covers it. Rows 1 to 8
-are the review of the plan, and rows 9 to 19 the review of the first cut, numbered as in the
-plan's design review. Rows S1 to S4 were found by this project in a second reading of the plan
+are the review of the plan, rows 9 to 19 the review of the first cut and rows 20 to 32 the
+review of the drawn core, numbered as in the plan's design review. Rows S1 to S4 were found by this project in a second reading of the plan
 and in the first simulations of the output stage.
 
 .. list-table::
@@ -217,3 +217,101 @@ Faults found in simulation
      - Open. The design is tuned for power and PAE, and the zero-voltage-switching row stands
        on the pending list with its figure (row 9).
      - ``zvs`` at tt
+   * - 20
+     - The load is detuned capacitive at the carrier. The 4.72 nH feed against the fitted 1.14 pF
+       drain capacitance resonates at 2.17 GHz (q = 0.90), and the series branch is 38.9 - j9.2 ohm
+       at 2.4 GHz, where q under 1.41 wants it inductive. The drain holds 77 % of its peak at turn-
+       on at tt.
+     - binding row 4; row 2 at ss_hot
+     - None for the turn-on, which the limit file marks out of reach after four attempts. The
+       ``load`` bench now prints the drain impedance at f0, 2f0 and 3f0 and the series branch (38.6 -
+       j10.3 ohm), and the note on zero-voltage switching records them with q. The loss was taken
+       from the driver instead (row 28).
+     - ``zvs`` at tt, printed as out of reach; the ``load`` bench
+   * - 21
+     - VG is not settled when the ``pa`` figures are taken: it drops 35 mV when the drive starts
+       and recovers with about 250 ns, still rising at 100 ns.
+     - every ``pa`` figure
+     - The deck runs the drive's start from the operating point, presets VG by ``.ic`` above its
+       operating value by the drop it measured, and finds VG's settled value from both runs (note
+       on VG settling). Output power at tt rose by 0.05 dB.
+     - project row ``vg_settled`` (``vg_distance_mv`` 2 mV or less) at every corner
+   * - 22
+     - With IREF absent nothing holds VG, the ss_cold operating point failed and the transient
+       fallback put VG at 0.049 V.
+     - row 3 in that mode
+     - MXI, an sg13_hv NMOS gated by the IREF diode, sits in the release path of the VG pull-down,
+       so a lost IREF pulls VG to VSS. The IREF-absent run now reaches its operating point at every
+       corner (note on VG with IREF lost).
+     - the ``pa`` bench's IREF-absent run (``vg_no_iref_v``), with no fallback note
+   * - 23
+     - ``model_m2_ron`` is computed at VG 1.9 V instead of the corner's VG, 3.10 against 3.33 ohm
+       at tt.
+     - project row reads 7 % low
+     - The fit takes M2's resistance at the VG it read at code 15 of the corner (3.33 ohm at tt).
+     - ``model_m2_ron``; the M2 finger fault still fails it
+   * - 24
+     - The driver note gives 49 to 53 % on-time against 55 to 64 % measured, and the datasheet
+       gives no VDDD current with no drive.
+     - user guide
+     - The ``pa`` bench prints ``on_time_pct``, the driver notes give the sign-off run's on-time,
+       and the datasheet gives VDDD's idle current at every corner.
+     - ``on_time_pct`` and ``idle_vddd_ua`` of the ``pa`` bench
+   * - 25
+     - CI took 57 minutes on 8 cores; a ``pa`` run took about 11 minutes because Magic writes 301
+       fingers as devices, and the load's fault reran ``pa`` at four corners.
+     - landing
+     - ``layout/extract.tcl`` writes the drawn blocks with their fingers merged (``ext2spice
+       merge``) and marked as drawn, and signoff simulates it through ``extracted``. A ``pa`` run
+       takes under 3 minutes on one core. The load's fault is aimed at the ``load`` bench and its
+       row ``load_h2``.
+     - CI time on 2 cores in the closing note; note on the merged extraction
+   * - 26
+     - The charge of ``mid`` costs about 8 mW at ss_hot; a resonator at ``mid`` gave 27.9 % PAE at
+       ss_hot.
+     - row 2 at ss_hot; row 3 in transitions
+     - Tried once on top of the gate resonator (31.9 % at ss_hot), with a diode clamp and with
+       larger coils as the damping path. No case held ``mid`` at 1.4 V in every stop and start, so
+       it was not adopted and the stage keeps its 0.75 pF (note on the resonator at ``mid``).
+     - the note's scratch runs
+   * - 27
+     - The note on the drawn drain capacitance leaves open which device form is right.
+     - trust in the extracted figures
+     - The note now states that the finger-by-finger form, with every gate edge's fringe, is the
+       drawn one, and the merged extraction keeps it.
+     - the note
+   * - 28
+     - The driver takes 6.42 mW at ss_hot, most of it charging M1's gate.
+     - row 2 at ss_hot; the 40 % stretch
+     - A ``pa_resonator`` of 4.2 nH with 5.0 pF at GSW, output stage 80/50 um, predriver 17/22 um,
+       skewed stage 12/12 um. PAE at ss_hot is 26.2 % and 35.5 % at tt; the 40 % stretch stays
+       missed.
+     - ``pae`` at every corner and under mismatch, ``pae_stretch``; ``kstab``, ``fbloop`` and
+       ``startup`` rerun
+   * - 29
+     - With the resonator at ``mid``, a drive that stops while VG is up puts ``mid`` at 1.9 to 2.3
+       V, and the ``pa`` deck had no stop.
+     - row 3 in an ordinary mode
+     - The resonator at ``mid`` was not adopted (row 26). The ``pa`` deck now stops the drive
+       abruptly and over 2 ns, drops EN with the drive on and restarts after a 10 ns gap from the
+       stopped state, each with its stress from t = 0.
+     - ``vgs_lv``, ``vgd_lv``, ``vgs_hv``, ``vgd_hv`` over those runs at every corner
+   * - 30
+     - EN and code steps with the drive on need about 1.4 us each and would take 600 minutes of CI
+       on 2 cores.
+     - CI time
+     - They run outside CI as ``make transitions-record`` at every corner (EN rising at code 15,
+       code 15 to 8 and 8 to 15), recorded in the records folder of the documentation.
+     - the transitions record
+   * - 31
+     - A drift budget of 1 mV over 20 periods passes a VG 35 mV low and rising.
+     - every ``pa`` figure
+     - VG's distance from its settled value, found in the same deck, is held to 2 mV (row 21).
+     - project row ``vg_settled``
+   * - 32
+     - With the resonator at ``mid`` and Ct trimmed, H2 at ff_cold is -31.16 dBc against the -32
+       dBc budget.
+     - margin on row 5
+     - No change of the load was adopted. With the gate resonator, H2 is -34.0 dBc at ff_cold and
+       H3 -32.0 dBc at ss_cold, both within -32 dBc.
+     - ``h2`` and ``h3`` at every corner; ``load_h2``

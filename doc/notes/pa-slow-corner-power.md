@@ -114,3 +114,12 @@ under -30 dBc at every corner (the note on the second harmonic on the extracted 
 at ss_hot to 23.3 %, at 10.42 dBm. Every load tried there that met both harmonic rows gave 23.3
 to 24.6 % at ss_hot, so the row stays open on the extracted core too. The sign-off run's
 figure is in the README.
+
+## With the gate resonator
+
+The attempts above worked on the stage. The driver's own loss was the lever left, and a
+resonator at GSW with a lighter driver took it from 6.4 to 2.6 mW at ss_hot. PAE there is now
+26.2 % at 9.95 dBm (`signoff sim signoff/hinge_e.toml pa` at the four corners, 2026-12-23,
+extracted core), so the row is met with 1.2 points to spare. The note on the resonator at the
+switch gate gives the study and the loss split, and the note on the resonator at `mid` the
+larger gain that could not be made safe.

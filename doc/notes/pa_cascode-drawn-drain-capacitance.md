@@ -101,3 +101,12 @@ gate difference, 221 fF over 560 um or 0.39 fF per um, is close to twice the sg1
 of 0.2 fF per um, one fringe on each side of every finger, so the single-finger form keeps
 the whole fringe and the multi-finger form keeps one part in 112 of it. Which of the two the
 kit intends for a drawn multi-finger device was not settled here.
+
+## Which form is right
+
+The single-finger form is. PSP multiplies each finger's fringe capacitance by the finger count,
+while the kit's parameter files divide `cfrw` by `ng`, so a multi-finger schematic device keeps
+the fringe of one finger only. The drawn device has a fringe at every gate edge, as the
+finger-by-finger netlist has, and that form signs off. The project's merged extraction keeps it,
+because it writes `m` copies of one single-finger device (note on the merged extraction), and it
+marks each device with `pre_layout=0`, as signoff does for Magic's own netlist.

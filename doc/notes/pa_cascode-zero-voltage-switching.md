@@ -104,3 +104,29 @@ With the core drawn and extracted, the stage turns on at 76.6 % of a 2.84 V drai
 (scratch transient of the sign-off deck and cells with the final load, 100 ns, 2026-12-23),
 against 79.8 % on the schematic. The load tuned on the schematic turned on at 52.6 % there, but
 let H2 reach -27 dBc at tt. The row stays open.
+
+## The stage with the gate resonator
+
+The limit file marks this row out of reach, with this note as its record, and no further
+attempt was made. With the resonator at GSW and the lighter driver the stage turns on at
+77.9 % of a 2.57 V drain peak at tt, and at 92.8, 81.3 and 64.3 % at ss_hot, ss_cold and
+ff_cold (`signoff sim signoff/hinge_e.toml pa` at the four corners, 2026-12-23, extracted
+core). The shorter on-time that the resonator brings leaves the turn-on where it was.
+
+The load shows why. The `load` bench drives the drain of pa_load with a current into 50 ohms
+(tt, same day, schematic load):
+
+| frequency | drain impedance |
+|---|---|
+| 2.4 GHz | 35.2 + j11.3 ohm |
+| 4.8 GHz | 48.3 + j61.9 ohm |
+| 7.2 GHz | 107.8 + j118.1 ohm |
+
+Taking the feed coil and its decoupling out of the carrier's figure leaves the series branch at
+38.6 - j10.3 ohm. The model's fit gives 1.14 pF of drain capacitance at tt (`model` bench, same
+day), and the 4.72 nH feed resonates with it at 2.17 GHz, so q = 1 / (w sqrt(L C)) = 0.90. The
+finite-feed equations want q near 1.41 with no excess reactance, and below 1.41 an inductive
+series branch. This branch is capacitive at the carrier. The inductive branches of attempts 1
+to 4 moved H2 or H3 over -30 dBc with coils of Q 10 (see the note on the second harmonic on the
+extracted core), and the resonator at `mid`, which would remove the charge that holds the drain
+up, cannot be made safe when the drive stops (note on the resonator at `mid`).

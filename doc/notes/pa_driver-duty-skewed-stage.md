@@ -16,3 +16,10 @@ of out2 was kept (MN2 and MP2 at 20 um each, out2 at 0.17 V or less with no driv
 
 The figures above come from transient runs of pa_driver on its schematic netlist, with an
 sg13_lv_nmos of the M1 size as its load, at 0 dBm drive and the four corners.
+
+Those are the figures of that first cut. The predriver was later moved to a lower trip point
+to lengthen the on-time at the slow corners (note on driver power), and the chain was then made
+lighter around the gate resonator (note on the resonator at the switch gate). The `pa` bench now
+prints the on-time of GSW over its measured window as `on_time_pct`. With the present driver it
+is 53.0 % at tt, 56.5 % at ss_hot, 57.0 % at ss_cold and 51.5 % at ff_cold (`signoff sim
+signoff/hinge_e.toml pa` at the four corners, 2026-12-23, extracted core).

@@ -28,3 +28,22 @@ Note that a lighter driver does not pay at ss_hot. An output stage of 170/85 um 
 first stages cut the driver by 1.5 mW there but shortened the on-time to 48 %, and the output
 fell by 0.9 dB and PAE by 1 point. Keep the on-time in mind when you resize any stage of the
 chain, because every ratio in it moves the duty cycle at the slow corners.
+
+## With the gate resonator
+
+The resonator at GSW now carries M1's gate charge, and the chain is 80/50 um at the output,
+17/22 um in the predriver and 12/12 um in the skewed stage (note on the resonator at the switch
+gate). The figures below are from `signoff sim signoff/hinge_e.toml pa` at the four corners on
+2026-12-23, on the extracted core with the driver's schematic. The on-time is the share of the
+measured window with GSW above half the supply (`on_time_pct`), and the VDDD current is taken
+with EN high and no drive.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| driver power (mW) | 3.60 | 2.57 | 2.43 | 5.00 |
+| driver power per um of M1 (uW) | 4.7 | 3.4 | 3.2 | 6.6 |
+| on-time of GSW (%) | 53.0 | 56.5 | 57.0 | 51.5 |
+| VDDD current with no drive (uA) | 292 | 152 | 38 | 604 |
+
+The VDDD current with no drive is the class-A current of the self-biased first stage and of
+the skewed stage. It is lower than before because the skewed stage is smaller.
