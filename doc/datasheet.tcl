@@ -17,6 +17,10 @@ set characteristics {
     {pa mid_peak_v "Peak of mid (M1 drain) at full power" V "extracted core"}
     {pa vg_ripple_mv "VG ripple at full power" mV "extracted core"}
     {pa idle_vdd_ua "VDD current, EN high, no drive" uA "extracted core"}
+    {pa idle_vddd_ua "VDDD current, EN high, no drive" uA "extracted core"}
+    {pa on_time_pct "On-time of the switch gate" % "extracted core"}
+    {pa vg_distance_mv "VG over the measured window, distance from its settled value" mV "extracted core"}
+    {load h2_transfer_db "Load network, drain-to-load transfer at 2f0 against f0" dB "schematic"}
     {bias vg_v "VG at code 15" V "extracted"}
     {bias vg_code8_v "VG at code 8" V "extracted"}
     {bias vg_settle_ns "VG settling to 2 % after EN rises" ns "extracted"}
@@ -32,7 +36,7 @@ set typical {
     {model pout_error_db "Model against transistors, output power at code 15" dB "model and extracted core"}
     {model pout_error_low_db "Model against transistors, output power at code 8" dB "model and extracted core"}
     {model ron_ohm "Fitted on-resistance of the pair, code 15" ohm "model fit, extracted"}
-    {model m2_ron_ohm "Fitted on-resistance of M2, 20 mA, VG 1.9 V" ohm "model fit, extracted"}
+    {model m2_ron_ohm "Fitted on-resistance of M2 at the corner's VG" ohm "model fit, extracted"}
     {model isat_ma "Fitted saturation current of M2, code 15" mA "model fit, extracted"}
     {model cdrain_pf "Drain capacitance at VDD, switch off" pF "model fit, extracted"}
     {logic failures "Failed checks of the pa_ctrl testbench" "" "RTL in Icarus"}

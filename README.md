@@ -7,24 +7,26 @@ node can drop its external PA module.
 
 The output stage is a common-source sg13_lv switch M1 under an sg13_hv common-gate cascode M2.
 There is no shunt capacitor at the drain: M2's own drain capacitance, with its wiring, is the
-class-E shunt capacitance, so the drawn layout sets the switching. The cascode gate VG is
-biased near 1.8 V from the 3.0 to 3.6 V I/O rail through an sg13_hv replica of M2 on an rppd,
-and a 0.75 pF cap_cmim at the inner node `mid` absorbs the charge that M2 dumps there when the
-switch turns off. Together they keep `mid`, which is M1's gate-to-drain voltage with the switch
-off, under 1.4 V, and M2's gate-to-drain swing within its thick-oxide rating. The replica runs
-at a higher current density than M2, so VG rises with temperature (1.81 V at tt and 2.05 V at
-ss_hot, `bias` bench of the sign-off run of 2026-12-23, extracted pa_bias) and offsets M2's higher on-resistance at 125 C. The PA supply
-is 1.1 to 1.3 V. The core, pa_cascode and pa_bias, is drawn in Magic and every row of the
-amplifier is simulated on its extracted netlist. The datasheet, `doc/datasheet.md`, is the
-user guide of the IP.
+class-E shunt capacitance, so the drawn layout sets the switching. A resonator at the switch gate
+(4.2 nH with 5.0 pF) carries M1's gate charge, so the driver supplies little more than its loss.
+The cascode gate VG is biased near 1.8 V from the 3.0 to 3.6 V I/O rail through an sg13_hv
+replica of M2 on an rppd, and a 0.75 pF cap_cmim at the inner node `mid` absorbs the charge that
+M2 dumps there when the switch turns off. Together they keep `mid`, which is M1's gate-to-drain
+voltage with the switch off, under 1.4 V, and M2's gate-to-drain swing within its thick-oxide
+rating. The replica runs at a higher current density than M2, so VG rises with temperature
+(1.81 V at tt and 2.05 V at ss_hot, `bias` bench of the sign-off run of 2026-12-23, extracted
+pa_bias) and offsets M2's higher on-resistance at 125 C. VG is pulled to 0 V with EN low, at
+code 0 and when IREF is lost. The PA supply is 1.1 to 1.3 V. The core, pa_cascode and pa_bias, is
+drawn in Magic, and every row of the amplifier is simulated on the project's extraction of it.
+The datasheet, `doc/datasheet.md`, is the user guide of the IP.
 
 ## Block diagram
 
 ```
            VDD 1.1-1.3 V                                     VDD
                 |                                             |
-RFIN --Cg--+--[pa_driver]---- GSW --+                       feed (4.7 nH)
- 50 ohm    Lg  self-biased inverter,|                         |
+RFIN --Cg--+--[pa_driver]---- GSW --+--[pa_resonator]--VSS   feed (4.7 nH)
+ 50 ohm    Lg  self-biased inverter,|   4.2 nH + 5.0 pF       |
            |   tapered chain on VDDD|   [pa_cascode]          |             +-- RFOUT 50 ohm
          cmim  Rs (rppd)            +-> M1 sg13_lv  D --------+--Cs--Lx||Cx--Lm||C3-+
                                         M2 sg13_hv  Cmid (mid)     [pa_load]        Lt
@@ -34,9 +36,10 @@ RFIN --Cg--+--[pa_driver]---- GSW --+                       feed (4.7 nH)
 
 | block | view | ports | contents |
 |---|---|---|---|
-| `pa_driver` | xschem | RFIN GSW EN VDDD VSS | Cg-Lg high-pass match with a shunt rppd of 240 ohms, an rppd-fed-back first inverter at its trip point, a skewed second stage that parks GSW low without drive, a predriver whose low trip point sets a 59 % on-time at tt, and a 100/200 um output stage |
+| `pa_driver` | xschem | RFIN GSW EN VDDD VSS | Cg-Lg high-pass match with a shunt rppd of 240 ohms, an rppd-fed-back first inverter at its trip point, a skewed second stage that parks GSW low without drive, a 17/22 um predriver whose low trip point sets a 53 % on-time at tt, and an 80/50 um output stage |
+| `pa_resonator` | xschem | A VSS | a project coil in series with a DC-blocking cap_cmim from A to VSS, with the inductance `l` and the capacitor's side `side` as parameters; at GSW 4.2 nH with 5.0 pF (57.6 um) |
 | `pa_cascode` | xschem, drawn (`layout/pa_cascode.tcl`) | D G VG VSS | M1 760 um / 0.13 um (152 fingers), M2 745 um / 0.45 um (149 fingers), 0.75 pF cap_cmim from `mid` to VSS; 112 x 47 um |
-| `pa_bias` | xschem, drawn (`layout/pa_bias.tcl`) | IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS | IREF mirrored through PC-weighted legs (interdigitated, with dummies) into an sg13_hv replica of M2 (2 um, 0.45 um) on an rppd, 22 pF of cap_cmim on VG, low-side switching only, NMOS pull-down of VG with EN low or code 0; 461 x 88 um |
+| `pa_bias` | xschem, drawn (`layout/pa_bias.tcl`) | IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS | IREF mirrored through PC-weighted legs (interdigitated, with dummies) into an sg13_hv replica of M2 (2 um, 0.45 um) on an rppd, 22 pF of cap_cmim on VG, low-side switching only, NMOS pull-down of VG with EN low, code 0 or IREF lost; 468 x 90 um |
 | `pa_load` | xschem | D RFOUT VDD VSS | 4.72 nH feed with a 20 pF supply decoupling, series Cs of 3.42 pF, a 4.8 GHz tank (Lx 0.5 nH, Cx 2.2 pF) that blocks H2, match coil Lm with C3 across it (a 7.2 GHz tank that blocks H3), and a 4.8 GHz series Lt-Ct trap as the match's shunt arm |
 | `coil` | SPICE | A B | every coil: L with a DC resistance of w0 L / 30 and a Q of exactly 10 at 2.4 GHz |
 | `hinge_e` | SPICE | RFIN RFOUT VDD VDDD VDDIO IREF EN PC[3] PC[2] PC[1] PC[0] VSS | top level; VDDD is the driver's own pin on the PA rail |
@@ -46,35 +49,36 @@ benches hold EN high at code 15 except where they step through the other modes.
 
 ## Results
 
-The table below is from the sign-off run of 2026-12-23, `signoff run signoff/hinge_e.toml` as
-`.ci/run` made it in a fresh clone at commit 0c6984a, with pa_cascode and pa_bias simulated from their drawn and
-extracted layouts and pa_driver, pa_load and the coils from their schematics. The netlist column
-is signoff's own label, which reads schematic whenever any block of a run is a schematic; the run
-folders' `netlists/` hold the extracted pa_cascode and pa_bias. It was generated by
-`tclsh doc/results_table.tcl build/signoff/hinge_e/spec/values.csv`. The specification's limits
-are in `signoff/hinge_e.limits.toml`, and the project's own rows (idle state, bias settling,
-window settling) in `signoff/hinge_e.toml`.
+The table below is from the sign-off run of 2026-12-23 at commit 193df1b (`signoff run
+signoff/hinge_e.toml`, 8 min 47 s on 8 cores), with pa_cascode and pa_bias simulated from the
+project's extraction of their drawn layouts and pa_driver, pa_resonator, pa_load and the coils
+from their schematics. The netlist column is signoff's own label, which reads schematic whenever
+any block of a run is a schematic; the run folders' `netlists/` hold the extracted pa_cascode
+and pa_bias. It was generated by `tclsh doc/results_table.tcl RUN/spec/values.csv`. The
+specification's limits are in `signoff/hinge_e.limits.toml`, and the project's own rows (idle
+state, bias settling, VG settled under drive, the load's H2 rejection, window settling) in
+`signoff/hinge_e.toml`.
 
 | row | unit | tt | ss_hot | ss_cold | ff_cold | 10 samples at tt | netlist |
 |---|---|---|---|---|---|---|---|
-| pout | dBm | 12.4 | 10.42 | 11.77 | 13.54 |  | schematic |
-| pout_mismatch | dBm |  |  |  |  | 12.33 to 12.47 | schematic |
-| function_tt | dBm | 12.4 |  |  |  |  | schematic |
-| pae | % | 31.85 | 23.3 | 31.83 | 37.39 |  | schematic |
-| pae_mismatch | % |  |  |  |  | 31.64 to 32 | schematic |
-| vgs_lv | V | 1.275 | 1.181 | 1.172 | 1.368 |  | schematic |
-| vgd_lv | V | 1.275 | 1.181 | 1.172 | 1.368 |  | schematic |
-| vgs_hv | V | 2.373 | 2.157 | 2.157 | 2.589 |  | schematic |
+| pout | dBm | 11.95 | 9.947 | 10.88 | 13.24 |  | schematic |
+| pout_mismatch | dBm |  |  |  |  | 11.82 to 12.03 | schematic |
+| function_tt | dBm | 11.95 |  |  |  |  | schematic |
+| pae | % | 35.55 | 26.22 | 34.24 | 41.17 |  | schematic |
+| pae_mismatch | % |  |  |  |  | 35.2 to 35.87 | schematic |
+| vgs_lv | V | 1.299 | 1.2 | 1.19 | 1.419 |  | schematic |
+| vgd_lv | V | 1.299 | 1.2 | 1.19 | 1.419 |  | schematic |
+| vgs_hv | V | 1.809 | 2.051 | 1.868 | 1.598 |  | schematic |
 | vgd_hv | V | 2.373 | 2.157 | 2.157 | 2.589 |  | schematic |
-| zvs | % | 76.7 |  |  |  |  | schematic |
-| h2 | dBc | -33.92 | -31.66 | -33 | -31.25 |  | schematic |
-| h3 | dBc | -47.42 | -39.9 | -38.85 | -39.74 |  | schematic |
-| rollett_k |  | 3.162e+10 | 1.591e+09 | 1.122e+11 | 5.135e+10 |  | schematic |
-| delta |  | 0.7852 | 0.4065 | 0.7713 | 0.801 |  | schematic |
-| psupply | mW | 51.4 |  |  |  |  | schematic |
-| selfbias_pm | deg | 86.93 | 87.85 | 82.47 | 87.12 |  | schematic |
-| selfbias_startup | ns | 117.1 | 132.5 | 145.6 | 109.4 |  | schematic |
-| model_pout | dB | 0.1007 |  |  |  |  | schematic |
+| zvs | % | 77.92 |  |  |  |  | schematic |
+| h2 | dBc | -38.63 | -36.78 | -46.6 | -34 |  | schematic |
+| h3 | dBc | -36.45 | -35.47 | -32.01 | -34.99 |  | schematic |
+| rollett_k |  | 1.551e+10 | 8.023e+08 | 5.367e+10 | 2.586e+10 |  | schematic |
+| delta |  | 0.7853 | 0.4049 | 0.7714 | 0.801 |  | schematic |
+| psupply | mW | 41.22 |  |  |  |  | schematic |
+| selfbias_pm | deg | 88.47 | 89.17 | 85.19 | 88.72 |  | schematic |
+| selfbias_startup | ns | 117.3 | 132.7 | 145.7 | 109.6 |  | schematic |
+| model_pout | dB | 0.06118 |  |  |  |  | schematic |
 | logic_bench |  | 0 |  |  |  |  | configured |
 | logic_reset |  | 0 |  |  |  |  | configured |
 | flow_violations |  | 0 |  |  |  |  | configured |
@@ -82,45 +86,44 @@ window settling) in `signoff/hinge_e.toml`.
 | hold_slow | ns | 0.3724 |  |  |  |  | configured |
 | setup_fast | ns | 49.25 |  |  |  |  | configured |
 | hold_fast | ns | 0.0927 |  |  |  |  | configured |
-| pae_stretch | % | 31.85 |  |  |  |  | schematic |
-| pout_at_tt | dBm | 12.4 |  |  |  |  | schematic |
-| pout_at_ss_hot | dBm |  | 10.42 |  |  |  | schematic |
-| pout_at_ss_cold | dBm |  |  | 11.77 |  |  | schematic |
-| pout_at_ff_cold | dBm |  |  |  | 13.54 |  | schematic |
-| idle_gsw | V | 6.138e-08 | 6.626e-07 | 1.433e-09 | 8.199e-08 |  | schematic |
-| idle_vdd | uA | 0.03545 | 0.2351 | -0.001056 | 0.02882 |  | schematic |
-| idle_gsw_mismatch | V |  |  |  |  | 5.798e-08 to 7.815e-08 | schematic |
-| vg_settle | ns | 1066 | 1369 | 1210 | 836.7 |  | schematic |
-| vg_off | V | 0.0004418 | 0.001304 | 0.0004192 | 0.0001919 |  | schematic |
-| settled_window | dB | 0.0007037 |  |  |  |  | schematic |
-| model_m2_ron | ohm | 3.097 |  |  |  |  | schematic |
+| pae_stretch | % | 35.55 |  |  |  |  | schematic |
+| pout_at_tt | dBm | 11.95 |  |  |  |  | schematic |
+| pout_at_ss_hot | dBm |  | 9.947 |  |  |  | schematic |
+| pout_at_ss_cold | dBm |  |  | 10.88 |  |  | schematic |
+| pout_at_ff_cold | dBm |  |  |  | 13.24 |  | schematic |
+| idle_gsw | V | 5.95e-08 | 5.333e-07 | 1.564e-09 | 1.09e-07 |  | schematic |
+| idle_vdd | uA | 0.03546 | 0.2351 | -0.001067 | 0.02879 |  | schematic |
+| idle_gsw_mismatch | V |  |  |  |  | 5.415e-08 to 9.857e-08 | schematic |
+| vg_settle | ns | 1066 | 1371 | 1214 | 836 |  | schematic |
+| vg_off | V | 0.0004435 | 0.001288 | 0.0004195 | 0.0001926 |  | schematic |
+| settled_window | dB | -0.0008177 |  |  |  |  | schematic |
+| vg_settled | mV | 0.8151 | 0.3303 | 0.3094 | 1.028 |  | schematic |
+| load_h2 | dB | -19.86 | -17.01 | -17.03 | -18.32 |  | schematic |
+| model_m2_ron | ohm | 3.329 |  |  |  |  | schematic |
 
-The amplifier delivers 10.4 to 13.5 dBm over the corners and 12.3 to 12.5 dBm over the ten
-samples, with PAE of 31.6 % or more at tt, ss_cold, ff_cold and in every sample, and every
-oxide, harmonic, stability and start-up row met on the extracted core. The model matches the
-transistors' output power within 0.10 dB at tt, the logic bench and reset test find no
-failure, and pa_ctrl routes with no violation and positive slack. Two rows are open and
-stand in `signoff/pending` with their analysis in `doc/notes/`: PAE at ss_hot (23.3 %, after
-three recorded attempts) and zero-voltage switching at tt (76.7 % of the drain peak, after four).
-H2 meets its limit with 1.3 dB to spare at ff_cold, short of the -35 dBc budget. The Rollett K
-figures are very large because, with no drive, the driver parks the switch off and the
-amplifier has almost no forward gain.
+The amplifier delivers 9.95 to 13.24 dBm over the corners and 11.82 to 12.03 dBm over the ten
+samples, with PAE of 26.2 % at ss_hot and 34.0 % or more at every other corner and in every
+sample, and every oxide, harmonic, stability and start-up row met on the extracted core. VG is
+within 1.03 mV of its settled value under drive when the figures are taken. The model matches
+the transistors' output power within 0.06 dB at tt, the logic bench and reset test find no
+failure, and pa_ctrl routes with no violation and positive slack. One row is open, the
+zero-voltage switching at tt (77.9 % of the drain peak), which the locked limits mark out of
+reach and `signoff/pending` lists with its analysis in `doc/notes/`. The stretch rows are
+missed: PAE at tt is 35.5 % against 40 %, and the output power spreads 3.29 dB against 3 dB.
+The Rollett K figures are very large because, with no drive, the driver parks the switch off
+and the amplifier has almost no forward gain.
 
-The same design on the schematic (multi-finger devices, estimated wire loads, load before the
-H2 tank) gave 11.18 dBm at 26.2 % PAE at tt and 9.31 dBm at 19.0 % at ss_hot (`signoff sim` of
-2026-12-23, note on slow-corner power). Most of the difference is the form of the extracted
-devices: Magic gives one device for each finger, and the kit's models give that form more
-device capacitance than one device with `ng` fingers, so the stage switches less hard. The note
-on the drawn drain capacitance gives the comparison. The loss split of the `pa` bench at tt on
-the extracted core (scratch run of 2026-12-23 before the H2 tank) was M2 12.7 mW, M1 5.8 mW,
-feed coil 4.6 mW, match coil 2.2 mW, trap 0.7 mW and driver 8.3 mW, against 18.8 mW into the
-load.
+The resonator at the switch gate took the driver from 6.4 to 2.6 mW at ss_hot, which is what
+brought PAE there over the limit (23.3 % before). At ss_hot the loss splits into M2 9.7 mW,
+M1 7.6 mW, feed coil 2.5 mW, the other coils 2.3 mW, driver 2.6 mW and bias 0.35 mW, against
+9.9 mW into the load (same run). A resonator at `mid` as well would have given 31.9 % at
+ss_hot and 40 % at tt, but `mid` then overshoots M1's rating when the drive stops, so it was
+not adopted (note on the resonator at `mid`).
 
-`make crossings` ran every block's shortest bench at the crossings that the corners leave out,
-on the same netlists, and every row held there (`doc/crossings.md`). The drain waveforms at tt
-are in `doc/plots/pa_waveforms_tt.png`, made from the sign-off run by `make plots`
-(`doc/plots/plot_pa.tcl`, with gnuplot), and the layouts are in `doc/plots/pa_cascode.png` and
-`doc/plots/pa_bias.png`.
+`make crossings` ran every block's shortest bench at the crossings that the corners leave out
+on the stage before the gate resonator (`doc/crossings.md`), and is rerun in the next piece of
+work. The drain waveforms at tt in `doc/plots/pa_waveforms_tt.png` are of that stage too; the
+layouts are in `doc/plots/pa_cascode.png` and `doc/plots/pa_bias.png`.
 
 ## Power control
 
@@ -134,7 +137,7 @@ without dropping EN.
 
 A tick is 32 clock cycles (2.0 us), and every change of EN or PC starts a new one, so VG is
 given at least 2.0 us after EN rises and after each code step. That covers the 2000 ns
-bound of the `vg_settle` row, against 836 to 1369 ns measured over the corners in the
+bound of the `vg_settle` row, against 836 to 1371 ns measured over the corners in the
 sign-off run of 2026-12-23 (extracted pa_bias). If you clock pa_ctrl at another frequency,
 set its parameter TICK_CYCLES to at least 2.0 us of cycles (64 at 32 MHz).
 
@@ -225,16 +228,19 @@ current against VG and VDD, drain and `mid` charge on a drain ramp with the swit
 then runs the whole amplifier for 40 ns once with the transistors and once with the model. It
 prints the absolute error of the output power at code 15 (`pout_error_db`, held to 0.5 dB at
 tt by the `model_pout` row), the same at code 8 as a record (`pout_error_low_db`), and the
-fit's own figures. The project row `model_m2_ron` holds the fit's M2 on-resistance to the
-cascode's own 6 ohm budget, and the planted fault `tests/faults/pa_cascode_m2_half.patch`
-(M2 drawn and netlisted with half its fingers) must fail it. In `signoff sim
-signoff/hinge_e.toml model --corner tt` of 2026-12-23 (extracted core) the model read
-12.29 dBm against 12.39 dBm on transistors at code 15 (0.10 dB) and 9.81 against 9.43 dBm at
-code 8 (0.38 dB), and its PAE at code 15 was 3.1 points under the transistors'. The notes
+fit's own figures. The project row `model_m2_ron` holds the fit's M2 on-resistance, taken at the
+corner's VG, to the cascode's own 6 ohm budget, and the planted fault `tests/faults/pa_cascode_m2_half.patch`
+(M2 drawn and netlisted with half its fingers) must fail it. In the sign-off run of 2026-12-23 at commit 193df1b (extracted core, gate
+resonator) the model read 11.83 dBm against 11.90 dBm on transistors at code 15 (0.06 dB) and
+9.65 against 9.23 dBm at code 8 (0.43 dB), its PAE at code 15 was 3.4 points under the
+transistors', and M2's fitted on-resistance was 3.33 ohm at VG 1.809 V. The notes
 `doc/notes/model-*.md` give the fit and the errors.
 
 The records too long for CI run outside it, through `records/hinge_e_records.toml` and the
-deck `benches/pa_record.sp`, whose 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
+deck `benches/pa_record.sp`, and through `records/hinge_e_transitions.toml` and
+`benches/pa_transitions.sp`. The code, supply, VSWR and model records, and the crossings, are of
+the stage before the gate resonator and are rerun in the next piece of work. The deck
+`pa_record.sp`, whose 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`.
 
 | target | record |
@@ -244,6 +250,7 @@ phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/reco
 | `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
 | `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
+| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-23, about 52 minutes on 4 cores) |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's
 gate-to-drain voltage, 2.77 V against 3.3 V, at ff_cold with the reflection at -270 degrees
@@ -282,27 +289,41 @@ signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
 
 | bench | deck | figures |
 |---|---|---|
-| `pa` | `benches/pa.sp` (it runs `benches/pa_probes.tcl` for its save list), then `benches/pa_post.tcl` | output power, harmonics, available input power, supply, driver and bias power, PAE, drain efficiency, turn-on voltage, drain peak, the loss of each coil (`loss_choke_mw`, `loss_match_mw`, `loss_trap_mw`, `loss_input_mw`), the stage's loss from the VDD balance (`loss_stage_mw`), its split from the channel currents (`loss_m1_mw`, `loss_m2_mw`) with the balance's residue (`loss_residue_mw`), and peak \|Vgs\| and \|Vgd\| of every sg13_lv and sg13_hv device over every mode |
+| `pa` | `benches/pa.sp` (it runs `benches/pa_probes.tcl` for its save list), then `benches/pa_post.tcl --settle` | output power, harmonics, on-time of GSW, VG's settled value and distance from it, available input power, supply, driver and bias power, PAE, drain efficiency, turn-on voltage, drain peak, the loss of each coil (`loss_choke_mw`, `loss_match_mw`, `loss_trap_mw`, `loss_input_mw`), the stage's loss from the VDD balance (`loss_stage_mw`), its split from the channel currents (`loss_m1_mw`, `loss_m2_mw`) with the balance's residue (`loss_residue_mw`), and peak \|Vgs\| and \|Vgd\| of every sg13_lv and sg13_hv device over every mode |
 | `kstab` | `benches/kstab.sp`, then `benches/kstab_post.py` | least Rollett K and largest \|Delta\| from 1 to 6 GHz (scikit-rf) |
 | `fbloop` | `benches/fbloop.sp` | phase margin of the first stage's feedback loop |
 | `startup` | `benches/startup.sp` | settling of the self-biased stage after VDDD ramps up |
 | `bias` | `benches/bias.sp` | VG at codes 15 and 8, VG with EN low, VG settling, bias power |
+| `load` | `benches/pa_load.sp` | transfer from the drain to the load at 2f0 and 3f0 against f0, the drain impedance at f0, 2f0 and 3f0, and the series branch at f0; the load's planted fault is aimed at its `load_h2` row |
 | `ron` | `benches/pa_cascode_ron.sp` (`signoff/pa_cascode.toml`) | on-resistance of M1, M2 and the pair at 20 mA, drain capacitance with the switch off |
 | `vg` | `benches/pa_bias_vg.sp` (`signoff/pa_bias.toml`) | VG at codes 15 and 8 from operating points |
 | `model` | command `model/model_bench.tcl` | fit of `pa_switch` from pa_cascode runs (`ron_ohm`, `m2_ron_ohm`, `isat_ma`, `cdrain_pf` and others), and the amplifier with transistors and with the model at codes 15 and 8 (`pout_error_db`, `pout_error_low_db`) |
 | `logic` | command `benches/logic.tcl` | failures of the self-checking testbench and unknown outputs after reset (Icarus) |
 | `flow` | command `flow/flow.tcl` | detailed-route violations, and setup and hold slack at the slow and fast corners with a 5 % derate |
 
-The `pa` run starts from the DC operating point with the drive applied at t = 0 and runs
-100 ns. Its figures are taken over the last 10 whole periods, and the change from the 10
-periods before is printed as `pout_change_db`. The same deck then steps EN without drive,
-drives the amplifier in standby, at codes 0, 4, 8 and 12, with IREF absent and with VDDIO
-absent, and brings up VDDIO alone. The stress figures are the peaks over all of these runs from
-t = 0, over every device found in the netlist that was simulated. The drive is the deck's
-parameter `pin_dbm` (0 dBm unless set, `--at pin_dbm=3` for 3 dB of overdrive), and PAE counts
-the power that the source makes available. The deck saves only device terminals and loss
-probes. On the extracted core, where Magic gives one device for each finger, a `pa` run takes
-about 10 minutes on one core (about 75 s on the schematic).
+The `pa` deck first drives the amplifier for 60 ns from its operating point (the drive's
+start), then presets VG by `.ic` above its operating value by the drop that the start gave, and
+drives it again for 60 ns. The figures are taken over the last 10 whole periods of that run,
+and the change from the 10 periods before is printed as `pout_change_db`. `pa_post.tcl
+--settle` finds VG's settled value from both runs and prints its distance from VG over the
+measured window (note on VG settling). The same run then stops the drive abruptly at a zero
+crossing and restarts it 10 ns later from the state that the stop left. Further runs of 20 ns
+stop the drive over 2 ns and drop EN with the drive on, and the deck then steps EN without
+drive, drives the amplifier in standby, at codes 0, 4, 8 and 12, with IREF absent and with
+VDDIO absent, and brings up VDDIO alone. Each of those starts from its own operating point. The
+stress figures are the peaks over all of these runs from t = 0, over every device found in the
+netlist that was simulated, with the source of each device taken at each instant as its
+diffusion at the lower (NMOS) or higher (PMOS) potential. The drive is the deck's parameter
+`pin_dbm` (0 dBm unless set, `--at pin_dbm=3` for 3 dB of overdrive), and PAE counts the power
+that the source makes available. The deck saves only device terminals and loss probes. On the
+project's extraction a `pa` run takes 2 min 45 s at tt on one core.
+
+The benches simulate the drawn blocks from `make pex` (`layout/extract.tcl`), which extracts
+the GDS with Magic and writes the parallel fingers of each device as one instance with `m`,
+every MOS marked `pre_layout=0` as signoff marks Magic's own netlist. signoff checks it against
+the schematic through `extracted` in `signoff/hinge_e.toml`. The note on the merged extraction
+compares it with Magic's finger-by-finger netlist (12.3984 against 12.3977 dBm at tt, 1.8
+against 14.6 minutes).
 
 The drawn blocks have configurations of their own of kind analog, `signoff/pa_cascode.toml`
 and `signoff/pa_bias.toml`, each with zero DRC errors in the kit's KLayout decks, an LVS match,
@@ -331,7 +352,12 @@ writes `doc/crossings.md`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met. Two rows are open on the extracted core,
-PAE at ss_hot (23.3 %) and zero-voltage switching at tt (76.7 % of the drain peak at turn-on),
-each with its best figure and its recorded attempts (three and four). The datasheet,
-`doc/datasheet.md`, states them and the limits of the IP as a user guide.
+`signoff/pending` lists every row that is not met. One row of the specification is open, the
+zero-voltage switching at tt (77.9 % of the drain peak at turn-on), with its best figure and
+four recorded attempts. The locked limits mark it out of reach with one record, the note on
+zero-voltage switching, while signoff wants the records of three different attempts, so
+`signoff run signoff/hinge_e.toml --release` still fails on that row (run of 2026-12-23 at
+commit 193df1b, its only failed item). The transitions record outside CI finds the driver's
+first inverter at 1.65 to 1.79 V for about 10 ns when EN rises with the drive on, over its
+1.5 V rating; its two rows are pending with the note on EN rising with the drive on. The
+datasheet, `doc/datasheet.md`, states them and the limits of the IP as a user guide.

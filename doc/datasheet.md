@@ -5,17 +5,22 @@ hinge-e is a 2.4 GHz class-E power amplifier hard macro for IHP SG13G2. You feed
 1.3 V PA supply, a 3.0 to 3.6 V I/O rail and -40 to 125 C, so that a sensor node can transmit
 without an external PA module. The output stage is a common-source sg13_lv switch under an
 sg13_hv common-gate cascode. It has no shunt capacitor of its own, because the cascode's drawn
-drain capacitance is the class-E shunt capacitance. You set the output power through the cascode-gate
-voltage VG with a 4-bit code, and the `pa_ctrl` logic ramps that code up and down one step at a
+drain capacitance is the class-E shunt capacitance. A resonator at the switch gate carries the
+switch's gate charge, so the driver supplies little more than its loss. You set the output power
+through the cascode-gate voltage VG with a 4-bit code, and the `pa_ctrl` logic ramps that code up and down one step at a
 time.
 
 Every figure below names the run that made it and its view. The tables between generated
-markers come from the sign-off run of 2026-12-23 that `.ci/run` made in a fresh clone at commit 0c6984a (exit 0 in 56 minutes on 8 cores), written into this page by
-`tclsh doc/datasheet.tcl build/signoff/hinge_e/spec signoff/hinge_e.limits.toml doc/datasheet.md`.
+markers come from the sign-off run of 2026-12-23 at commit 193df1b (`signoff run
+signoff/hinge_e.toml`, 8 min 47 s on 8 cores, SIGNOFF OPEN with only the turn-on row open),
+written into this page by `tclsh doc/datasheet.tcl RUN/spec signoff/hinge_e.limits.toml
+doc/datasheet.md`. The code, supply and 2:1 VSWR records and the crossings were made on the
+stage before the gate resonator, the merged extraction and the new `pa` deck, and are rerun in
+the next piece of work. Each of those figures below says so.
 
 | view | meaning |
 |---|---|
-| extracted core | pa_cascode and pa_bias simulated from their drawn and extracted layouts (capacitance only), pa_driver, pa_load and the coils from their schematics |
+| extracted core | pa_cascode and pa_bias simulated from the project's extraction of their drawn layouts (capacitance only, parallel fingers merged), pa_driver, pa_resonator, pa_load and the coils from their schematics |
 | extracted | the block simulated alone from its extracted layout |
 | schematic | the block's schematic, with junction areas and estimated wire loads (the driver is not drawn) |
 | model | the Verilog-A switch `pa_switch` in place of pa_cascode, fitted at the same corner |
@@ -25,8 +30,8 @@ markers come from the sign-off run of 2026-12-23 that `.ci/run` made in a fresh 
 ```
            VDD 1.1-1.3 V                                     VDD
                 |                                             |
-RFIN --Cg--+--[pa_driver]---- GSW --+                       feed (4.7 nH)
- 50 ohm    Lg  self-biased inverter,|                         |
+RFIN --Cg--+--[pa_driver]---- GSW --+--[pa_resonator]--VSS   feed (4.7 nH)
+ 50 ohm    Lg  self-biased inverter,|   4.2 nH + 5.0 pF       |
            |   tapered chain on VDDD|   [pa_cascode]          |             +-- RFOUT 50 ohm
          cmim  Rs (rppd)            +-> M1 sg13_lv  D --------+--Cs--Lx||Cx--Lm||C3-+
                                         M2 sg13_hv  Cmid (mid)     [pa_load]        Lt
@@ -38,9 +43,10 @@ CLK, RST_N, EN_REQ, PC_SET[3:0] --[pa_ctrl] (synthesised logic on the 1.2 V logi
 
 | block | function |
 |---|---|
-| `pa_driver` | Lg-Cg high-pass match to 50 ohm, a self-biased first inverter with rppd feedback, and a tapered inverter chain on VDDD that drives the switch gate GSW. Without drive, GSW idles low. |
+| `pa_driver` | Lg-Cg high-pass match to 50 ohm, a self-biased first inverter with rppd feedback, and an inverter chain on VDDD (output stage 80/50 um, predriver 17/22 um) that drives the switch gate GSW. Without drive, GSW idles low. |
+| `pa_resonator` | A coil of Q 10 with a DC-blocking cap_cmim from GSW to VSS (4.2 nH, 5.0 pF), off the drawn core. It rings with M1's gate, so the driver supplies only the loss. |
 | `pa_cascode` | M1 (sg13_lv, 760 um / 0.13 um) switches; M2 (sg13_hv, 745 um / 0.45 um) holds off the drain swing; 0.75 pF of cap_cmim at `mid`, M1's drain. Drawn, 112 x 47 um. |
-| `pa_bias` | Mirrors IREF into code-weighted legs and a replica of M2 on an rppd resistor, so VG follows M2's threshold. 22 pF holds VG at RF. Drawn, 461 x 88 um. |
+| `pa_bias` | Mirrors IREF into code-weighted legs and a replica of M2 on an rppd resistor, so VG follows M2's threshold. 22 pF holds VG at RF. EN low, code 0 or a lost IREF pull VG to 0 V. Drawn, 468 x 90 um. |
 | `pa_load` | 4.72 nH feed, series Cs with a 2f0 blocking tank, an L-match whose coil carries a 3f0 blocking tank, and a 2f0 series trap to ground. Coils are off the drawn core. |
 | `pa_ctrl` | Raises EN, waits for VG to settle, then steps PC to the requested code; steps PC down to 0 before EN falls. |
 
@@ -53,13 +59,15 @@ CLK, RST_N, EN_REQ, PC_SET[3:0] --[pa_ctrl] (synthesised logic on the 1.2 V logi
 | VDD | supply | 1.1 to 1.3 V | output stage, through the feed coil |
 | VDDD | supply | same rail as VDD | driver |
 | VDDIO | supply | 3.0 to 3.6 V | cascode-gate bias |
-| IREF | input | 10 uA sunk | bias reference from the chip's reference |
+| IREF | input | 10 uA sunk | bias reference from the chip's reference; without it VG is pulled to 0 V |
 | EN | input | 1.2 V logic | enables the bias; low pulls VG to 0 V |
 | PC[3:0] | input | 1.2 V logic | power-control code, 15 for full power, 0 pulls VG to 0 V |
 | VSS | supply | 0 V | ground |
 
 Drive EN and PC[3:0] from `pa_ctrl` (its own pins are under Power control). The benches feed them
-through 1 kohm with 50 ps edges.
+through 1 kohm with 50 ps edges. Raise EN at least 200 ns before the RF drive is applied. EN
+rising while the drive is on stresses the driver's first inverter over its rating for about
+10 ns (see Open items).
 
 ## Operating conditions
 
@@ -91,27 +99,31 @@ corners and the 10 samples, and typ is tt. The figures are from the sign-off run
 <!-- characteristics: generated by doc/datasheet.tcl, begin -->
 | parameter | unit | min | typ | max | tt | ss_hot | ss_cold | ff_cold | samples at tt | view |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Output power, code 15, 0 dBm available | dBm | 10.42 | 12.4 | 13.54 | 12.4 | 10.42 | 11.77 | 13.54 | 10: 12.33 to 12.47 | extracted core |
-| Power-added efficiency | % | 23.3 | 31.85 | 37.39 | 31.85 | 23.3 | 31.83 | 37.39 | 10: 31.64 to 32 | extracted core |
-| Drain efficiency (VDD rail) | % | 30.42 | 40.63 | 47.79 | 40.63 | 30.42 | 40.3 | 47.79 | 10: 40.11 to 41.04 | extracted core |
-| Total supply power | mW | 42.97 | 51.4 | 57.79 | 51.4 | 42.97 | 44.13 | 57.79 | 10: 50.33 to 52.68 | extracted core |
-| Driver power (VDDD) | mW | 6.425 | 8.256 | 10.04 | 8.256 | 6.425 | 6.449 | 10.04 | 10: 8.234 to 8.279 | extracted core |
-| Bias power (VDDIO and IREF) | mW | 0.3484 | 0.3958 | 0.4411 | 0.3958 | 0.3538 | 0.3484 | 0.4411 | 10: 0.391 to 0.3987 | extracted core |
-| Second harmonic at the load | dBc | -34.6 | -33.92 | -31.25 | -33.92 | -31.66 | -33 | -31.25 | 10: -34.6 to -33.21 | extracted core |
-| Third harmonic at the load | dBc | -52.02 | -47.42 | -38.85 | -47.42 | -39.9 | -38.85 | -39.74 | 10: -52.02 to -43.6 | extracted core |
-| Drain voltage at switch turn-on, share of its peak | % | 59.34 | 76.7 | 94.94 | 76.7 | 94.94 | 81.37 | 59.34 | 10: 75.93 to 77.75 | extracted core |
-| Drain peak | V | 2.212 | 2.836 | 3.412 | 2.836 | 2.212 | 2.443 | 3.412 | 10: 2.787 to 2.897 | extracted core |
-| Peak of mid (M1 drain) at full power | V | 0.9182 | 1.018 | 1.118 | 1.018 | 1.118 | 0.9894 | 0.9182 | 10: 0.9954 to 1.024 | extracted core |
-| VG ripple at full power | mV | 58.19 | 69.65 | 77.85 | 69.65 | 63.42 | 58.19 | 77.85 | 10: 67.87 to 70.72 | extracted core |
-| VDD current, EN high, no drive | uA | -0.001056 | 0.03545 | 0.2351 | 0.03545 | 0.2351 | -0.001056 | 0.02882 | 10: 0.03483 to 0.04326 | extracted core |
-| VG at code 15 | V | 1.598 | 1.809 | 2.053 | 1.809 | 2.053 | 1.868 | 1.598 |  | extracted |
-| VG at code 8 | V | 1.197 | 1.35 | 1.517 | 1.35 | 1.517 | 1.407 | 1.197 |  | extracted |
-| VG settling to 2 % after EN rises | ns | 836.7 | 1066 | 1369 | 1066 | 1369 | 1210 | 836.7 |  | extracted |
-| VG with EN low | V | 0.0001919 | 0.0004418 | 0.001304 | 0.0004418 | 0.001304 | 0.0004192 | 0.0001919 |  | extracted |
-| Least Rollett K, 1 to 6 GHz |  | 1.591e+09 | 3.162e+10 | 1.122e+11 | 3.162e+10 | 1.591e+09 | 1.122e+11 | 5.135e+10 |  | schematic |
-| Largest \|Delta\|, 1 to 6 GHz |  | 0.4065 | 0.7852 | 0.801 | 0.7852 | 0.4065 | 0.7713 | 0.801 |  | schematic |
-| Phase margin of the first stage's loop | deg | 82.47 | 86.93 | 87.85 | 86.93 | 87.85 | 82.47 | 87.12 |  | schematic |
-| First stage settling after VDDD ramps up | ns | 109.4 | 117.1 | 145.6 | 117.1 | 132.5 | 145.6 | 109.4 |  | schematic |
+| Output power, code 15, 0 dBm available | dBm | 9.947 | 11.95 | 13.24 | 11.95 | 9.947 | 10.88 | 13.24 | 10: 11.82 to 12.03 | extracted core |
+| Power-added efficiency | % | 26.22 | 35.55 | 41.17 | 35.55 | 26.22 | 34.24 | 41.17 | 10: 35.2 to 35.87 | extracted core |
+| Drain efficiency (VDD rail) | % | 31.92 | 42.05 | 48.64 | 42.05 | 31.92 | 40.72 | 48.64 | 10: 41.78 to 42.33 | extracted core |
+| Total supply power | mW | 32.86 | 41.22 | 48.79 | 41.22 | 33.87 | 32.86 | 48.79 | 10: 40.23 to 41.82 | extracted core |
+| Driver power (VDDD) | mW | 2.429 | 3.601 | 4.996 | 3.601 | 2.566 | 2.429 | 4.996 | 10: 3.569 to 3.634 | extracted core |
+| Bias power (VDDIO and IREF) | mW | 0.3481 | 0.3956 | 0.4409 | 0.3956 | 0.353 | 0.3481 | 0.4409 | 10: 0.3876 to 0.4014 | extracted core |
+| Second harmonic at the load | dBc | -46.6 | -38.63 | -34 | -38.63 | -36.78 | -46.6 | -34 | 10: -39.87 to -38.17 | extracted core |
+| Third harmonic at the load | dBc | -37.11 | -36.45 | -32.01 | -36.45 | -35.47 | -32.01 | -34.99 | 10: -37.11 to -35.31 | extracted core |
+| Drain voltage at switch turn-on, share of its peak | % | 64.29 | 77.92 | 92.83 | 77.92 | 92.83 | 81.34 | 64.29 | 10: 77.77 to 78.34 | extracted core |
+| Drain peak | V | 2 | 2.572 | 3.201 | 2.572 | 2 | 2.15 | 3.201 | 10: 2.537 to 2.588 | extracted core |
+| Peak of mid (M1 drain) at full power | V | 0.9232 | 1.027 | 1.138 | 1.027 | 1.138 | 1.003 | 0.9232 | 10: 0.9894 to 1.05 | extracted core |
+| VG ripple at full power | mV | 58.16 | 68.84 | 77.29 | 68.84 | 63.21 | 58.16 | 77.29 | 10: 66.5 to 70.49 | extracted core |
+| VDD current, EN high, no drive | uA | -0.001067 | 0.03546 | 0.2351 | 0.03546 | 0.2351 | -0.001067 | 0.02879 | 10: 0.03379 to 0.04866 | extracted core |
+| VDDD current, EN high, no drive | uA | 38.07 | 291.5 | 603.9 | 291.5 | 152.1 | 38.07 | 603.9 | 10: 281.2 to 292.9 | extracted core |
+| On-time of the switch gate | % | 51.5 | 53 | 57 | 53 | 56.5 | 57 | 51.5 | 10: 52.5 to 53.5 | extracted core |
+| VG over the measured window, distance from its settled value | mV | 0.3094 | 0.8151 | 1.028 | 0.8151 | 0.3303 | 0.3094 | 1.028 | 10: 0.6542 to 0.8761 | extracted core |
+| Load network, drain-to-load transfer at 2f0 against f0 | dB | -19.86 | -19.86 | -17.01 | -19.86 | -17.01 | -17.03 | -18.32 |  | schematic |
+| VG at code 15 | V | 1.598 | 1.809 | 2.051 | 1.809 | 2.051 | 1.868 | 1.598 |  | extracted |
+| VG at code 8 | V | 1.197 | 1.35 | 1.516 | 1.35 | 1.516 | 1.407 | 1.197 |  | extracted |
+| VG settling to 2 % after EN rises | ns | 836 | 1066 | 1371 | 1066 | 1371 | 1214 | 836 |  | extracted |
+| VG with EN low | V | 0.0001926 | 0.0004435 | 0.001288 | 0.0004435 | 0.001288 | 0.0004195 | 0.0001926 |  | extracted |
+| Least Rollett K, 1 to 6 GHz |  | 8.023e+08 | 1.551e+10 | 5.367e+10 | 1.551e+10 | 8.023e+08 | 5.367e+10 | 2.586e+10 |  | schematic |
+| Largest \|Delta\|, 1 to 6 GHz |  | 0.4049 | 0.7853 | 0.801 | 0.7853 | 0.4049 | 0.7714 | 0.801 |  | schematic |
+| Phase margin of the first stage's loop | deg | 85.19 | 88.47 | 89.17 | 88.47 | 89.17 | 85.19 | 88.72 |  | schematic |
+| First stage settling after VDDD ramps up | ns | 109.6 | 117.3 | 145.7 | 117.3 | 132.7 | 145.7 | 109.6 |  | schematic |
 <!-- characteristics: end -->
 
 The model, the logic and the flow are judged at tt alone, in the same run.
@@ -119,12 +131,12 @@ The model, the logic and the flow are judged at tt alone, in the same run.
 <!-- typical: generated by doc/datasheet.tcl, begin -->
 | parameter | unit | tt | view |
 |---|---|---|---|
-| Model against transistors, output power at code 15 | dB | 0.1007 | model and extracted core |
-| Model against transistors, output power at code 8 | dB | 0.3832 | model and extracted core |
+| Model against transistors, output power at code 15 | dB | 0.06118 | model and extracted core |
+| Model against transistors, output power at code 8 | dB | 0.4272 | model and extracted core |
 | Fitted on-resistance of the pair, code 15 | ohm | 4.16 | model fit, extracted |
-| Fitted on-resistance of M2, 20 mA, VG 1.9 V | ohm | 3.097 | model fit, extracted |
+| Fitted on-resistance of M2 at the corner's VG | ohm | 3.329 | model fit, extracted |
 | Fitted saturation current of M2, code 15 | mA | 113.2 | model fit, extracted |
-| Drain capacitance at VDD, switch off | pF | 1.14 | model fit, extracted |
+| Drain capacitance at VDD, switch off | pF | 1.138 | model fit, extracted |
 | Failed checks of the pa_ctrl testbench |  | 0 | RTL in Icarus |
 | Unknown output bits after reset |  | 0 | RTL in Icarus |
 | Detailed-route violations of pa_ctrl |  | 0 | stock OpenROAD flow |
@@ -142,21 +154,30 @@ point with no drive, so the forward gain is very small and K is very large.
 ## Absolute maximum ratings
 
 The oxide ratings of the kit's devices are the specification's stress limits. The peaks below
-are over every sg13_lv and sg13_hv device of the netlist that was simulated, at full power and in
-standby, at codes 0, 4, 8 and 12, with IREF absent, with each supply alone and through EN steps,
-at every corner of the sign-off run named above.
+are over every sg13_lv and sg13_hv device of the netlist that was simulated, at every corner
+of the sign-off run named above, each from t = 0 of its run: the drive starting, full power,
+the drive stopping abruptly and over 2 ns, a restart 10 ns after the abrupt stop, EN falling
+with the drive on, standby with drive, codes 0, 4, 8 and 12, IREF absent, each supply alone
+and EN steps without drive. The source of a device is taken at each instant as its diffusion
+at the lower (NMOS) or higher (PMOS) potential.
 
 <!-- ratings: generated by doc/datasheet.tcl, begin -->
 | device | quantity | rating | worst peak, every corner and mode | where | margin |
 |---|---|---|---|---|---|
-| sg13_lv | peak gate-to-source | 1.5 V | 1.368 V | ff_cold | 0.1317 V |
-| sg13_lv | peak gate-to-drain | 1.5 V | 1.368 V | ff_cold | 0.1317 V |
-| sg13_hv | peak gate-to-source | 3.3 V | 2.589 V | ff_cold | 0.7111 V |
-| sg13_hv | peak gate-to-drain | 3.3 V | 2.589 V | ff_cold | 0.7111 V |
+| sg13_lv | peak gate-to-source | 1.5 V | 1.419 V | ff_cold | 0.08084 V |
+| sg13_lv | peak gate-to-drain | 1.5 V | 1.419 V | ff_cold | 0.08091 V |
+| sg13_hv | peak gate-to-source | 3.3 V | 2.051 V | ss_hot | 1.249 V |
+| sg13_hv | peak gate-to-drain | 3.3 V | 2.589 V | ff_cold | 0.7108 V |
 <!-- ratings: end -->
 
-Into a 2:1 VSWR at any phase, on the extracted core at tt and ff_cold at full power, no rating
-is exceeded (`make vswr-stress` of 2026-12-23). The highest figure is M2's gate-to-drain
+EN rising and code steps with the drive on take over a microsecond each and run outside CI
+(`make transitions-record`, `doc/records/transitions.md`, extracted core, every corner). The
+code steps keep every rating, with `mid` at 1.27 V at most. EN rising with the drive on takes
+the driver's first inverter to 1.65 to 1.79 V for about 10 ns, over its 1.5 V rating, which is
+why EN must come first.
+
+Into a 2:1 VSWR at any phase, on the extracted core of the stage before the gate resonator at tt
+and ff_cold at full power, no rating is exceeded (`make vswr-stress` of 2026-12-23). The highest figure is M2's gate-to-drain
 voltage, 2.77 V against 3.3 V at ff_cold with the reflection at -270 degrees (40 + j30 ohm),
 0.18 V above its figure into 50 ohm. The lv devices reach 1.33 V. Only the full-power run was
 scanned into the mismatch, not standby, the lower codes or missing supplies, and ss_hot,
@@ -170,8 +191,9 @@ were only shown inside the operating conditions.
 You set the output power with the code PC[3:0]. Each code switches binary-weighted mirror legs
 of pa_bias, so VG, and with it M2's on-resistance and saturation current, rises with the code.
 Code 0, or EN low, pulls VG to 0 V. The figures below are from the code record at tt on the
-extracted core (`make transistor-records` of 2026-12-23, 0 dBm drive, 50 ohm), and the full table
-is in `doc/records.md`.
+extracted core of the stage before the gate resonator (`make transistor-records` of 2026-12-23,
+0 dBm drive, 50 ohm), and the full table is in `doc/records.md`. With the gate resonator the
+output at code 15 is 11.95 dBm at 35.5 % PAE (sign-off run above).
 
 | code | VG (V) | output power (dBm) | PAE (%) |
 |---|---|---|---|
@@ -187,7 +209,8 @@ costs more, from 1.2 dB (code 8 to 7) to 8.7 dB (code 2 to 1).
 
 ![output power and PAE against code](plots/records_code.png)
 
-Against the supply at code 15 (tt, extracted core, `make transistor-records` of 2026-12-23),
+Against the supply at code 15 (tt, extracted core of the stage before the gate resonator,
+`make transistor-records` of 2026-12-23),
 the output rises from 11.53 dBm at 1.1 V to 13.14 dBm at 1.3 V, and PAE from 30.4 % to 32.9 %.
 The model follows within 0.15 dB, with PAE about 3 points low.
 
@@ -212,7 +235,7 @@ When you raise EN_REQ, EN rises on the next clock, and PC then steps by one code
 of 32 clocks (2.0 us) up to PC_SET. A change of PC_SET is followed the same way. When you
 drop EN_REQ, PC steps down to 0, and EN falls one tick later. A new request during the ramp
 down turns it around without dropping EN. The tick covers the 2000 ns bound of the
-`vg_settle` row, against 837 to 1369 ns measured over the corners. If you clock pa_ctrl at
+`vg_settle` row, against 836 to 1371 ns measured over the corners. If you clock pa_ctrl at
 another frequency, set its parameter TICK_CYCLES to at least 2.0 us of cycles.
 
 | sequence | time at 16 MHz |
@@ -254,15 +277,15 @@ with the model, at code 15 and at code 8. The table is from the sign-off run nam
 <!-- comparison: generated by doc/datasheet.tcl, begin -->
 | drive | transistors, output power (dBm) | transistors, PAE (%) | model, output power (dBm) | model, PAE (%) |
 |---|---|---|---|---|
-| code 15 | 12.39 | 31.8 | 12.29 | 28.69 |
-| code 8 | 9.429 | 20.5 | 9.812 | 20.27 |
+| code 15 | 11.89 | 35.42 | 11.83 | 31.99 |
+| code 8 | 9.226 | 24.92 | 9.653 | 24.69 |
 <!-- comparison: end -->
 
 The `model_pout` row holds the error at code 15 within 0.5 dB at tt. The project row
 `model_m2_ron` holds the fit's M2 on-resistance within 6 ohm, the cascode's own budget for M2,
 and the planted fault that draws M2 with half its fingers must fail it.
 
-In the code record (`doc/records.md`) the model reads within 0.5 dB of the transistors from
+In the code record (`doc/records.md`, the stage before the gate resonator) the model reads within 0.5 dB of the transistors from
 code 7 up and within 0.9 dB from code 2 up. It has no gate-to-drain coupling, so it reads far
 too low at codes 0 and 1. Its PAE at code
 15 is about 3 points under the transistors', because it draws more supply current. Use it for
@@ -270,7 +293,8 @@ output power, not for efficiency or stress, because it has no oxide and prints n
 
 ## Records
 
-The records run outside CI (`doc/records.md` has every table, with failures). The 2:1 VSWR
+The records run outside CI (`doc/records.md` has every table, with failures). The code, supply
+and VSWR records below are of the stage before the gate resonator and the merged extraction. The 2:1 VSWR
 is a 100 ohm load behind a lossless 50 ohm line of (8 + phase_step)/16 of a wavelength, so the
 reflection at RFOUT is 1/3 at -45 degrees times phase_step (0 degrees is 100 ohm, -180 degrees
 is 25 ohm).
@@ -293,7 +317,8 @@ The same transistor runs on the VSWR circle, each load at its reflection at RFOU
 
 ![the 2:1 VSWR circle](plots/records_vswr_circle.png)
 
-The drain and `mid` at tt, from the `pa` bench on the extracted core:
+The drain and `mid` at tt, from the `pa` bench on the extracted core of the stage before the gate
+resonator:
 
 ![drain and mid waveforms at tt](plots/pa_waveforms_tt.png)
 
@@ -304,11 +329,14 @@ The drawn core is two blocks, placed by the chip's integrator beside the coils:
 | block | size | contents |
 |---|---|---|
 | pa_cascode | 112 x 47 um | M1 and M2 as interleaved finger rows, the cap_cmim at `mid` |
-| pa_bias | 461 x 88 um | mirror legs with dummies, the replica, the rppd resistor and 22 pF of cap_cmim |
+| pa_bias | 468 x 90 um | mirror legs with dummies, the replica, the rppd resistor and 22 pF of cap_cmim |
 
 Both are clean in the kit's KLayout DRC decks and match their schematics in LVS (kind-analog
 configurations `signoff/pa_cascode.toml` and `signoff/pa_bias.toml`, in the same CI run). The coils,
-the load's capacitors and the driver are not drawn.
+the load's capacitors, the gate resonator and the driver are not drawn. The benches simulate
+the project's extraction of both blocks (`make pex`), which writes the parallel fingers of each
+device as one instance; the note on the merged extraction compares it with Magic's
+finger-by-finger netlist.
 
 ![pa_cascode layout](plots/pa_cascode.png)
 
@@ -321,8 +349,8 @@ Amplifier for GSM Application" (sections III and IV), with two changes.
 
 | change | reason |
 |---|---|
-| PA supply of 1.1 to 1.3 V instead of 2.5 V | The node has a 1.2 V rail and no higher supply for the PA, and the macro must work over the rail's tolerance. At a given drain load the output power falls with VDD squared, so the switch, the drive and the load network were sized for 9 dBm at 1.1 V. The drain peak then stays near 2.6 VDD (3.41 V at ff_cold in the sign-off run), which the cascode splits between M2 and M1. |
-| cascode gate biased near 2 V from the I/O rail instead of tied to the supply | With its gate on the 1.2 V supply, the sg13_hv cascode would get about 1.2 V of gate drive, and M2's on-resistance is already the largest loss of the stage at 1.81 V. From the 3.0 to 3.6 V I/O rail, VG is set where two ratings meet. A higher VG lowers M2's on-resistance, but M2 charges `mid` to about VG - 0.55 V with the switch off, and `mid` is M1's drain, rated at 1.5 V. A lower VG raises M2's gate-to-drain swing, the drain peak less VG, rated at 3.3 V. VG of 1.81 V at tt and 2.05 V at ss_hot (it rises with temperature to offset M2's higher on-resistance when hot) keeps every sg13_hv gate-to-drain voltage at or below 2.59 V and every sg13_lv one at or below 1.37 V over the corners. VG also gives the power control. |
+| PA supply of 1.1 to 1.3 V instead of 2.5 V | The node has a 1.2 V rail and no higher supply for the PA, and the macro must work over the rail's tolerance. At a given drain load the output power falls with VDD squared, so the switch, the drive and the load network were sized for 9 dBm at 1.1 V. The drain peak then stays near 2.5 VDD (3.20 V at ff_cold in the sign-off run), which the cascode splits between M2 and M1. |
+| cascode gate biased near 2 V from the I/O rail instead of tied to the supply | With its gate on the 1.2 V supply, the sg13_hv cascode would get about 1.2 V of gate drive, and M2's on-resistance is already the largest loss of the stage at 1.81 V. From the 3.0 to 3.6 V I/O rail, VG is set where two ratings meet. A higher VG lowers M2's on-resistance, but M2 charges `mid` to about VG - 0.55 V with the switch off, and `mid` is M1's drain, rated at 1.5 V. A lower VG raises M2's gate-to-drain swing, the drain peak less VG, rated at 3.3 V. VG of 1.81 V at tt and 2.05 V at ss_hot (it rises with temperature to offset M2's higher on-resistance when hot) keeps every sg13_hv gate-to-drain voltage at or below 2.59 V and every sg13_lv one at or below 1.42 V over the corners. VG also gives the power control. |
 
 ## Open items
 
@@ -330,20 +358,28 @@ These items are open, and each stands in `signoff/pending` with its best figure.
 
 | item | status |
 |---|---|
-| PAE at ss_hot | 23.3 % against the specification's 25 %. PAE is 31.6 % or more at every other corner and in every sample. Three recorded attempts and the analysis in the note on slow-corner power find the charge of `mid`, not the switch's Ron C, sets the limit at 125 C and 1.1 V, with H2 and H3 both held to -30 dBc. |
-| drain voltage at turn-on at tt | 76.7 % of the peak against the specification's 15 %. The stage is hard-switched. Four recorded attempts, the last from the finite-feed design equations, reached 22.6 % only at 8.25 dBm and 16.6 % PAE. |
+| drain voltage at turn-on at tt | 77.9 % of the peak against the specification's 15 %. The stage is hard-switched. Four recorded attempts, the last from the finite-feed design equations, reached 22.6 % only at 8.25 dBm and 16.6 % PAE, and the analysis shows the row out of reach with coils of Q 10 while H2 and H3 hold -30 dBc. The limits mark it out of reach with one record where signoff wants three, so a release run still fails on it. |
+| driver stress when EN rises with the drive on | 1.65 to 1.79 V on the first inverter for about 10 ns, in the transitions record outside CI. Raise EN first. One attempt at a standby state that avoids it shifted the driver's self-bias under drive and was not kept (note on EN rising with the drive on). |
 
 The two stretch rows of the specification, which gate nothing, are missed in the same run. PAE
-at tt is 31.85 % against the stretch of 40 %, and the output power spreads 3.12 dB over the
-corners (10.42 to 13.54 dBm) against 3 dB.
+at tt is 35.5 % against the stretch of 40 %, 4.5 points short, and the output power spreads
+3.29 dB over the corners (9.95 dBm at ss_hot to 13.24 dBm at ff_cold) against 3 dB. The
+resonator at `mid` would have reached 40 % at tt, but it could not be kept within M1's rating
+when the drive stops (note on the resonator at `mid`).
+
+Three budgets of the design are missed by small amounts while the rows hold: PAE at ss_hot is
+26.2 % against a budget of 26.5 %, the output power there 9.95 dBm against 10 dBm, and the
+worst sg13_lv gate voltage 1.42 V at ff_cold against 1.4 V.
 
 These limits of the IP are stated, not pending:
 
-- The driver, the load network and the coils are not drawn, so their figures are schematic.
+- The driver, the gate resonator, the load network and the coils are not drawn, so their
+  figures are schematic.
 - pa_ctrl has no LVS check, because the flow's `make lvs` fails as installed, and the flow
   streams no GDS.
 - The model is fitted at the corner of each run but compared with the transistors at tt only.
   It is poor at codes 0 and 1 and reads PAE about 3 points low.
-- The 2:1 VSWR was run at full power only, at tt and ff_cold.
+- The 2:1 VSWR was run at full power only, at tt and ff_cold, on the stage before the gate
+  resonator.
 - The d_cosim record (`make cosim-record`) has not been written; its only full run failed on
   its last sample, and the figures above come from that run's log.
