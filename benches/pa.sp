@@ -100,7 +100,7 @@ wrdata pa_wave.txt v(rfsource) v(rfout) v(xdut.d) v(xdut.gsw) v(xdut.vg) v(vdd) 
 + v(vddio) i(vvddio) v(vref) i(vvref) $loss_vectors
 destroy all
 
-* stop the drive over 2 ns
+* stop the drive over 2 ns, from the same VG preset
 alterparam stop_at = 10n
 alterparam stop_fall = 2n
 alterparam restart_at = 1

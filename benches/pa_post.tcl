@@ -357,8 +357,7 @@ proc wave_figures {options netlist} {
 # the full run's own two windows then give the settled value. The windows start at 40 ns,
 # because a faster part of the start (about 16 ns, under 0.5 mV) is common to both runs
 # and would be read as the slow recovery.
-proc window_of {path start stop} {
-    lassign [read_wave $path {time v(xdut.vg)}] times values
+proc window_of {path times values start stop} {
     if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
         error [format "%s covers %.3f to %.3f ns, not %.3f to %.3f ns" [file tail $path] \
             [expr {[lindex $times 0] * 1e9}] [expr {[lindex $times end] * 1e9}] [expr {$start * 1e9}] [expr {$stop * 1e9}]]
@@ -372,8 +371,9 @@ proc settle_figures {options} {
     set windows {40e-9 50e-9 60e-9}
     foreach run {start full} {
         set path [file join $directory vg_$run.txt]
-        set first($run) [window_of $path [lindex $windows 0] [lindex $windows 1]]
-        set second($run) [window_of $path [lindex $windows 1] [lindex $windows 2]]
+        lassign [read_wave $path {time v(xdut.vg)}] times values
+        set first($run) [window_of $path $times $values [lindex $windows 0] [lindex $windows 1]]
+        set second($run) [window_of $path $times $values [lindex $windows 1] [lindex $windows 2]]
     }
 
     # recovery per window from the difference of the two runs
