@@ -268,12 +268,14 @@ bash .ci/setup
 make
 ```
 
-`make test` runs all that CI runs: the netlists, `signoff run` of every configuration in
-`signoff/`, whole, and the project's tests (`tclsh tests/run.tcl`). On the extracted core it
-took 56 minutes on 8 cores in the run of 2026-12-23 at commit 0c6984a, most of it in the 18
-`pa` runs (four corners, ten samples and the planted H2 fault at four corners), beside the
-`model` bench and its planted fault (about 8 minutes each) and the `flow` bench (about a
-minute).
+`make test` runs all that CI runs: the netlists, the project's extraction of the drawn core,
+`signoff run` of every configuration in `signoff/`, whole, and the project's tests (`tclsh
+tests/run.tcl`). `.ci/run` in a fresh clone at commit 406e4d3, pinned to two cores (`taskset -c
+0,1 bash .ci/run`), took 20 min 53 s on 2026-12-23 and exited 0, with hinge_e SIGNOFF OPEN
+(only the turn-on row), pa_bias and pa_cascode SIGNOFF PASS and 170 tests passed. Most of it is
+in the 14 `pa` runs (four corners and ten samples), beside the `model` bench and its planted
+fault and the `flow` bench (about a minute). Its figures equal those of the sign-off run in the
+table above within 2 uV of VG.
 
 ## Sign-off
 
