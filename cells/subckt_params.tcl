@@ -3,6 +3,8 @@
 # xschem writes a cell netlisted as the top level without the parameters of its symbol,
 # and ngspice refuses an instance parameter that its subcircuit does not declare, so the
 # symbol's defaults are written onto the .subckt line.
+source [file join [file dirname [file normalize [info script]]] .. doc text.tcl]
+
 lassign $argv symbol netlist
 if {$symbol eq "" || $netlist eq ""} {
     puts stderr "usage: tclsh subckt_params.tcl SYMBOL NETLIST"
@@ -10,10 +12,7 @@ if {$symbol eq "" || $netlist eq ""} {
 }
 
 # read the symbol's template
-set channel [open $symbol r]
-set text [read $channel]
-close $channel
-if {![regexp {template="([^"]*)"} $text -> template]} {
+if {![regexp {template="([^"]*)"} [read_text $symbol] -> template]} {
     puts stderr "subckt_params: $symbol has no template"
     exit 1
 }
@@ -27,9 +26,7 @@ if {[llength $parameters] == 0} {
 }
 
 # put them on the .subckt line
-set channel [open $netlist r]
-set lines [split [read $channel] \n]
-close $channel
+set lines [split [read_text $netlist] \n]
 set count 0
 set result {}
 foreach line $lines {
@@ -43,7 +40,5 @@ if {$count != 1} {
     puts stderr "subckt_params: $netlist has $count .subckt lines, not 1"
     exit 1
 }
-set channel [open $netlist w]
-puts -nonewline $channel [join $result \n]
-close $channel
+write_text $netlist [join $result \n]
 puts "subckt_params: $netlist takes [join $parameters]"
