@@ -597,6 +597,9 @@ proc stress_figures {directory} {
 
 # Main
 
+# Stop here when another script sources this one for its procedures
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
 if {[catch {
     set options [parse_arguments $argv]
     set netlist [read_netlist [dict get $options directory]]

@@ -65,10 +65,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -180 120 0 1 {name=l19 lab=foot}
-C {lab_pin.sym} -220 150 0 0 {name=l20 lab=EN}
+C {lab_pin.sym} -220 150 0 0 {name=l20 lab=footgate}
 C {lab_pin.sym} -180 180 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} -180 150 0 1 {name=l22 lab=VSS}
-T {EN low cuts the bias current} -260 195 0 0 0.2 0.2 {}
+T {EN low cuts the bias current; its gate rises over about 200 ns, so gate1 walks down before the footer is strong} -260 195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=MPEN
 l=0.13u
 w=0.5u
@@ -78,24 +78,24 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -180 270 0 1 {name=l23 lab=VDDD}
-C {lab_pin.sym} -220 300 0 0 {name=l24 lab=EN}
+C {lab_pin.sym} -220 300 0 0 {name=l24 lab=footgate}
 C {lab_pin.sym} -180 330 0 1 {name=l25 lab=out1}
 C {lab_pin.sym} -180 300 0 1 {name=l26 lab=VDDD}
-T {EN low parks out1 high, so GSW low} -260 345 0 0 0.2 0.2 {}
+T {parks out1 high with EN low and holds it until the footer conducts, so out1 cannot float above VDDD} -260 345 0 0 0.2 0.2 {}
 T {skewed stage} 100 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -150 0 0 {name=MP2
 l=0.13u
-w=12u
-ng=3
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 170 -180 0 1 {name=l27 lab=VDDD}
+C {lab_pin.sym} 170 -180 0 1 {name=l27 lab=head}
 C {lab_pin.sym} 130 -150 0 0 {name=l28 lab=out1}
 C {lab_pin.sym} 170 -120 0 1 {name=l29 lab=out2}
 C {lab_pin.sym} 170 -150 0 1 {name=l30 lab=VDDD}
-T {trip below out1 at idle, so out2 idles low; sized for the smaller predriver} 90 -105 0 0 0.2 0.2 {}
+T {trip below out1 at idle, so out2 idles low; 16 um with the header gives the on-time of a lone 12 um} 90 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=MN2
 l=0.13u
 w=12u
@@ -176,3 +176,204 @@ C {lab_pin.sym} 510 280 0 0 {name=l58 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 630 250 0 0 {name=CW5 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 630 220 0 0 {name=l59 lab=GSW}
 C {lab_pin.sym} 630 280 0 0 {name=l60 lab=VSS}
+T {skewed-stage header and park} 100 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 500 0 0 {name=MPH
+l=0.13u
+w=48u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 170 470 0 1 {name=lMPHs lab=VDDD}
+C {lab_pin.sym} 130 500 0 0 {name=lMPHg lab=park}
+C {lab_pin.sym} 170 530 0 1 {name=lMPHd lab=head}
+C {lab_pin.sym} 170 500 0 1 {name=lMPHb lab=VDDD}
+T {three times MP2, so the on-time moves little} 90 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 650 0 0 {name=MNP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 170 620 0 1 {name=lMNPd lab=out2}
+C {lab_pin.sym} 130 650 0 0 {name=lMNPg lab=park}
+C {lab_pin.sym} 170 680 0 1 {name=lMNPs lab=VSS}
+C {lab_pin.sym} 170 650 0 1 {name=lMNPb lab=VSS}
+T {holds out2 low, so GSW low, until the footer is on} 90 695 0 0 0.2 0.2 {}
+T {slow footer gate} -1000 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 500 0 0 {name=MPI
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -880 470 0 1 {name=lMPIs lab=VDDD}
+C {lab_pin.sym} -920 500 0 0 {name=lMPIg lab=EN}
+C {lab_pin.sym} -880 530 0 1 {name=lMPId lab=enb}
+C {lab_pin.sym} -880 500 0 1 {name=lMPIb lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 650 0 0 {name=MNI
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -880 620 0 1 {name=lMNId lab=enb}
+C {lab_pin.sym} -920 650 0 0 {name=lMNIg lab=EN}
+C {lab_pin.sym} -880 680 0 1 {name=lMNIs lab=VSS}
+C {lab_pin.sym} -880 650 0 1 {name=lMNIb lab=VSS}
+T {EN inverter} -960 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 500 0 0 {name=MPS
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -680 470 0 1 {name=lMPSs lab=VDDD}
+C {lab_pin.sym} -720 500 0 0 {name=lMPSg lab=enb}
+C {lab_pin.sym} -680 530 0 1 {name=lMPSd lab=slow}
+C {lab_pin.sym} -680 500 0 1 {name=lMPSb lab=VDDD}
+T {switches the pull-up resistor only} -760 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 650 0 0 {name=MNS
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -680 620 0 1 {name=lMNSd lab=footgate}
+C {lab_pin.sym} -720 650 0 0 {name=lMNSg lab=enb}
+C {lab_pin.sym} -680 680 0 1 {name=lMNSs lab=VSS}
+C {lab_pin.sym} -680 650 0 1 {name=lMNSb lab=VSS}
+T {empties CSL in about 2 ns, so EN low cuts the footer at once} -760 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 500 0 0 {name=RSL w=0.5e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 470 0 0 {name=lRSLa lab=slow}
+C {lab_pin.sym} -500 530 0 0 {name=lRSLb lab=footgate}
+T {about 150 kohm with CSL: 150 ns or more at every corner, against the loop's 40 ns} -560 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -500 650 0 0 {name=CSL model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -500 620 0 0 {name=lCSLa lab=footgate}
+C {lab_pin.sym} -500 680 0 0 {name=lCSLb lab=VSS}
+T {1.35 pF} -560 695 0 0 0.2 0.2 {}
+T {release of the park} -300 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 500 0 0 {name=MPA
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -180 470 0 1 {name=lMPAs lab=VDDD}
+C {lab_pin.sym} -220 500 0 0 {name=lMPAg lab=footgate}
+C {lab_pin.sym} -180 530 0 1 {name=lMPAd lab=relb}
+C {lab_pin.sym} -180 500 0 1 {name=lMPAb lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 650 0 0 {name=MNA
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -180 620 0 1 {name=lMNAd lab=relb}
+C {lab_pin.sym} -220 650 0 0 {name=lMNAg lab=footgate}
+C {lab_pin.sym} -180 680 0 1 {name=lMNAs lab=VSS}
+C {lab_pin.sym} -180 650 0 1 {name=lMNAb lab=VSS}
+T {trips near 0.7 VDDD, so the park lifts once the footer is strong} -260 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 470 0 1 {name=lMPBs lab=VDDD}
+C {lab_pin.sym} -20 500 0 0 {name=lMPBg lab=relb}
+C {lab_pin.sym} 20 530 0 1 {name=lMPBd lab=rel}
+C {lab_pin.sym} 20 500 0 1 {name=lMPBb lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=MNB
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 620 0 1 {name=lMNBd lab=rel}
+C {lab_pin.sym} -20 650 0 0 {name=lMNBg lab=relb}
+C {lab_pin.sym} 20 680 0 1 {name=lMNBs lab=VSS}
+C {lab_pin.sym} 20 650 0 1 {name=lMNBb lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MPC1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 770 0 1 {name=lMPC1s lab=VDDD}
+C {lab_pin.sym} 280 800 0 0 {name=lMPC1g lab=rel}
+C {lab_pin.sym} 320 830 0 1 {name=lMPC1d lab=park}
+C {lab_pin.sym} 320 800 0 1 {name=lMPC1b lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 800 0 0 {name=MPC2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 470 770 0 1 {name=lMPC2s lab=VDDD}
+C {lab_pin.sym} 430 800 0 0 {name=lMPC2g lab=EN}
+C {lab_pin.sym} 470 830 0 1 {name=lMPC2d lab=park}
+C {lab_pin.sym} 470 800 0 1 {name=lMPC2b lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 950 0 0 {name=MNC1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 920 0 1 {name=lMNC1d lab=park}
+C {lab_pin.sym} 280 950 0 0 {name=lMNC1g lab=rel}
+C {lab_pin.sym} 320 980 0 1 {name=lMNC1s lab=nand}
+C {lab_pin.sym} 320 950 0 1 {name=lMNC1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MNC2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1070 0 1 {name=lMNC2d lab=nand}
+C {lab_pin.sym} 280 1100 0 0 {name=lMNC2g lab=EN}
+C {lab_pin.sym} 320 1130 0 1 {name=lMNC2s lab=VSS}
+C {lab_pin.sym} 320 1100 0 1 {name=lMNC2b lab=VSS}
+T {park = not (rel and EN): EN falling parks GSW without waiting for the slow node} 240 1145 0 0 0.2 0.2 {}
+T {weak pull-down into CPK: the park lifts over about 10 ns, so the gate resonator rings up without overshoot} 240 1165 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 950 0 0 {name=CPK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 920 0 0 {name=lCPKa lab=park}
+C {lab_pin.sym} 600 980 0 0 {name=lCPKb lab=VSS}
+T {0.15 pF} 540 995 0 0 0.2 0.2 {}
+T {estimated wire loads of the standby nets} 600 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 650 500 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 650 470 0 0 {name=lCW6a lab=footgate}
+C {lab_pin.sym} 650 530 0 0 {name=lCW6b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 770 500 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 770 470 0 0 {name=lCW7a lab=park}
+C {lab_pin.sym} 770 530 0 0 {name=lCW7b lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 890 500 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 890 470 0 0 {name=lCW8a lab=head}
+C {lab_pin.sym} 890 530 0 0 {name=lCW8b lab=VSS}

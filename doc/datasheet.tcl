@@ -20,6 +20,12 @@ set characteristics {
     {pa idle_vddd_ua "VDDD current, EN high, no drive" uA "extracted core"}
     {pa on_time_pct "On-time of the switch gate" % "extracted core"}
     {pa vg_distance_mv "VG over the measured window, distance from its settled value" mV "extracted core"}
+    {standby vddd_standby_idle_ua "VDDD current, EN low, no drive" uA "extracted core"}
+    {standby vddd_standby_drive_ua "VDDD current, EN low, 0 dBm drive" uA "extracted core"}
+    {standby en_to_drive_ns "EN rising to the first switch-gate pulse, drive on" ns "extracted core"}
+    {standby gsw_high_ns "Longest switch-gate pulse with VG above 0.5 V, supply ramp and EN steps" ns "extracted core"}
+    {standby vgs_lv_v "Peak sg13_lv gate-source, supply ramp and EN steps with the drive on" V "extracted core"}
+    {standby vgd_lv_v "Peak sg13_lv gate-drain, supply ramp and EN steps with the drive on" V "extracted core"}
     {load h2_transfer_db "Load network, drain-to-load transfer at 2f0 against f0" dB "schematic"}
     {bias vg_v "VG at code 15" V "extracted"}
     {bias vg_code8_v "VG at code 8" V "extracted"}
