@@ -258,7 +258,7 @@ T {empties CSL in about 2 ns, so EN low cuts the footer at once} -760 695 0 0 0.
 C {sg13g2_pr/rppd.sym} -500 500 0 0 {name=RSL w=0.5e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 470 0 0 {name=lRSLa lab=slow}
 C {lab_pin.sym} -500 530 0 0 {name=lRSLb lab=footgate}
-T {about 150 kohm with CSL: 150 ns or more at every corner, against the loop's 40 ns} -560 545 0 0 0.2 0.2 {}
+T {about 145 kohm with CSL: 167 to 255 ns over the corners, against the loop's 40 ns} -560 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -500 650 0 0 {name=CSL model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 620 0 0 {name=lCSLa lab=footgate}
 C {lab_pin.sym} -500 680 0 0 {name=lCSLb lab=VSS}
@@ -288,7 +288,7 @@ C {lab_pin.sym} -180 620 0 1 {name=lMNAd lab=relb}
 C {lab_pin.sym} -220 650 0 0 {name=lMNAg lab=footgate}
 C {lab_pin.sym} -180 680 0 1 {name=lMNAs lab=VSS}
 C {lab_pin.sym} -180 650 0 1 {name=lMNAb lab=VSS}
-T {trips near 0.7 VDDD, so the park lifts once the footer is strong} -260 695 0 0 0.2 0.2 {}
+T {trips at 0.54 to 0.58 VDDD, so the park lifts once the footer is strong} -260 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPB
 l=0.13u
 w=1u

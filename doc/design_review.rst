@@ -4,9 +4,11 @@ Design review
 The plan of hinge-e was read by reviewers who had no part in it and worked concrete cases
 through it by hand. Each row below is a fault that they showed, with its failing case, how
 severe it is, what the design does about it and the test or run that covers it. Rows 1 to 8
-are the review of the plan, rows 9 to 19 the review of the first cut and rows 20 to 32 the
-review of the drawn core, numbered as in the plan's design review. Rows S1 to S4 were found by this project in a second reading of the plan
-and in the first simulations of the output stage.
+are the review of the plan, rows 9 to 19 the review of the first cut, rows 20 to 32 the
+review of the drawn core and rows 33 to 36 the review of the driver's standby state, numbered as
+in the plan's design review. Rows S1 to S4 were found by this project in a second reading of the
+plan and in the first simulations of the output stage, and rows S5 to S7 in the simulations of
+the driver's slow footer.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +317,57 @@ Faults found in simulation
      - No change of the load was adopted. With the gate resonator, H2 is -34.0 dBc at ff_cold and
        H3 -32.0 dBc at ss_cold, both within -32 dBc.
      - ``h2`` and ``h3`` at every corner; ``load_h2``
+   * - 33
+     - A divider that holds gate1 at VDDD / 2 in standby within a 10 uA budget settles in about
+       0.7 us. VDDD rising with EN low and the drive on then put 1.61 V on MP1's gate-drain at
+       ss_cold, and a short case started from ``op`` cannot see the slow node.
+     - row 3 at power-up
+     - No divider. Gate1 keeps its feedback rppd to out1 in standby, and the footer turns on
+       slowly instead. The ``standby`` bench starts from the unpowered state, ramps VDD and VDDD
+       over 100 ns with EN low and 0 dBm on and raises EN 145 ns after the ramp. The first
+       inverter peaks at 1.29 V and every sg13_lv device at 1.40 V (ff_cold).
+     - ``standby_vgs_lv``, ``standby_vgd_lv`` at every corner
+   * - 34
+     - A transmission gate on out1's side of the feedback rppd moved gate1's average under drive
+       by 5 to 10 mV at ss_hot and ss_cold and the on-time at ss_hot by 1.5 points.
+     - VG settling row; PAE at ss_hot
+     - Nothing is in series with MN1, MP1 or the feedback rppd. Gate1's average under drive
+       moved by 0.4 mV or less at tt and ss_hot, and its self-biased point by 0.02 mV or less.
+     - ``vg_settled`` (1.05 mV or less), ``startup`` and ``pa`` at every corner
+   * - 35
+     - A transmission gate at the trip point is nearly off at ss_cold (91 kohm for a 1/2 um
+       gate), which took the start-up from 146 ns to 213 or 232 ns.
+     - start-up; the loop's time constant
+     - No switch at mid-rail in the loop. The start-up after VDDD ramps up now waits for the
+       footer's gate, 201 to 277 ns over the corners, and the loop's phase margin is 83.9 degrees
+       or more.
+     - ``selfbias_startup``, ``selfbias_pm``; ``standby_en_to_drive`` (146 to 226 ns)
+   * - 36
+     - With a slow footer alone, EN rising with the drive on held GSW high for about 10 ns at
+       ff_cold while out1 crossed the middle of the rail. An EN that drops for a moment while VG
+       is up would hold M1 and M2 on for ten times the feed's L / R.
+     - row 3 and the stage's survival in a fast EN toggle
+     - The park of GSW at the skewed stage is lifted only when ``footgate`` passes 0.54 to 0.58
+       VDDD, and a NAND with EN parks GSW as soon as EN falls. The ``standby`` bench drops EN
+       for 10 ns from full drive with VG up. The longest GSW pulse with VG above 0.5 V is an
+       ordinary drive pulse, 0.24 ns at most.
+     - ``standby_gsw_high`` at every corner
+   * - S5
+     - With MPEN still on EN, out1 floated to 1.435 V at ff_cold when EN rose, because the
+       coupled swing of gate1 lifts it above VDDD once MPEN lets go and the footer is still weak.
+     - row 3 at EN rising
+     - MPEN's gate comes from ``footgate`` (note on out1 above VDDD).
+     - ``standby_vgs_lv``, ``standby_vgd_lv``
+   * - S6
+     - The park header in series with MP2 shortened the on-time by 2 to 6.5 points and took
+       PAE at ss_hot to 25.5 %.
+     - row 2 at ss_hot; H3 at ss_cold
+     - MP2 16 um under a 48 um header (note on the park header).
+     - ``pae``, ``h3`` and the on-time printed by ``pa``
+   * - S7
+     - With the park lifted at once, the gate resonator rang GSW up to 1.43 V at ff_cold at the
+       first pulses.
+     - 1.4 V budget of row 3
+     - The park lifts over about 10 ns through a weak NAND pull-down into 0.15 pF (note on the
+       switch-gate overshoot), 1.40 V.
+     - ``standby_vgs_lv``

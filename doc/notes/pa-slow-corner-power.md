@@ -87,8 +87,8 @@ and the switching left as it is, the split above gives (8.5 - 1) / (32.8 - 8.4 +
 24.2 %. Reaching 25 % therefore needs most of `mid`'s charge returned, which needs the drain to
 swing near the class-E peak of 3.56 VDD and fall to zero before turn-on. That needs the peak
 switch current at turn-off, and the overshoot of `mid` then breaks M1's 1.5 V rating at
-ff_cold (see the note on the stress window and the note on zero-voltage switching, where points
-that turned on at 46 to 59 % of the peak had `mid` at 1.49 to 1.54 V at tt). The row stays
+ff_cold (see the note on the stress window, and the record of the feed and load of the adopted
+design, where feeds that turned on at 53 to 56 % of the peak had `mid` at 1.50 to 1.54 V at tt). The row stays
 listed as missed with its best figure, 19.04 % at ss_hot in the current design (19.48 % with
 0.6 pF at `mid`, which let M1's gate-drain voltage reach 1.416 V), beside a design that meets the
 output power at every corner.

@@ -1,38 +1,78 @@
 # pa_driver: EN rising with the drive on
 
-The transitions record (`make transitions-record` of 2026-12-23, extracted core, every corner)
-raises EN at code 15 while the drive is already on. For about 10 ns after EN rises, the first
-inverter's MN1 sees 1.65 to 1.79 V from gate to source and MP1 1.64 to 1.77 V from gate to
-drain, over the 1.5 V rating, highest at ff_cold. The `pa` bench in CI does not see it, because
-its EN steps run without drive and its standby run keeps EN low.
+A burst usually starts with the synthesizer already running, so EN can rise while the drive is
+on. With the first driver this put 1.65 to 1.79 V on the first inverter's MN1 (gate to source)
+and MP1 (gate to drain) for about 10 ns at every corner (`make transitions-record` of
+2026-12-23, extracted core), over the 1.5 V rating. The `pa` bench did not see it, because its
+EN steps run without drive and its standby run keeps EN low.
 
 ## Cause
 
-With EN low the first stage's footer MNEN is off and MPEN parks out1 at VDDD, so that GSW stays
-low. The feedback rppd then holds gate1, and the 3.8 pF of the input match behind it, at VDDD
-as well, and the drive swings gate1 from 0.8 to 1.8 V at ff_cold. Until EN rises MN1's source
-floats up with gate1 and the oxide is not stressed. When EN rises, MNEN grounds MN1's source
-while gate1 is still at VDDD plus the swing, and gate1 returns to the self-bias level only with
-the feedback resistor and that capacitor, about 40 ns.
+With EN low the footer MNEN is off and MPEN parks out1 at VDDD, so that GSW stays low. The
+feedback rppd then holds gate1, and the 3.8 pF of the input match behind it, at VDDD as well,
+and the drive swings gate1 about 0.5 V above that (0.8 to 1.8 V at ff_cold). While the footer
+is off, MN1's source floats up with gate1. When EN rose, MNEN grounded MN1's source at once
+while gate1 was still there, and the loop brought gate1 down to its trip point only with the
+feedback rppd and that capacitor, about 40 ns. A scratch transient of the first driver at
+ff_cold (EN rising at 20 ns with 0 dBm on, 2026-12-24) read 1.789 V on MN1's gate-source and
+1.769 V from gate1 to out1.
 
-## Attempt
+## Fix
 
-Scratch copies of the amplifier on the merged extracted core (2026-12-23) held out1 and gate1
-at VDDD / 2 in standby instead: PMOS headers on the first stage (MP1) and on the skewed stage,
-both cut by an inverted EN, a divider of two 200 kohm rppd on out1, and a small NMOS that parks
-out2 low. EN rising with the drive on then gave MN1 1.10 to 1.14 V at tt, ss_hot, ss_cold and
-ff_cold, GSW stayed low in standby and VDDD drew 2.6 to 3.7 uA there.
+The footer now turns on more slowly than the loop settles, and the chain's park of GSW is
+lifted only after the footer is on. Nothing is in series with MN1, MP1 or the feedback rppd.
 
-It was not kept. The headers and the divider change the first stage's self-bias under drive:
-at ss_hot gate1's average fell by 17 mV over the first 70 ns of drive (the present driver moves
-by 1 mV), the on-time and VG moved with it, and the `pa` bench read VG 2.2 to 4.8 mV from its
-settled value at ss_hot and ss_cold against its 2 mV row, with the output still moving 0.01 to
-0.03 dB between its last windows. A transmission gate in the feedback path with the divider on
-gate1 drifted by 9 mV in the same way.
+| part | devices | purpose |
+|---|---|---|
+| slow footer gate | MPI/MNI (EN inverter), MPS with RSL (0.5 x 280 um rppd, about 145 kohm) into CSL (1.35 pF), MNS (4 um) to ground | `footgate` rises with a time constant of 167 ns (ff_cold) to 255 ns (ss_hot), about four times the loop's, and MNS empties it in about 2 ns when EN falls |
+| MNEN and MPEN on `footgate` | unchanged sizes | MN1 works as a source follower while the footer is weak, so gate1 walks down before MN1's source is grounded, and MPEN holds out1 until the footer conducts |
+| release | MPA/MNA (2/0.3 um), MPB/MNB, NAND of `rel` and EN (MPC1, MPC2, MNC1, MNC2) into `park` | the park lifts when `footgate` passes 0.54 to 0.58 VDDD (144 ns after EN at ff_cold, 218 ns at ss_hot), and EN falling parks GSW through the NAND without waiting for `footgate` |
+| park of the skewed stage | header MPH (48 um) over MP2 (now 16 um), pull-down MNP (2 um) on out2 | out2, and so GSW, stays low while `park` is high |
 
-## Status
+The time constant and the threshold come from a transient of the driver alone on its switch
+gate load with EN stepped and no drive (scratch deck, 2026-12-24, schematic). The footer only
+needs to be slower than the 40 ns loop, and a time constant of about four times that left MN1 at
+1.29 V at ff_cold with margin for the 1.4 V budget. The release threshold sits above the middle
+of the rail so that the footer is already strong when out1 starts to swing, and no GSW pulse
+longer than ordinary drive reaches the switch while out1 crosses the middle of the rail.
 
-Open, in `signoff/pending` under the transitions record's rows. Raise EN at least 200 ns
-before the drive is applied (the first stage settles within 150 ns, `startup` bench); with the
-drive off, gate1 starts from VDDD alone, 1.3 V at most. The fix belongs with the drawn driver, where
-the self-bias loop can be retuned together with the standby state.
+## Figures
+
+From `signoff sim signoff/hinge_e.toml standby` at every corner (2026-12-24, extracted core,
+the driver above). The bench ramps VDD and VDDD over 100 ns with EN low and the drive on and
+raises EN at 250 ns, then drops EN for 10 ns from full drive with VG up, and holds EN low without
+drive.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | budget |
+|---|---|---|---|---|---|
+| MN1 and MP1, peak gate-source or gate-drain (V) | 1.20 | 1.12 | 1.13 | 1.29 | 1.4 |
+| every sg13_lv device (V) | 1.29 | 1.19 | 1.18 | 1.40 | 1.4 |
+| longest GSW high with VG above 0.5 V (ns) | 0.23 | 0.24 | 0.24 | 0.22 | 0.3 |
+| EN rising to the first GSW pulse (ns) | 180 | 226 | 204 | 146 | 1000 |
+| VDDD with EN low, 0 dBm drive (uA) | 4.7 | 6.8 | 6.1 | 2.8 | 10 |
+| VDDD with EN low, no drive (uA) | 0.008 | 0.051 | 0.0003 | 0.013 | 10 |
+
+The longest GSW pulse with VG up is an ordinary drive pulse at every corner. The worst sg13_lv
+figure at ff_cold is the switch gate itself, M1 and the output stage at the first pulses after
+the park lifts, 1.399 V, the same overshoot that the drive start gives in the `pa` bench
+(1.419 V). At the other corners it is MN2 and MP2 of the skewed stage with out1 at VDDD plus the
+coupled swing of gate1.
+
+The loop is the same as before. Gate1's self-biased point with no drive is within 0.02 mV of the
+first driver at every corner (`startup` bench), and its average under drive within 0.4 mV at tt
+and ss_hot (scratch transients of 40 ns from the operating point, 2026-12-24). The `pa` bench
+reads the same output power within 0.04 dB and the same on-time within 0.5 point, and
+`vg_settled` stays at 1.05 mV or less. The start-up after VDDD ramps up now waits for the
+footer, 201 to 277 ns against 110 to 146 ns, and the loop's phase margin is 83.9 degrees or
+more.
+
+The transitions record of the same driver (EN rising at code 15 with the drive on, 1.6 us,
+every corner) is in the records folder of the documentation.
+
+## Attempt before this one
+
+Headers on MP1 and on the skewed stage with a 200 kohm divider that held out1 at VDDD / 2 in
+standby (scratch copies of 2026-12-23) brought MN1 to 1.10 to 1.14 V, but moved gate1's average
+under drive by 17 mV over 70 ns at ss_hot and broke the `vg_settled` row (2.2 to 4.8 mV at
+ss_hot and ss_cold). A transmission gate in the feedback path drifted in the same way. Neither
+was kept.
