@@ -339,7 +339,7 @@ Faults found in simulation
        gate), which took the start-up from 146 ns to 213 or 232 ns.
      - start-up; the loop's time constant
      - No switch at mid-rail in the loop. The start-up after VDDD ramps up now waits for the
-       footer's gate, 201 to 277 ns over the corners, and the loop's phase margin is 83.9 degrees
+       footer's gate, 202 to 280 ns over the corners, and the loop's phase margin is 83.9 degrees
        or more.
      - ``selfbias_startup``, ``selfbias_pm``; ``standby_en_to_drive`` (146 to 226 ns)
    * - 36

@@ -39,7 +39,7 @@ longer than ordinary drive reaches the switch while out1 crosses the middle of t
 ## Figures
 
 From `signoff sim signoff/hinge_e.toml standby` at every corner (2026-12-24, extracted core,
-the driver above). The bench ramps VDD and VDDD over 100 ns with EN low and the drive on and
+the driver above), and the same in the sign-off run of 2026-12-24 at commit 48e38af. The bench ramps VDD and VDDD over 100 ns with EN low and the drive on and
 raises EN at 250 ns, then drops EN for 10 ns from full drive with VG up, and holds EN low without
 drive.
 
@@ -63,11 +63,23 @@ first driver at every corner (`startup` bench), and its average under drive with
 and ss_hot (scratch transients of 40 ns from the operating point, 2026-12-24). The `pa` bench
 reads the same output power within 0.04 dB and the same on-time within 0.5 point, and
 `vg_settled` stays at 1.05 mV or less. The start-up after VDDD ramps up now waits for the
-footer, 201 to 277 ns against 110 to 146 ns, and the loop's phase margin is 83.9 degrees or
-more.
+footer, 202 to 280 ns against 110 to 146 ns, and the loop's phase margin is 83.9 degrees or
+more (sign-off run above). The wider MP2 draws more crowbar current with EN high and no drive,
+VDDD's idle current rising from 292 to 324 uA at tt and from 604 to 671 uA at ff_cold.
 
-The transitions record of the same driver (EN rising at code 15 with the drive on, 1.6 us,
-every corner) is in the records folder of the documentation.
+The transitions record of the same driver (`make transitions-record` of 2026-12-24, EN rising
+at code 15 and code steps with the drive on, 1.6 us each, extracted core) meets every rating at
+every corner. Its worst sg13_lv figure is 1.406 V at ff_cold, M1's gate at the drive start of a
+code-step run, and EN rising itself gives 1.398 V there, again on the switch gate.
+
+## Supply ramp
+
+The bench ramps VDD and VDDD over 100 ns, the ramp of the `startup` bench. Gate1 follows VDDD
+only through the feedback rppd and the 3.8 pF behind it, so a ramp much faster than the loop's
+40 ns leaves gate1 behind while the drive swings it. Scratch copies of the deck (2026-12-24,
+extracted core, EN low with the drive on) put 1.52 V on MP1's gate-source at tt with a 20 ns
+ramp, and 1.31 V at ss_cold with a 50 ns ramp. The datasheet gives 100 ns as the shortest rise
+time with the drive on. The first driver has the same standby state and the same limit.
 
 ## Attempt before this one
 
