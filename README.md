@@ -284,12 +284,13 @@ make
 
 `make test` runs all that CI runs: the netlists, the project's extraction of the drawn core,
 `signoff run` of every configuration in `signoff/`, whole, and the project's tests (`tclsh
-tests/run.tcl`). `.ci/run` in a fresh clone at commit 406e4d3, pinned to two cores (`taskset -c
-0,1 bash .ci/run`), took 20 min 53 s on 2026-12-23 and exited 0, with hinge_e SIGNOFF OPEN
-(only the turn-on row), pa_bias and pa_cascode SIGNOFF PASS and 170 tests passed. Most of it is
-in the 14 `pa` runs (four corners and ten samples), beside the `model` bench and its planted
-fault and the `flow` bench (about a minute). Its figures equal those of the sign-off run in the
-table above within 2 uV of VG.
+tests/run.tcl`). `.ci/run` in a fresh clone at commit 38ac9e5, pinned to two cores (`taskset -c
+0,1 bash .ci/run`), took 33 min 45 s on 2026-12-24 and exited 0, with hinge_e SIGNOFF OPEN
+(only the turn-on row), pa_bias and pa_cascode SIGNOFF PASS and 186 tests passed. Most of it is
+in the 14 `pa` runs (four corners and ten samples) and the four `standby` runs, beside the
+`model` bench and its planted fault and the `flow` bench (about a minute). Its figures equal
+those of the sign-off run in the table above within the last printed digit (0.07 mdB of the
+model's error).
 
 ## Sign-off
 
@@ -333,7 +334,9 @@ netlist that was simulated, with the source of each device taken at each instant
 diffusion at the lower (NMOS) or higher (PMOS) potential. The drive is the deck's parameter
 `pin_dbm` (0 dBm unless set, `--at pin_dbm=3` for 3 dB of overdrive), and PAE counts the power
 that the source makes available. The deck saves only device terminals and loss probes. On the
-project's extraction a `pa` run takes 2 min 45 s at tt on one core.
+project's extraction a `pa` run takes 2 min 45 s at tt on one core. A `standby` run takes 3 min 58 s at tt on
+one core (2026-12-24): its ramp and toggle runs take a 5 ps step, since the drive is on
+throughout, and the run without drive a 0.1 ns step.
 
 The benches simulate the drawn blocks from `make pex` (`layout/extract.tcl`), which extracts
 the GDS with Magic and writes the parallel fingers of each device as one instance with `m`,
