@@ -595,6 +595,17 @@ proc stress_figures {directory} {
     return [list $figures $notes]
 }
 
+# Print name = value lines, integers as they are
+proc print_figures {figures} {
+    dict for {name value} $figures {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts [format "%s = %.6g" $name $value]
+        }
+    }
+}
+
 # Main
 
 # Stop here when another script sources this one for its procedures
@@ -616,10 +627,4 @@ if {[catch {
 }
 
 foreach line [concat $wave_notes $stress_notes $settle_notes] {puts $line}
-dict for {name value} [dict merge $wave_values $stress_values $settle_values] {
-    if {[string is integer -strict $value]} {
-        puts "$name = $value"
-    } else {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
+print_figures [dict merge $wave_values $stress_values $settle_values]

@@ -169,10 +169,4 @@ if {[catch {
 # Print the stress notes under this script's name
 set stress_notes [lmap note $stress_notes {regsub {^pa_post: } $note {standby_post: }}]
 foreach line [concat $standby_notes $stress_notes] {puts $line}
-dict for {name value} [dict merge $stress_values $standby_values] {
-    if {[string is integer -strict $value]} {
-        puts "$name = $value"
-    } else {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
+print_figures [dict merge $stress_values $standby_values]
