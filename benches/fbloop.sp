@@ -7,14 +7,15 @@ renable enable en 100
 rsource rfin 0 50
 
 * driver with the switch gate as its load
-xdrv rfin gsw en vddd 0 pa_driver
+xdrv rfin gsw en vddd 0 gate1 lgret pa_driver
+xlg gate1 lgret coil l=8n
 xswitch mid gsw 0 0 sg13_lv_nmos w=560u l=0.13u ng=112 m=1
 rmid mid 0 5
 
 * current injection at both ends of the feedback resistor
 * The AC sources carry no DC, so the bias point is the driver's own.
 iout 0 xdrv.out1 dc 0 ac 1
-igate 0 xdrv.gate1 dc 0 ac 0
+igate 0 gate1 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -27,9 +28,9 @@ ac dec 40 1 20g
 
 * collect the impedance matrix of out1 and gate1
 let z11 = ac1.v(xdrv.out1)
-let z21 = ac1.v(xdrv.gate1)
+let z21 = ac1.v(gate1)
 let z12 = ac2.v(xdrv.out1)
-let z22 = ac2.v(xdrv.gate1)
+let z22 = ac2.v(gate1)
 
 * take the feedback resistance at 1 Hz, where gate1 has no other path
 let rf_ohm = real(z22[0] - z12[0])

@@ -9,26 +9,25 @@ C {iopin.sym} -1000 -370 0 0 {name=p2 lab=GSW}
 C {iopin.sym} -1000 -340 0 0 {name=p3 lab=EN}
 C {iopin.sym} -1000 -310 0 0 {name=p4 lab=VDDD}
 C {iopin.sym} -1000 -280 0 0 {name=p5 lab=VSS}
-T {input match and self-bias} -1000 -260 0 0 0.2 0.2 {}
+C {iopin.sym} -1000 -250 0 0 {name=p6 lab=GATE1}
+C {iopin.sym} -1000 -220 0 0 {name=p7 lab=LGRET}
+T {input match and self-bias} -1000 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -900 0 0 0 {name=CG model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -900 -30 0 0 {name=l1 lab=RFIN}
-C {lab_pin.sym} -900 30 0 0 {name=l2 lab=gate1}
+C {lab_pin.sym} -900 30 0 0 {name=l2 lab=GATE1}
 T {0.87 pF, series arm of the 50 ohm match} -960 45 0 0 0.2 0.2 {}
-C {coil.sym} -700 0 0 0 {name=LG l=8n spiceprefix=X}
-C {lab_pin.sym} -700 -30 0 0 {name=l3 lab=gate1}
-C {lab_pin.sym} -700 30 0 0 {name=l4 lab=lgret}
-T {shunt arm, tunes out the gate capacitance} -760 45 0 0 0.2 0.2 {}
+T {Lg (8 nH, shunt arm, tunes out the gate capacitance) sits off the drawn core between GATE1 and LGRET} -760 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=RS w=2e-6 l=1.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -500 -30 0 0 {name=l5 lab=gate1}
-C {lab_pin.sym} -500 30 0 0 {name=l6 lab=lgret}
+C {lab_pin.sym} -500 -30 0 0 {name=l5 lab=GATE1}
+C {lab_pin.sym} -500 30 0 0 {name=l6 lab=LGRET}
 T {240 ohm, sets about 0.55 V peak on gate1} -560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -600 200 0 0 {name=CB model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -600 170 0 0 {name=l7 lab=lgret}
+C {lab_pin.sym} -600 170 0 0 {name=l7 lab=LGRET}
 C {lab_pin.sym} -600 230 0 0 {name=l8 lab=VSS}
 T {3.8 pF, keeps Lg and Rs off the DC bias} -660 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 200 0 0 {name=RF w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 170 0 0 {name=l9 lab=out1}
-C {lab_pin.sym} -300 230 0 0 {name=l10 lab=gate1}
+C {lab_pin.sym} -300 230 0 0 {name=l10 lab=GATE1}
 T {10 kohm self-bias, little loading at 2.4 GHz} -360 245 0 0 0.2 0.2 {}
 T {self-biased stage} -300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -150 0 0 {name=MP1
@@ -40,7 +39,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -180 -180 0 1 {name=l11 lab=VDDD}
-C {lab_pin.sym} -220 -150 0 0 {name=l12 lab=gate1}
+C {lab_pin.sym} -220 -150 0 0 {name=l12 lab=GATE1}
 C {lab_pin.sym} -180 -120 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} -180 -150 0 1 {name=l14 lab=VDDD}
 T {trip near VDDD/2 for 50 % duty} -260 -105 0 0 0.2 0.2 {}
@@ -53,7 +52,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -180 -30 0 1 {name=l15 lab=out1}
-C {lab_pin.sym} -220 0 0 0 {name=l16 lab=gate1}
+C {lab_pin.sym} -220 0 0 0 {name=l16 lab=GATE1}
 C {lab_pin.sym} -180 30 0 1 {name=l17 lab=foot}
 C {lab_pin.sym} -180 0 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=MNEN
@@ -162,7 +161,7 @@ C {lab_pin.sym} 770 30 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 770 0 0 1 {name=l50 lab=VSS}
 T {estimated wire loads} 100 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 150 250 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 150 220 0 0 {name=l51 lab=gate1}
+C {lab_pin.sym} 150 220 0 0 {name=l51 lab=GATE1}
 C {lab_pin.sym} 150 280 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 270 250 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 270 220 0 0 {name=l53 lab=out1}

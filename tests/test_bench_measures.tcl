@@ -319,10 +319,11 @@ case "startup times a drift under the guard as usual" {
     }
 }
 
-case "startup prints no settle time without gate1" {
-    set values [run_startup startup_no_gate $ringing $smooth $gsw_ripple {"bgate gate1" "bgate gate0"}]
-    expect_near $values out_v 0.62 1e-4
-    expect_absent $values {settle_ns gate_v}
+# gate1 is a port of the driver and a net of the bench itself, so the inner node that a
+# driver can lack is out1.
+case "startup prints no settle time without out1" {
+    set values [run_startup startup_no_out $ringing $smooth $gsw_ripple {"bout out1" "bout out0"}]
+    expect_absent $values {settle_ns out_v}
 }
 
 # Cascode-gate bias with an RC stand-in

@@ -1,5 +1,5 @@
 * pa_driver stand-in with a known loop gain
-.subckt pa_driver rfin gsw en vddd vss
+.subckt pa_driver rfin gsw en vddd vss gate1 lgret
 
 * two lag stages
 g1 vss n1 gate1 vss @G1@
@@ -34,4 +34,9 @@ cg gate1 vss @CG@
 rgsw gsw vss 1k
 rrfin rfin vss 1meg
 ren en vss 1meg
+.ends
+
+* coil stand-in: an ideal inductor
+.subckt coil a b l=1n
+l1 a b {l}
 .ends

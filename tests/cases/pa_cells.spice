@@ -1,5 +1,7 @@
 * pa_driver stand-in with a set switch gate
-.subckt pa_driver rfin gsw en vddd vss
+.subckt pa_driver rfin gsw en vddd vss gate1 lgret
+* the coil's return end has a DC path, as CB and RS give the drawn driver one
+rlgret lgret vss 1meg
 bgsw gsw vss v = v(en)/1.2*(@GSW@)
 rrfin rfin vss 50
 rvddd vddd vss 2.4k
@@ -29,4 +31,9 @@ cout d rfout 1p
 * gate resonator stand-in, a light load on the set switch gate
 .subckt pa_resonator a vss l=1n side=1u
 rres a vss 1meg
+.ends
+
+* coil stand-in: an ideal inductor
+.subckt coil a b l=1n
+l1 a b {l}
 .ends
