@@ -74,7 +74,7 @@ test: signoff check
 # crossing runs, outside CI, recorded in doc/crossings.md
 .PHONY: crossings
 crossings: netlists layout pex
-	tclsh doc/crossings.tcl
+	tclsh records/crossings.tcl
 
 # plots and results table of the last sign-off run
 plots:
@@ -113,30 +113,30 @@ signoff: model
 # records of the model at tt, outside CI
 .PHONY: records
 records: netlists layout pex model
-	tclsh model/records.tcl
+	tclsh records/model_records.tcl
 
 # transistor records, outside CI, in doc/records/ and doc/records.md
 .PHONY: vswr-stress transistor-records records-table record-plots
 vswr-stress: netlists layout pex
-	tclsh doc/records.tcl run vswr
-	tclsh doc/records.tcl table
+	tclsh records/transistor_records.tcl run vswr
+	tclsh records/transistor_records.tcl table
 
 transistor-records: netlists layout pex
-	tclsh doc/records.tcl run code vdd
-	tclsh doc/records.tcl table
+	tclsh records/transistor_records.tcl run code vdd
+	tclsh records/transistor_records.tcl table
 
 records-table:
-	tclsh doc/records.tcl table
+	tclsh records/transistor_records.tcl table
 
 # plots of the records and of the pa run at tt of the last sign-off run
 record-plots:
-	tclsh doc/plots/plot_records.tcl
+	tclsh records/record_plots.tcl
 	tclsh doc/plots/plot_pa.tcl build/signoff/hinge_e/spec/pa/tt doc/plots/pa_waveforms_tt.png
 
 # amplifier on the model with pa_ctrl in d_cosim, outside CI
 .PHONY: cosim-record
 cosim-record: netlists layout pex model
-	tclsh model/cosim_record.tcl
+	tclsh records/cosim_record.tcl
 
 # EN rising and code steps with the drive on, at every corner, outside CI
 .PHONY: transitions-record

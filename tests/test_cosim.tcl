@@ -1,7 +1,7 @@
 # Tests of the d_cosim record's measures
 
 set cosim_bench_library 1
-source [file join $root model cosim_bench.tcl]
+source [file join $root records cosim_bench.tcl]
 
 case "the measures sample every quarter microsecond with the run's own step bound" {
     set lines [split [measure_lines 1.2] \n]

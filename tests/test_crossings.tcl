@@ -1,7 +1,7 @@
 # Tests of the crossing record
 
 set crossings_library 1
-source [file join $root doc crossings.tcl]
+source [file join $root records crossings.tcl]
 
 case "a deck is moved to ss, res wcs, 125 C and its supplies" {
     set settings {process ss res wcs temp 125 vdd 1.1 vddio 3.0}

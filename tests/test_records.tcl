@@ -1,7 +1,7 @@
 # Tests of the amplifier records
 
 set records_library 1
-source [file join $root doc records.tcl]
+source [file join $root records transistor_records.tcl]
 
 # Copy a record case with one edit
 proc edited_case {name from to} {
@@ -226,7 +226,7 @@ case "the record plots are drawn, and a garbled record draws none" {
     file mkdir [file join $directory records] [file join $directory plots]
     file copy [file join $cases records_vswr.csv] [file join $directory records extracted_vswr.csv]
     file copy [file join $cases records_model_code.csv] [file join $directory records model_code.csv]
-    set script [file join $root doc plots plot_records.tcl]
+    set script [file join $root records record_plots.tcl]
     expect_success [run tclsh $script [file join $directory records] [file join $directory plots]]
     foreach name {records_code records_vswr} {
         if {![file exists [file join $directory plots $name.png]]} {error "$name.png was not drawn"}

@@ -1,6 +1,6 @@
 # Amplifier on pa_switch with pa_ctrl in d_cosim
 
-source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [file normalize [info script]]] .. model fit.tcl]
 
 set root [pwd]
 set osdi [file join $root build model pa_switch.osdi]

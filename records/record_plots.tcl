@@ -2,16 +2,16 @@
 
 # read arguments
 if {[llength $argv] ni {0 2}} {
-    puts stderr "usage: tclsh doc/plots/plot_records.tcl ?RECORDS_DIR PLOTS_DIR?"
+    puts stderr "usage: tclsh records/record_plots.tcl ?RECORDS_DIR PLOTS_DIR?"
     exit 2
 }
 set records_dir doc/records
 set plots_dir doc/plots
 if {[llength $argv] == 2} {lassign [lmap path $argv {file normalize $path}] records_dir plots_dir}
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+set root [file normalize [file join [file dirname [info script]] ..]]
 set records_library 1
-source [file join $root doc records.tcl]
+source [file join $root records transistor_records.tcl]
 cd $root
 
 set line_styles {model {dashtype 2 pointtype 6} extracted {dashtype 1 pointtype 7}}
@@ -71,7 +71,7 @@ proc plot_sweep {name column xlabel title out} {
         lappend plots "'$data' using 1:3 axes x1y2 with linespoints $style linecolor 2 title 'PAE, $view'"
     }
     if {[llength $plots] == 0} {
-        puts "plot_records: no $name record, [file tail $out] not made"
+        puts "record_plots: no $name record, [file tail $out] not made"
         return
     }
     set script "set terminal pngcairo size 800,500 font ',10' noenhanced\n"
@@ -83,7 +83,7 @@ proc plot_sweep {name column xlabel title out} {
     if {$name eq "code"} {append script "set yrange \[-45:15\]\n"}
     append script "plot [join $plots {, }]\n"
     gnuplot_run $script $temporary
-    puts "plot_records: wrote $out"
+    puts "record_plots: wrote $out"
 }
 
 # Power, PAE and drain peak over VG against the load's phase, one line per corner
@@ -111,7 +111,7 @@ proc plot_vswr {out} {
         }
     }
     if {[llength $sets] == 0} {
-        puts "plot_records: no vswr record, [file tail $out] not made"
+        puts "record_plots: no vswr record, [file tail $out] not made"
         return
     }
     set script "set terminal pngcairo size 960,450 font ',10' noenhanced\n"
@@ -131,7 +131,7 @@ proc plot_vswr {out} {
     }
     append script "unset multiplot\n"
     gnuplot_run $script $temporary
-    puts "plot_records: wrote $out"
+    puts "record_plots: wrote $out"
 }
 
 # The VSWR circle: each load on the reflection plane, labelled with the transistors' output power
@@ -139,7 +139,7 @@ proc plot_vswr_circle {out} {
     global records_dir
     set path [file join $records_dir extracted_vswr.csv]
     if {![file exists $path]} {
-        puts "plot_records: no extracted vswr record, [file tail $out] not made"
+        puts "record_plots: no extracted vswr record, [file tail $out] not made"
         return
     }
     set record [read_record $path]
@@ -170,7 +170,7 @@ proc plot_vswr_circle {out} {
     }
     append script "unset multiplot\n"
     gnuplot_run $script $temporary
-    puts "plot_records: wrote $out"
+    puts "record_plots: wrote $out"
 }
 
 if {[catch {
@@ -181,6 +181,6 @@ if {[catch {
         [file join $plots_dir records_vdd.png]
     plot_vswr [file join $plots_dir records_vswr.png]
 } message]} {
-    puts stderr "plot_records: error: $message"
+    puts stderr "record_plots: error: $message"
     exit 1
 }

@@ -1,6 +1,6 @@
 # pa_record run with pa_switch in place of pa_cascode
 
-source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [file normalize [info script]]] .. model fit.tcl]
 
 set root [pwd]
 set osdi [file join $root build model pa_switch.osdi]
