@@ -279,6 +279,8 @@ proc records_page {directory ratings_path} {
     append text "`drain_over_vg_v` is the drain peak minus VG, which the cascode's gate-to-drain sees.\n"
     append text [format "The oxide ratings are %s V (vgs_lv and vgd_lv) and %s V (vgs_hv and vgd_hv).\n\n" \
         [dict get $ratings vgs_lv_v] [dict get $ratings vgs_hv_v]]
+    append text "The line under each heading quotes the command that wrote the record as it was run, with\n"
+    append text "the script paths of that run.\n\n"
     foreach {record view path} $files {
         set data [read_record $path]
         set title "[dict get $record_titles $record], [dict get $view_titles $view]"

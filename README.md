@@ -255,7 +255,9 @@ deck `benches/pa_record.sp`, and through `records/hinge_e_transitions.toml` and
 `benches/pa_transitions.sp`. The code, supply, VSWR and model records, and the crossings, are of
 the stage before the gate resonator and are rerun in the next piece of work. The deck
 `pa_record.sp`, whose 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
-phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`.
+phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
+scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
+the two configurations, and they write their pages and plots into `doc/`.
 
 | target | record |
 |---|---|
@@ -364,11 +366,11 @@ writes `doc/crossings.md`.
 | `benches/` | ngspice decks and the scripts that measure their runs |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | known-answer tests of the measurements and the coil model, with `cases/` for their inputs and `faults/` for the planted faults |
-| `model/` | the Verilog-A model `pa_switch`, its fit, the model bench and the model's record scripts |
+| `model/` | the Verilog-A model `pa_switch`, its fit, the model bench, and the decks that the model and d_cosim runs use |
 | `rtl/` | `pa_ctrl` and its Icarus testbenches |
 | `flow/` | the stock OpenROAD flow script of `pa_ctrl` and its constraints |
-| `records/` | the configuration of the record runs, outside CI |
-| `doc/` | the datasheet, the design review, design notes, records, plots and the scripts that make the tables and plots |
+| `records/` | the configurations of the record runs outside CI, and the scripts that run, collect and plot the records and the crossings |
+| `doc/` | the datasheet, the design review, design notes, the record pages and tables, plots, and the scripts that make the datasheet, the results table and the amplifier and layout plots |
 
 ## Open items
 
