@@ -253,8 +253,8 @@ transistors', and M2's fitted on-resistance was 3.33 ohm at VG 1.809 V. The note
 The records too long for CI run outside it, through `records/hinge_e_records.toml` and the
 deck `benches/pa_record.sp`, and through `records/hinge_e_transitions.toml` and
 `benches/pa_transitions.sp`. The code, supply, VSWR and model records, and the crossings, are of
-the stage before the gate resonator and are rerun in the next piece of work. The deck
-`pa_record.sp`, whose 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
+the stage before the gate resonator and are rerun in the next piece of work. In the deck
+`pa_record.sp` the 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
 scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
 the two configurations, and they write their pages and plots into `doc/`.
@@ -264,7 +264,7 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make records` | the model at tt: every code, VDD from 1.1 to 1.3 V, and the 2:1 VSWR at eight phases |
 | `make vswr-stress` | transistors (extracted core) into the 2:1 VSWR at eight phases, at tt and ff_cold, with the stress scan |
 | `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
-| `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
+| `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 1 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
 | `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24, 54 minutes on 4 cores beside a sign-off run); every rating met at every corner |
 
