@@ -28,7 +28,7 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 # draw the core in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := pa_cascode pa_bias
+LAYOUTS := pa_cascode pa_bias pa_driver
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 layout: $(GDS)
@@ -42,7 +42,7 @@ build/gds/%.gds: layout/%.tcl
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
 # project's own extraction of the drawn blocks, with parallel fingers merged
-PEX := build/pex/pa_cascode.spice build/pex/pa_bias.spice
+PEX := build/pex/pa_cascode.spice build/pex/pa_bias.spice build/pex/pa_driver.spice
 
 pex: $(PEX)
 

@@ -159,22 +159,6 @@ C {lab_pin.sym} 770 -30 0 1 {name=l47 lab=GSW}
 C {lab_pin.sym} 730 0 0 0 {name=l48 lab=out3}
 C {lab_pin.sym} 770 30 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 770 0 0 1 {name=l50 lab=VSS}
-T {estimated wire loads} 100 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 250 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 150 220 0 0 {name=l51 lab=GATE1}
-C {lab_pin.sym} 150 280 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 270 250 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 270 220 0 0 {name=l53 lab=out1}
-C {lab_pin.sym} 270 280 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 390 250 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 390 220 0 0 {name=l55 lab=out2}
-C {lab_pin.sym} 390 280 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 510 250 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 510 220 0 0 {name=l57 lab=out3}
-C {lab_pin.sym} 510 280 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 630 250 0 0 {name=CW5 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 630 220 0 0 {name=l59 lab=GSW}
-C {lab_pin.sym} 630 280 0 0 {name=l60 lab=VSS}
 T {skewed-stage header and park} 100 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 500 0 0 {name=MPH
 l=0.13u
@@ -366,13 +350,3 @@ C {sg13g2_pr/cap_cmim.sym} 600 950 0 0 {name=CPK model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 600 920 0 0 {name=lCPKa lab=park}
 C {lab_pin.sym} 600 980 0 0 {name=lCPKb lab=VSS}
 T {0.15 pF} 540 995 0 0 0.2 0.2 {}
-T {estimated wire loads of the standby nets} 600 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 500 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 650 470 0 0 {name=lCW6a lab=footgate}
-C {lab_pin.sym} 650 530 0 0 {name=lCW6b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 770 500 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 770 470 0 0 {name=lCW7a lab=park}
-C {lab_pin.sym} 770 530 0 0 {name=lCW7b lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 890 500 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 890 470 0 0 {name=lCW8a lab=head}
-C {lab_pin.sym} 890 530 0 0 {name=lCW8b lab=VSS}
