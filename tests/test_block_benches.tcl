@@ -6,7 +6,7 @@ set omega [expr {2 * acos(-1) * 2.4e9}]
 # The stand-ins go after the title line, which ngspice never parses as a card.
 proc bench_deck {bench target standins} {
     global root cases
-    set lines [split [read_text [file join $root benches $bench]] \n]
+    set lines [split [string map [list {$ROOT} $root] [read_text [file join $root benches $bench]]] \n]
     set cells [read_text [file join $cases kit_standins.spice]]
     append cells $standins
     append cells ".param vdd=1.2 vddio=3.3\n"
@@ -147,4 +147,58 @@ case "pa_bias_vg stops on a pa_bias without an EN port" {
 case "pa_bias_vg stops without a pa_bias cell" {
     set result [try_bench bias_missing pa_bias_vg.sp [bias_standin {".subckt pa_bias " ".subckt pa_bias_spare "}]]
     expect_stop $result {unknown subckt.*pa_bias}
+}
+
+# Driver with a set GSW pulse: on for the width plus half of each edge
+proc ontime_standin {rise fall width {edit {}}} {
+    global cases
+    set text [read_text [file join $cases ontime_cells.spice]]
+    set text [string map [list @RISE@ $rise @FALL@ $fall @WIDTH@ $width] $text]
+    return [string map $edit $text]
+}
+
+proc expected_ontime {rise fall width} {
+    return [expr {100.0 * ($width + $rise / 2.0 + $fall / 2.0) * 2.4e9}]
+}
+
+proc run_ontime {name rise fall width} {
+    set result [try_bench $name pa_driver_ontime.sp [ontime_standin ${rise} ${fall} ${width}]]
+    expect_success $result
+    set values [figures $result]
+    puts [format "    on_time_pct %s against %.3f" [dict get $values on_time_pct] [expected_ontime $rise $fall $width]]
+    return $values
+}
+
+case "pa_driver_ontime of a short pulse with equal edges" {
+    set values [run_ontime ontime_short 20e-12 20e-12 125e-12]
+    expect_near $values on_time_pct [expected_ontime 20e-12 20e-12 125e-12] 0.1
+    expect_near $values gsw_edges 20 0
+}
+
+# The slow falling edge makes the on-time differ from the off-time of the same pulse
+# by far more than the tolerance, so a measure of the wrong side or edge fails.
+case "pa_driver_ontime of a long pulse with a slow falling edge" {
+    set values [run_ontime ontime_slow_fall 20e-12 100e-12 200e-12]
+    expect_near $values on_time_pct [expected_ontime 20e-12 100e-12 200e-12] 0.1
+}
+
+case "pa_driver_ontime prints nothing when GSW is left undriven" {
+    set result [try_bench ontime_undriven pa_driver_ontime.sp [ontime_standin 20p 20p 125p {"vgsw gsw" "vgsw spare"}]]
+    expect_success $result
+    expect_absent [figures $result] {on_time_pct gsw_edges}
+    expect_line $result {GSW crossed VDDD/2 0 times up and 0 times down}
+    puts "    printed no figure"
+}
+
+case "pa_driver_ontime prints nothing when GSW never falls" {
+    set result [try_bench ontime_stuck pa_driver_ontime.sp [ontime_standin 20p 20p 125p {"pulse(0 1.2" "pulse(1.0 1.2"}]]
+    expect_success $result
+    expect_absent [figures $result] {on_time_pct gsw_edges}
+    puts "    printed no figure"
+}
+
+case "pa_driver_ontime stops on a pa_driver without a GSW port" {
+    set edit {".subckt pa_driver rfin gsw en" ".subckt pa_driver rfin en"}
+    set result [try_bench ontime_no_port pa_driver_ontime.sp [ontime_standin 20p 20p 125p $edit]]
+    expect_stop $result {too many parameters.*pa_driver}
 }
