@@ -1,19 +1,22 @@
 # pa_driver layout
 
-# MOS devices as {name total width (um) fingers}, as in cells/pa_driver.sch.
-# Each row is drawn left to right in stage order, one column per stage.
+# Columns from left to right, in stage order. A MOS column holds the PMOS row's devices
+# and the NMOS row's, each as {name total width (um) fingers} as in cells/pa_driver.sch.
+# The resistors stand in columns of their own next to the devices that they join.
 set length 0.13
 set columns {
-    {{MPI 1.0 1}      {MNI 0.5 1}}
-    {{MPS 1.0 1}      {MNS 4.0 1}}
-    {{MPA 2.0 1}      {MNA 0.3 1}}
-    {{MPB 1.0 1}      {MNB 0.5 1}}
-    {{MPC1 1.0 1 MPC2 1.0 1} {MNC1 0.15 1 MNC2 0.15 1}}
-    {{MPEN 0.5 1}     {MNEN 24.0 4}}
-    {{MP1 8.0 3}      {MN1 4.0 1}}
-    {{MPH 48.0 8 MP2 16.0 4} {MN2 12.0 3 MNP 2.0 1}}
-    {{MP3 17.0 4}     {MN3 22.0 3}}
-    {{MP4 80.0 12}    {MN4 50.0 7}}
+    {mos {MPI 1.0 1}      {MNI 0.5 1}}
+    {mos {MPS 1.0 1}      {MNS 4.0 1}}
+    {mos {MPA 2.0 1}      {MNA 0.3 1}}
+    {mos {MPB 1.0 1}      {MNB 0.5 1}}
+    {mos {MPC1 1.0 1 MPC2 1.0 1} {MNC1 0.15 1 MNC2 0.15 1}}
+    {rppd RSL}
+    {mos {MPEN 0.5 1}     {MNEN 24.0 4}}
+    {rppd RS RF}
+    {mos {MP1 8.0 3}      {MN1 4.0 1}}
+    {mos {MPH 48.0 8 MP2 16.0 4} {MN2 12.0 3 MNP 2.0 1}}
+    {mos {MP3 17.0 4}     {MN3 22.0 3}}
+    {mos {MP4 80.0 12}    {MN4 50.0 7}}
 }
 
 # Terminals of each device as {source gate drain}
@@ -32,9 +35,14 @@ array set terminals {
     MP4 {VDDD out3 GSW}     MN4 {VSS out3 GSW}
 }
 
-# rppd as {name width length segments}; RSL and RF in an even number of straight
-# segments, so that both ends of each land at the bottom
-set resistors {{RSL 0.5 280.0 8} {RF 0.5 20.0 2} {RS 2.0 1.6 1}}
+# rppd as {name width length segments and the nets of its ends}; RSL and RF in an even
+# number of straight segments, so that both ends of each land at the bottom, and RSL's
+# segments short enough to stay under the PMOS row's well
+set resistors {
+    {RSL 0.5 280.0 10 slow footgate}
+    {RF 0.5 20.0 2 out1 GATE1}
+    {RS 2.0 1.6 1 GATE1 LGRET}
+}
 
 # cap_cmim as {name side top bottom}, top plate first as in the schematic
 set capacitors {{CB 50.0 LGRET VSS} {CSL 30.0 footgate VSS} {CG 24.0 RFIN GATE1} {CPK 10.0 park VSS}}
@@ -46,8 +54,8 @@ set output_bar_h    2.0
 set bar_h           0.6
 set column_gap      3.0
 
-# Space between the resistors and the devices, so that the capacitors fit over the block
-set device_offset   11.0
+# Space left of the first column, so that the capacitors fit over the block
+set device_offset   6.0
 
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
 
@@ -220,8 +228,8 @@ proc mos {kind x0 fingers finger_w source gate drain rail {drain_bar 0.6}} {
 
     # ties of a source off the rail and of the drain
     if {$source ne $rail} {
-        vrect m1 $x0 0.4 [expr {$x1 + 1.0}] 0.8
-        tie [expr {$x1 + 0.7}] [Y 0.6] m1 $source
+        vrect m1 $x0 0.4 [expr {$x1 + 1.1}] 0.8
+        tie [expr {$x1 + 0.8}] [Y 0.6] m1 $source
     }
     if {$drain ne "GSW"} {
         tie $first_drain [Y [expr {($bar0 + $bar1) / 2.0}]] m2 $drain
@@ -234,7 +242,8 @@ proc row_depth {row_index} {
     global columns output_bar_h bar_h
     set depth 0
     foreach column $columns {
-        foreach {name w fingers} [lindex $column $row_index] {
+        if {[lindex $column 0] ne "mos"} continue
+        foreach {name w fingers} [lindex $column [expr {$row_index + 1}]] {
             set bar [expr {[string index $name end] eq "4" ? $output_bar_h : $bar_h}]
             set depth [expr {max($depth, 1.0 + max($w / $fingers, 0.15) + 0.80 + $bar)}]
         }
@@ -281,18 +290,17 @@ set track_top [expr {$track_y0 + $track_span}]
 set vddd_y [expr {$track_top + $track_margin + $pmos_depth}]
 set top_y [expr {$vddd_y + $rail_w}]
 
-# Resistors at the left, standing on the VSS rail below the tracks; the segments of one
-# resistor join at alternate heads, and every resistor's own ends are tied at the bottom
-set x 3.0
-set res_y0 [expr {$rail_w + 1.0}]
-foreach entry $resistors {
-    lassign $entry name width total segments
+# One resistor standing on the VSS rail below the tracks. Its segments join at alternate
+# heads, and its own ends are tied at the bottom. Returns the x after it.
+proc place_resistor {name x} {
+    global resistors rail_w
+    lassign [lsearch -index 0 -inline $resistors $name] name width total segments first last
     set segment_l [expr {$total / $segments}]
+    set y0 [expr {$rail_w + 1.0}]
     set previous ""
-    set ends {}
     for {set i 0} {$i < $segments} {incr i} {
-        lassign [resistor $x $res_y0 $width $segment_l] cx bottom top mx0 mx1
-        if {$i == 0} {lappend ends [list [expr {$segments == 1 ? $mx0 + 0.3 : $cx}] $bottom]}
+        lassign [resistor $x $y0 $width $segment_l] cx bottom top mx0 mx1
+        if {$i == 0} {set ends [list [list [expr {$segments == 1 ? $mx0 + 0.3 : $cx}] $bottom $first]]}
         if {$previous ne ""} {
             set join_y [expr {$i % 2 ? $top : $bottom}]
             rect m1 $previous [expr {$join_y - 0.145}] $mx0 [expr {$join_y + 0.145}]
@@ -300,24 +308,28 @@ foreach entry $resistors {
         set previous $mx1
         set x [expr {$x + $width + 1.0}]
     }
-    lappend ends [list [expr {$segments == 1 ? $mx1 - 0.3 : $cx}] [expr {$segments % 2 ? $top : $bottom}]]
-    set resistor_ends($name) $ends
-    set x [expr {$x + 1.0}]
-}
-foreach {name nets_of} {RSL {slow footgate} RF {out1 GATE1} RS {GATE1 LGRET}} {
-    foreach end $resistor_ends($name) net $nets_of {
-        lassign $end cx y
-        tie $cx $y m1 $net
+    lappend ends [list [expr {$segments == 1 ? $mx1 - 0.3 : $cx}] [expr {$segments % 2 ? $top : $bottom}] $last]
+    foreach end $ends {
+        lassign $end tx ty net
+        tie $tx $ty m1 $net
     }
+    return [expr {$x + 1.0}]
 }
-set x_devices [expr {$x + $device_offset}]
 
-# Device rows, column by column; the NMOS row stands on the VSS rail, the PMOS row hangs
-# from the VDDD rail
+# Columns; the NMOS row stands on the VSS rail, the PMOS row hangs from the VDDD rail
+set x_devices [expr {3.0 + $device_offset}]
 set x $x_devices
 foreach column $columns {
+    if {[lindex $column 0] eq "rppd"} {
+        set x [expr {$x + 1.0}]
+        foreach name [lrange $column 1 end] {
+            set x [place_resistor $name $x]
+        }
+        set x [expr {$x + 1.0}]
+        continue
+    }
     set x_next $x
-    foreach row {0 1} kind {p n} base [list $vddd_y $rail_w] sense {-1 1} rail {VDDD VSS} {
+    foreach row {1 2} kind {p n} base [list $vddd_y $rail_w] sense {-1 1} rail {VDDD VSS} {
         set row_base $base
         set row_sense $sense
         set xd [expr {$x + 1.2}]
