@@ -47,12 +47,12 @@ set resistors {
 # cap_cmim as {name side top bottom}, top plate first as in the schematic
 set capacitors {{CB 50.0 LGRET VSS} {CSL 30.0 footgate VSS} {CG 24.0 RFIN GATE1} {CPK 10.0 park VSS}}
 
-# Rails and the GSW strap carry the output stage's 50 mA peaks
-set rail_w          3.0
-set gsw_strap_w     4.0
-set output_bar_h    2.0
-set bar_h           0.6
-set column_gap      3.0
+# Rails, strap and bars (um)
+set rail_w          3.0  ;# VDDD and VSS carry the output stage's 50 mA peaks
+set gsw_strap_w     4.0  ;# GSW carries the same peaks to the edge
+set output_bar_h    2.0  ;# drain bars of MP4 and MN4
+set bar_h           0.6  ;# drain bars of the other devices, one via row
+set column_gap      3.0  ;# keeps a source tie 1.4 um from the next gate tie
 
 # Space left of the first column, so that the capacitors fit over the block
 set device_offset   6.0
@@ -125,8 +125,8 @@ proc stack {x y from} {
     }
 }
 
-# Metal4 jumper from a stack to the net's track; two jumpers must never come closer
-# than 0.85 um, which keeps 0.25 um of Metal4 between a stack's pad and a jumper
+# Metal4 jumper from a stack to the net's track; two jumpers of different nets must never
+# come closer than 0.85 um, which keeps 0.25 um of Metal4 between their stacks' pads
 set jumpers {}
 set track_ends [dict create]
 proc jumper {x y net} {
