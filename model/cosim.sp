@@ -15,14 +15,14 @@ iiref vref iref 10u
 vrf rfsource 0 dc 0 sin(0 0.6325 2.4g 0 0)
 rrf rfsource rfin 50
 
-* 16 MHz clock, reset, request and PC_SET = 1
+* 16 MHz clock, reset, request and PC_SET = 2
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})
 vreq en_req 0 pwl(0 0 {request_on} 0 {request_on + 1n} {vdd} {request_off} {vdd} {request_off + 1n} 0)
 vset3 pc_set3 0 0
 vset2 pc_set2 0 0
-vset1 pc_set1 0 0
-vset0 pc_set0 0 {vdd}
+vset1 pc_set1 0 {vdd}
+vset0 pc_set0 0 0
 
 * pa_ctrl: one input vector and one output vector, most significant bit first
 abridge [clk rst_n en_req pc_set3 pc_set2 pc_set1 pc_set0] [dclk drst dreq dset3 dset2 dset1 dset0] to_logic

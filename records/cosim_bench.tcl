@@ -7,10 +7,11 @@ set osdi [file join $root build model pa_switch.osdi]
 # EN_REQ changes halfway between clock edges, as a signal of CLK's own domain does; the run of
 # 2026-12-23 moved it on an edge (250 ns), where the event order decided which edge took it.
 set request_on 281.25e-9
-# PC_SET is 1, so the run ramps to code 1 and back: EN, code 1 one 2 us tick later, code 0 one
-# tick after EN_REQ falls and EN one tick after that, in 6.5 us rather than the 10.75 us of code 2.
-set request_off 2.78125e-6
-set run_stop 6.5e-6
+# PC_SET is 2, the lowest code at which the model's output power reads within 1 dB of the
+# transistors'. At code 1 VG rises only 0.33 V within its tick (run of 2026-12-24 with PC_SET at
+# 1), so a ramp to code 1 shows the sequence but no output.
+set request_off 4.78125e-6
+set run_stop 10.75e-6
 set sample_step 0.25e-6
 set period [expr {1.0 / 2.4e9}]
 
@@ -28,7 +29,7 @@ proc measure_lines {vdd} {
         "let code = (v(pc3)*8 + v(pc2)*4 + v(pc1)*2 + v(pc0))/$vdd" \
         "meas tran en_rise_s when v(en)=$half rise=1" \
         "meas tran en_fall_s when v(en)=$half fall=1"]
-    foreach {bit edge count} {pc0 rise 1 pc0 fall 1} {
+    foreach {bit edge count} {pc0 rise 1 pc1 rise 1 pc1 fall 1 pc0 rise 2 pc0 fall 2} {
         lappend lines "meas tran ${bit}_${edge}${count}_s when v($bit)=$half $edge=$count"
     }
     set samples [expr {int(round($run_stop / $sample_step))}]
@@ -92,7 +93,7 @@ if {[catch {
     puts "cosim_bench: running [format %.2f [expr {$run_stop * 1e6}]] us with EN_REQ from [format %.2f [expr {$request_on * 1e6}]] to [format %.2f [expr {$request_off * 1e6}]] us"
     flush stdout
     set figures [log_figures [run_deck $run cosim.sp]]
-    foreach name {en_rise_s en_fall_s pc0_rise1_s pc0_fall1_s} {
+    foreach name {en_rise_s en_fall_s pc0_rise1_s pc1_rise1_s pc1_fall1_s pc0_rise2_s pc0_fall2_s} {
         if {![dict exists $figures $name]} {error "the run printed no $name"}
     }
     set rows [sequence_rows $figures $vdd]
@@ -106,6 +107,7 @@ set channel [open [file join $folder sequence.csv] w]
 puts $channel "time_us,code,vg_v,pout_dbm"
 foreach row $rows {puts $channel [join [lmap value $row {format %.4g $value}] ,]}
 close $channel
-foreach {label name} {en_rise_us en_rise_s code1_us pc0_rise1_s code0_us pc0_fall1_s en_fall_us en_fall_s} {
+foreach {label name} {en_rise_us en_rise_s code1_us pc0_rise1_s code2_us pc1_rise1_s \
+        code1_down_us pc0_rise2_s code0_us pc0_fall2_s en_fall_us en_fall_s} {
     puts [format "%s = %.4f" $label [expr {[dict get $figures $name] * 1e6}]]
 }

@@ -7,6 +7,8 @@ set page [file join $root doc records cosim.md]
 set events {
     en_rise_us "EN rises"
     code1_us "code 1"
+    code2_us "code 2"
+    code1_down_us "code 1, ramping down"
     code0_us "code 0"
     en_fall_us "EN falls"
 }
@@ -41,7 +43,7 @@ if {[catch {
     append text "Do not edit it by hand.\n\n"
     append text "The amplifier runs at tt with the Verilog-A switch `pa_switch` in place of pa_cascode (model\n"
     append text "view, fitted in the same run) and pa_driver, pa_bias and pa_load as in the `model` bench.\n"
-    append text "`pa_ctrl` runs in Icarus through `d_cosim` on a 16 MHz clock, with PC_SET at 1, so that it ramps to code 1 and back. EN_REQ is\n"
+    append text "`pa_ctrl` runs in Icarus through `d_cosim` on a 16 MHz clock, with PC_SET at 2, so that it ramps to code 2 and back. EN_REQ is\n"
     append text "high from [format %.2f [expr {$request_on * 1e6}]] to [format %.2f [expr {$request_off * 1e6}]] us, halfway between clock edges, and the drive\n"
     append text "of 0 dBm is on throughout. EN and PC reach the macro through 1 kohm from 50 ps bridges. The\n"
     append text "step is bounded at 20 ps, so the output power is a guide to the sequence, not a figure to\n"

@@ -5,23 +5,23 @@ source [file join $root records cosim_bench.tcl]
 
 case "the measures sample every quarter microsecond with the run's own step bound" {
     set lines [split [measure_lines 1.2] \n]
-    if {[lindex $lines 0] ne "*ng_script" || [lindex $lines 1] ne "tran 20p 6.51e-06 0 20p"} {error "head: [lrange $lines 0 1]"}
+    if {[lindex $lines 0] ne "*ng_script" || [lindex $lines 1] ne "tran 20p 1.076e-05 0 20p"} {error "head: [lrange $lines 0 1]"}
     foreach pattern {
         {^let code = \(v\(pc3\)\*8 \+ v\(pc2\)\*4 \+ v\(pc1\)\*2 \+ v\(pc0\)\)/1\.2$}
         {^meas tran en_rise_s when v\(en\)=0\.6 rise=1$}
-        {^meas tran pc0_fall1_s when v\(pc0\)=0\.6 fall=1$}
-        {^meas tran code_26 find code at=6\.5e-06$}
+        {^meas tran pc0_fall2_s when v\(pc0\)=0\.6 fall=2$}
+        {^meas tran code_43 find code at=1\.075e-05$}
         {^meas tran vrms_1 rms v\(rfout\) from=2\.45833e-07 to=2\.5e-07$}
     } {
         if {[lsearch -regexp $lines $pattern] < 0} {error "no line matches $pattern"}
     }
-    if {[llength [lsearch -all -regexp $lines {^meas tran code_\d+ }]] != 26} {error "not 26 samples"}
+    if {[llength [lsearch -all -regexp $lines {^meas tran code_\d+ }]] != 43} {error "not 43 samples"}
 }
 
 # Figures of a whole run, with one sample changed
 proc run_figures_with {name value} {
     set figures [dict create]
-    for {set k 1} {$k <= 26} {incr k} {
+    for {set k 1} {$k <= 43} {incr k} {
         dict set figures code_$k 0.0
         dict set figures vg_$k 0.0
         dict set figures vrms_$k 0.0

@@ -264,7 +264,7 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make records` | the model at tt: every code, VDD from 1.1 to 1.3 V, and the 2:1 VSWR at eight phases |
 | `make vswr-stress` | transistors (extracted core) into the 2:1 VSWR at eight phases, at tt and ff_cold, with the stress scan |
 | `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
-| `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 1 and back with the drive on |
+| `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
 | `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24, 54 minutes on 4 cores beside a sign-off run); every rating met at every corner |
 
