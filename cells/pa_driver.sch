@@ -110,7 +110,7 @@ C {lab_pin.sym} 170 0 0 1 {name=l34 lab=VSS}
 T {predriver} 400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -150 0 0 {name=MP3
 l=0.13u
-w=17u
+w=14u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -120,7 +120,7 @@ C {lab_pin.sym} 470 -180 0 1 {name=l35 lab=VDDD}
 C {lab_pin.sym} 430 -150 0 0 {name=l36 lab=out2}
 C {lab_pin.sym} 470 -120 0 1 {name=l37 lab=out3}
 C {lab_pin.sym} 470 -150 0 1 {name=l38 lab=VDDD}
-T {low trip, GSW on for 53 % at tt and 56 % at ss_hot; a longer on-time costs PAE at ss_hot} 390 -105 0 0 0.2 0.2 {}
+T {low trip, GSW on for 54 % at tt and 57.5 % at ss_hot with the drawn wiring; a longer on-time costs PAE at ss_hot} 390 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=MN3
 l=0.13u
 w=22u

@@ -15,7 +15,7 @@ set columns {
     {rppd RS RF}
     {mos {MP1 8.0 3}      {MN1 4.0 1}}
     {mos {MPH 48.0 8 MP2 16.0 4} {MN2 12.0 3 MNP 2.0 1}}
-    {mos {MP3 17.0 4}     {MN3 22.0 3}}
+    {mos {MP3 14.0 4}     {MN3 22.0 3}}
     {mos {MP4 80.0 12}    {MN4 50.0 7}}
 }
 

@@ -44,7 +44,7 @@ not, or if two jumpers of different nets would touch.
 Until this layout, the schematic carried eight estimated wire loads (CW1 to CW8) to VSS. They
 are now removed. The table gives each estimate against the extracted capacitance of that net
 to every other net, from the project's extraction (`make pex`, layout/extract.tcl,
-build/pex/pa_driver.spice, 2026-12-24).
+build/pex/pa_driver.spice, 2026-12-24, with MP3 at 14 um).
 
 | net | estimate | extracted |
 |---|---|---|
@@ -52,22 +52,24 @@ build/pex/pa_driver.spice, 2026-12-24).
 | GATE1 | 10 fF | 42.9 fF |
 | out1 | 5 fF | 35.0 fF |
 | out2 | 5 fF | 26.6 fF |
-| out3 | 15 fF | 21.1 fF |
+| out3 | 15 fF | 20.6 fF |
 | footgate | 10 fF | 42.6 fF |
 | park | 10 fF | 38.7 fF |
 | head | 5 fF | 16.6 fF |
 
 GSW comes in under its estimate, and every other net is 1.4 to 7 times over it. The
-excess was not broken down by shape. Even so, the on-time of GSW (benches/pa_driver_ontime.sp,
-the `gsw_on_time` row) falls by only 1.0 to 1.3 points from the schematic without wire loads
-to the extracted block.
+excess was not broken down by shape. In the block's own bench (benches/pa_driver_ontime.sp,
+the `gsw_on_time` row) the on-time of GSW falls by 1.0 to 1.3 points from the schematic
+without wire loads to the extracted block. In the amplifier it fell by 1.5 to 3 points, and MP3
+went from 17 to 14 um to win it back (note on the on-time of the extracted driver). With MP3 at
+14 um:
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 50.0 % | 48.8 % |
-| ss_hot | 48.2 % | 46.9 % |
-| ss_cold | 48.2 % | 46.9 % |
-| ff_cold | 50.9 % | 49.9 % |
+| tt | 51.7 % | 50.4 % |
+| ss_hot | 51.1 % | 50.0 % |
+| ss_cold | 50.4 % | 49.4 % |
+| ff_cold | 52.3 % | 51.2 % |
 
 The figures are from `signoff sim signoff/pa_driver.toml ontime` with and without
 `--schematic` (2026-12-24), with signoff's own extraction of the drawn block.
