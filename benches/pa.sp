@@ -20,8 +20,9 @@ vvref vref 0 {vddio*vddio_on}
 iiref vref iref {10u*iref_on}
 
 * drive applied at t = 0, stopped and restarted at zero crossings
+* pin_dbm stands alone in its braces, because signoff's --at must find it there
 venvelope envelope 0 pwl(0 1 {stop_at} 1 {stop_at + stop_fall} 0 {restart_at} 0 {restart_at + 1p} 1)
-brf rfsource 0 v = {0.6325*pow(10, pin_dbm/20)*rf_on} * v(envelope) * sin(6.283185307179586 * 2.4e9 * time)
+brf rfsource 0 v = {0.6325*rf_on} * pow(10, {pin_dbm}/20) * v(envelope) * sin(6.283185307179586 * 2.4e9 * time)
 rrf rfsource rfin 50
 
 * logic inputs through 1 kohm with 50 ps edges

@@ -31,10 +31,10 @@ set characteristics {
     {bias vg_code8_v "VG at code 8" V "extracted"}
     {bias vg_settle_ns "VG settling to 2 % after EN rises" ns "extracted"}
     {bias vg_off_v "VG with EN low" V "extracted"}
-    {kstab k_min "Least Rollett K, 1 to 6 GHz" "" "schematic"}
-    {kstab delta_max "Largest \\|Delta\\|, 1 to 6 GHz" "" "schematic"}
-    {fbloop pm_deg "Phase margin of the first stage's loop" deg "schematic"}
-    {startup settle_ns "First stage settling after VDDD ramps up" ns "schematic"}
+    {kstab k_min "Least Rollett K, 1 to 6 GHz" "" "extracted core"}
+    {kstab delta_max "Largest \\|Delta\\|, 1 to 6 GHz" "" "extracted core"}
+    {fbloop pm_deg "Phase margin of the first stage's loop" deg "extracted"}
+    {startup settle_ns "First stage settling after VDDD ramps up" ns "extracted"}
 }
 
 # Figures of benches run at tt alone: bench, figure, parameter, unit, view

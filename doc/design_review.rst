@@ -7,8 +7,8 @@ severe it is, what the design does about it and the test or run that covers it. 
 are the review of the plan, rows 9 to 19 the review of the first cut, rows 20 to 32 the
 review of the drawn core and rows 33 to 36 the review of the driver's standby state, numbered as
 in the plan's design review. Rows S1 to S4 were found by this project in a second reading of the
-plan and in the first simulations of the output stage, and rows S5 to S7 in the simulations of
-the driver's slow footer.
+plan and in the first simulations of the output stage, rows S5 to S7 in the simulations of
+the driver's slow footer, and rows S8 and S9 in the simulations of the drawn driver.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +371,17 @@ Faults found in simulation
      - The park lifts over about 10 ns through a weak NAND pull-down into 0.15 pF (note on the
        switch-gate overshoot), 1.40 V.
      - ``standby_vgs_lv``
+   * - S8
+     - The drawn driver's inner nets carry 1.4 to 7 times the estimated wire loads, which cut
+       the on-time by 1.5 to 3 points and the output at ss_hot to 9.73 dBm.
+     - 10 dBm budget of row 1 at ss_hot
+     - MP3 from 17 to 14 um delays GSW's fall (note on the extracted driver's on-time), 10.01
+       dBm at ss_hot.
+     - ``pout``, ``pae``, the on-time printed by ``pa``, ``gsw_on_time`` of the drawn driver
+   * - S9
+     - A narrower MN2 (9 um), tried for the same on-time, moved the skewed stage's trip above
+       out1's idle point at ss_cold, so that GSW idled at 1.1 V with EN high and VDD drew 104 mA.
+     - project rows ``idle_gsw`` and ``idle_vdd`` at ss_cold
+     - Not adopted. The skewed stage keeps MN2 at 12 um, and the on-time is set at the
+       predriver, which has no part in the idle park.
+     - ``idle_gsw``, ``idle_vdd``, ``idle_gsw_mismatch``

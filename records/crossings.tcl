@@ -35,6 +35,7 @@ set rewritten {
 }
 
 source [file join $root doc text.tcl]
+source [file join $root records netlists.tcl]
 
 # Devices that set the stress figures
 proc peak_notes {text} {
@@ -159,25 +160,6 @@ proc collect {channel key} {
         flush stdout
         incr running -1
     }
-}
-
-# Which blocks were simulated extracted and which as schematics
-proc netlist_kinds {folder} {
-    set extracted {}
-    set schematic {}
-    foreach path [lsort [glob -nocomplain -directory $folder *.spice]] {
-        set name [file rootname [file tail $path]]
-        if {[file extension $name] eq ".schematic"} {
-            lappend schematic [file rootname $name]
-        } else {
-            lappend extracted $name
-        }
-    }
-    if {[llength $extracted] + [llength $schematic] == 0} {error "no netlist in $folder"}
-    set parts {}
-    if {[llength $extracted] > 0} {lappend parts "extracted: [join $extracted {, }]"}
-    if {[llength $schematic] > 0} {lappend parts "schematic: [join $schematic {, }]"}
-    return [join $parts "; "]
 }
 
 # Run folder of one bench under a signoff output folder

@@ -5,8 +5,8 @@ Do not edit it by hand.
 
 Each record sweeps one condition of the amplifier at 0 dBm of drive with the deck
 `benches/pa_record.sp`. The model view has the Verilog-A switch in place of pa_cascode. The
-transistor view has pa_cascode and pa_bias extracted from their layouts, with the driver,
-the load and the coils as schematics. The 2:1 VSWR load is 100 ohms behind a 50 ohm line,
+transistor view has the drawn blocks extracted from their layouts and the rest as
+schematics, as the line under each heading lists. The 2:1 VSWR load is 100 ohms behind a 50 ohm line,
 and its reflection at the amplifier is 1/3 at -45 degrees times phase_step.
 `drain_over_vg_v` is the drain peak minus VG, which the cascode's gate-to-drain sees.
 The oxide ratings are 1.5 V (vgs_lv and vgd_lv) and 3.3 V (vgs_hv and vgd_hv).
@@ -39,28 +39,28 @@ Written by `make records (model/records.tcl)` from the run signoff sim records/h
 
 ## Power-control code, transistors (extracted)
 
-Written by `make transistor-records (tclsh doc/records.tcl run code)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic.
+Written by `tclsh records/transistor_records.tcl collect code` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.2 | 50 | 0 | 1.385e-07 | -41.04 | -13.72 | 7.288 | 1.215 | 1.228 | 1.228 | 2.373 | 2.373 | ok |
-| tt | 1 | 1.2 | 50 | 0 | 0.7672 | -15.99 | -8.936 | 10.91 | 0.5671 | 1.228 | 1.228 | 1.2 | 1.182 | ok |
-| tt | 2 | 1.2 | 50 | 0 | 0.8736 | -7.29 | -5.66 | 14.37 | 0.5812 | 1.228 | 1.228 | 1.2 | 1.182 | ok |
-| tt | 3 | 1.2 | 50 | 0 | 0.9637 | -1.89 | -1.935 | 18.23 | 0.6267 | 1.228 | 1.228 | 1.2 | 1.191 | ok |
-| tt | 4 | 1.2 | 50 | 0 | 1.045 | 1.792 | 2.29 | 22.32 | 0.6964 | 1.228 | 1.228 | 1.2 | 1.183 | ok |
-| tt | 5 | 1.2 | 50 | 0 | 1.123 | 4.537 | 6.946 | 26.53 | 0.7817 | 1.228 | 1.228 | 1.2 | 1.192 | ok |
-| tt | 6 | 1.2 | 50 | 0 | 1.197 | 6.627 | 11.75 | 30.63 | 0.8711 | 1.228 | 1.228 | 1.2 | 1.192 | ok |
-| tt | 7 | 1.2 | 50 | 0 | 1.268 | 8.248 | 16.46 | 34.51 | 0.9557 | 1.228 | 1.228 | 1.261 | 1.261 | ok |
-| tt | 8 | 1.2 | 50 | 0 | 1.337 | 9.484 | 20.73 | 38 | 1.027 | 1.228 | 1.228 | 1.32 | 1.32 | ok |
-| tt | 9 | 1.2 | 50 | 0 | 1.405 | 10.4 | 24.28 | 41.04 | 1.079 | 1.228 | 1.228 | 1.4 | 1.4 | ok |
-| tt | 10 | 1.2 | 50 | 0 | 1.471 | 11.04 | 26.91 | 43.55 | 1.11 | 1.228 | 1.228 | 1.468 | 1.468 | ok |
-| tt | 11 | 1.2 | 50 | 0 | 1.536 | 11.5 | 28.75 | 45.61 | 1.121 | 1.228 | 1.228 | 1.539 | 1.539 | ok |
-| tt | 12 | 1.2 | 50 | 0 | 1.6 | 11.82 | 30.01 | 47.34 | 1.118 | 1.228 | 1.228 | 1.602 | 1.602 | ok |
-| tt | 13 | 1.2 | 50 | 0 | 1.663 | 12.07 | 30.89 | 48.85 | 1.103 | 1.228 | 1.228 | 1.67 | 1.67 | ok |
-| tt | 14 | 1.2 | 50 | 0 | 1.725 | 12.25 | 31.47 | 50.19 | 1.079 | 1.228 | 1.228 | 1.735 | 1.735 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.787 | 12.4 | 31.85 | 51.4 | 1.049 | 1.228 | 1.228 | 1.801 | 1.801 | ok |
+| tt | 0 | 1.2 | 50 | 0 | 4.315e-07 | -41.54 | -32.46 | 3.081 | 1.208 | 1.304 | 1.304 | 1.238 | 2.373 | ok |
+| tt | 1 | 1.2 | 50 | 0 | 0.7674 | -14.33 | -15.15 | 6.359 | 0.5767 | 1.295 | 1.293 | 1.173 | 1.154 | ok |
+| tt | 2 | 1.2 | 50 | 0 | 0.8739 | -6.388 | -8.129 | 9.476 | 0.5583 | 1.292 | 1.29 | 1.173 | 1.154 | ok |
+| tt | 3 | 1.2 | 50 | 0 | 0.9641 | -1.367 | -2.088 | 12.93 | 0.5589 | 1.289 | 1.287 | 1.173 | 1.164 | ok |
+| tt | 4 | 1.2 | 50 | 0 | 1.046 | 2.114 | 3.787 | 16.56 | 0.5787 | 1.286 | 1.284 | 1.174 | 1.155 | ok |
+| tt | 5 | 1.2 | 50 | 0 | 1.123 | 4.717 | 9.681 | 20.27 | 0.6196 | 1.284 | 1.282 | 1.173 | 1.164 | ok |
+| tt | 6 | 1.2 | 50 | 0 | 1.197 | 6.675 | 15.32 | 23.83 | 0.6796 | 1.281 | 1.279 | 1.174 | 1.164 | ok |
+| tt | 7 | 1.2 | 50 | 0 | 1.269 | 8.167 | 20.49 | 27.13 | 0.7532 | 1.278 | 1.276 | 1.229 | 1.233 | ok |
+| tt | 8 | 1.2 | 50 | 0 | 1.338 | 9.28 | 24.87 | 30.05 | 0.822 | 1.275 | 1.273 | 1.294 | 1.291 | ok |
+| tt | 9 | 1.2 | 50 | 0 | 1.406 | 10.08 | 28.25 | 32.54 | 0.8693 | 1.272 | 1.271 | 1.358 | 1.37 | ok |
+| tt | 10 | 1.2 | 50 | 0 | 1.472 | 10.65 | 30.67 | 34.61 | 0.891 | 1.27 | 1.268 | 1.421 | 1.439 | ok |
+| tt | 11 | 1.2 | 50 | 0 | 1.537 | 11.06 | 32.36 | 36.36 | 0.8929 | 1.267 | 1.265 | 1.483 | 1.509 | ok |
+| tt | 12 | 1.2 | 50 | 0 | 1.601 | 11.37 | 33.55 | 37.86 | 0.8806 | 1.264 | 1.263 | 1.544 | 1.572 | ok |
+| tt | 13 | 1.2 | 50 | 0 | 1.664 | 11.61 | 34.39 | 39.21 | 0.8583 | 1.261 | 1.26 | 1.605 | 1.641 | ok |
+| tt | 14 | 1.2 | 50 | 0 | 1.727 | 11.8 | 34.97 | 40.43 | 0.8287 | 1.259 | 1.257 | 1.665 | 1.706 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.789 | 11.95 | 35.35 | 41.54 | 0.7937 | 1.256 | 1.254 | 1.725 | 1.771 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.228 V of 1.5 V (tt, code 9, VDD 1.2 V), vgd_lv 1.228 V of 1.5 V (tt, code 9, VDD 1.2 V), vgs_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V) and vgd_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V).
+Every stress figure is within its rating. The highest are vgs_lv 1.304 V of 1.5 V (tt, code 0, VDD 1.2 V), vgd_lv 1.304 V of 1.5 V (tt, code 0, VDD 1.2 V), vgs_hv 1.725 V of 3.3 V (tt, code 15, VDD 1.2 V) and vgd_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V).
 
 ## Supply, model
 
@@ -76,17 +76,17 @@ Written by `make records (model/records.tcl)` from the run signoff sim records/h
 
 ## Supply, transistors (extracted)
 
-Written by `tclsh doc/records.tcl collect vdd` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic; the 1.25 V point did not finish in that run and was rerun alone the same day by signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 --at code=15 --at load_ohm=50 --at vdd=1.25 --out build/records/vdd125, whose folder was copied into build/records/vdd before the collect.
+Written by `tclsh records/transistor_records.tcl collect vdd` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.1 | 50 | 0 | 1.783 | 11.53 | 30.43 | 43.48 | 0.7656 | 1.128 | 1.128 | 1.79 | 1.79 | ok |
-| tt | 15 | 1.15 | 50 | 0 | 1.785 | 11.98 | 31.19 | 47.43 | 0.9107 | 1.178 | 1.178 | 1.796 | 1.796 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.787 | 12.4 | 31.85 | 51.4 | 1.049 | 1.228 | 1.228 | 1.801 | 1.801 | ok |
-| tt | 15 | 1.25 | 50 | 0 | 1.789 | 12.78 | 32.41 | 55.46 | 1.184 | 1.279 | 1.279 | 1.805 | 1.805 | ok |
-| tt | 15 | 1.3 | 50 | 0 | 1.792 | 13.14 | 32.88 | 59.64 | 1.317 | 1.329 | 1.329 | 1.809 | 1.809 | ok |
+| tt | 15 | 1.1 | 50 | 0 | 1.785 | 10.97 | 33.6 | 34.26 | 0.4831 | 1.149 | 1.139 | 1.719 | 1.76 | ok |
+| tt | 15 | 1.15 | 50 | 0 | 1.787 | 11.48 | 34.56 | 37.83 | 0.6392 | 1.198 | 1.195 | 1.722 | 1.766 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.789 | 11.95 | 35.35 | 41.54 | 0.7937 | 1.256 | 1.254 | 1.725 | 1.771 | ok |
+| tt | 15 | 1.25 | 50 | 0 | 1.79 | 12.39 | 35.99 | 45.38 | 0.9461 | 1.323 | 1.322 | 1.727 | 1.776 | ok |
+| tt | 15 | 1.3 | 50 | 0 | 1.792 | 12.79 | 36.51 | 49.34 | 1.096 | 1.388 | 1.387 | 1.729 | 1.78 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.329 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.809 V of 3.3 V (tt, code 15, VDD 1.3 V).
+Every stress figure is within its rating. The highest are vgs_lv 1.388 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.387 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.729 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.780 V of 3.3 V (tt, code 15, VDD 1.3 V).
 
 ## 2:1 VSWR at eight phases, model
 
@@ -105,25 +105,25 @@ Written by `make records (model/records.tcl)` from the run signoff sim records/h
 
 ## 2:1 VSWR at eight phases, transistors (extracted)
 
-Written by `tclsh doc/records.tcl collect vswr` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt,ff_cold --samples 0 -j 3 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7 --out build/records/vswr on 2026-12-23, extracted view: pa_cascode and pa_bias extracted, driver, load and coils schematic.
+Written by `tclsh records/transistor_records.tcl collect vswr` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt,ff_cold --samples 0 -j 3 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7 --out build/records/vswr on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.786 | 11.25 | 26.86 | 45.97 | 1.518 | 1.228 | 1.228 | 1.807 | 1.807 | ok |
-| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.786 | 11.52 | 25.14 | 52.45 | 1.456 | 1.228 | 1.228 | 1.807 | 1.807 | ok |
-| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.788 | 11.93 | 25.06 | 58.19 | 1.123 | 1.228 | 1.228 | 1.804 | 1.804 | ok |
-| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.789 | 12.21 | 25.7 | 60.79 | 0.4985 | 1.228 | 1.228 | 1.798 | 1.798 | ok |
-| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.788 | 12.32 | 27.39 | 58.7 | 1.04 | 1.229 | 1.229 | 1.799 | 1.799 | ok |
-| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.788 | 12.15 | 29.73 | 51.82 | 1.593 | 1.229 | 1.229 | 1.803 | 1.803 | ok |
-| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.787 | 11.66 | 30.9 | 44.21 | 1.679 | 1.229 | 1.229 | 1.805 | 1.805 | ok |
-| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.786 | 11.29 | 29.58 | 42.11 | 1.584 | 1.228 | 1.228 | 1.805 | 1.805 | ok |
-| ff_cold | 15 | 1.3 | 100 | 0 (0 deg) | 1.577 | 12.29 | 32.76 | 48.72 | 2.254 | 1.33 | 1.329 | 2.419 | 2.419 | ok |
-| ff_cold | 15 | 1.3 | 100 | 1 (-45 deg) | 1.578 | 12.68 | 31.07 | 56.41 | 2.04 | 1.33 | 1.329 | 2.202 | 2.202 | ok |
-| ff_cold | 15 | 1.3 | 100 | 2 (-90 deg) | 1.579 | 13.19 | 30.7 | 64.58 | 1.635 | 1.33 | 1.329 | 1.66 | 1.66 | ok |
-| ff_cold | 15 | 1.3 | 100 | 3 (-135 deg) | 1.58 | 13.46 | 30.56 | 69.37 | 1.085 | 1.33 | 1.329 | 1.701 | 1.701 | ok |
-| ff_cold | 15 | 1.3 | 100 | 4 (-180 deg) | 1.58 | 13.55 | 31.48 | 68.7 | 1.785 | 1.33 | 1.33 | 1.853 | 1.853 | ok |
-| ff_cold | 15 | 1.3 | 100 | 5 (-225 deg) | 1.58 | 13.37 | 33.37 | 62.09 | 2.547 | 1.33 | 1.331 | 2.589 | 2.589 | ok |
-| ff_cold | 15 | 1.3 | 100 | 6 (-270 deg) | 1.579 | 12.8 | 34.75 | 52 | 2.75 | 1.33 | 1.331 | 2.773 | 2.773 | ok |
-| ff_cold | 15 | 1.3 | 100 | 7 (-315 deg) | 1.578 | 12.3 | 34.63 | 46.2 | 2.498 | 1.33 | 1.329 | 2.542 | 2.542 | ok |
+| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.787 | 10.96 | 31.18 | 36.84 | 1.239 | 1.255 | 1.253 | 1.729 | 1.777 | ok |
+| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.788 | 11.19 | 28.63 | 42.5 | 1.236 | 1.255 | 1.254 | 1.724 | 1.777 | ok |
+| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.789 | 11.5 | 27.75 | 47.33 | 1.03 | 1.256 | 1.254 | 1.718 | 1.774 | ok |
+| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.79 | 11.66 | 27.68 | 49.38 | 0.5664 | 1.256 | 1.255 | 1.716 | 1.77 | ok |
+| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.79 | 11.75 | 29.14 | 47.97 | 0.9128 | 1.258 | 1.256 | 1.719 | 1.77 | ok |
+| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.789 | 11.65 | 32.02 | 42.56 | 1.341 | 1.259 | 1.258 | 1.725 | 1.774 | ok |
+| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.788 | 11.28 | 34.7 | 35.82 | 1.486 | 1.257 | 1.255 | 1.732 | 1.776 | ok |
+| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.787 | 10.98 | 34.4 | 33.49 | 1.335 | 1.256 | 1.254 | 1.734 | 1.776 | ok |
+| ff_cold | 15 | 1.3 | 100 | 0 (0 deg) | 1.578 | 12.13 | 37.45 | 40.95 | 2.065 | 1.396 | 1.395 | 1.525 | 2.224 | ok |
+| ff_cold | 15 | 1.3 | 100 | 1 (-45 deg) | 1.578 | 12.5 | 34.92 | 48.1 | 1.836 | 1.396 | 1.395 | 1.52 | 2.018 | ok |
+| ff_cold | 15 | 1.3 | 100 | 2 (-90 deg) | 1.58 | 12.94 | 33.71 | 55.42 | 1.607 | 1.397 | 1.396 | 1.515 | 1.606 | ok |
+| ff_cold | 15 | 1.3 | 100 | 3 (-135 deg) | 1.581 | 13.12 | 32.84 | 59.48 | 1.221 | 1.397 | 1.396 | 1.512 | 1.643 | ok |
+| ff_cold | 15 | 1.3 | 100 | 4 (-180 deg) | 1.581 | 13.15 | 33.4 | 58.85 | 1.678 | 1.398 | 1.396 | 1.513 | 1.722 | ok |
+| ff_cold | 15 | 1.3 | 100 | 5 (-225 deg) | 1.58 | 12.99 | 35.58 | 53.1 | 2.301 | 1.397 | 1.396 | 1.517 | 2.341 | ok |
+| ff_cold | 15 | 1.3 | 100 | 6 (-270 deg) | 1.579 | 12.54 | 38.3 | 44.23 | 2.572 | 1.397 | 1.396 | 1.523 | 2.575 | ok |
+| ff_cold | 15 | 1.3 | 100 | 7 (-315 deg) | 1.578 | 12.11 | 39.44 | 38.67 | 2.322 | 1.397 | 1.396 | 1.526 | 2.388 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.330 V of 1.5 V (ff_cold, phase_step 4), vgd_lv 1.331 V of 1.5 V (ff_cold, phase_step 5), vgs_hv 2.773 V of 3.3 V (ff_cold, phase_step 6) and vgd_hv 2.773 V of 3.3 V (ff_cold, phase_step 6).
+Every stress figure is within its rating. The highest are vgs_lv 1.398 V of 1.5 V (ff_cold, phase_step 4), vgd_lv 1.396 V of 1.5 V (ff_cold, phase_step 4), vgs_hv 1.734 V of 3.3 V (tt, phase_step 7) and vgd_hv 2.575 V of 3.3 V (ff_cold, phase_step 6).
