@@ -47,7 +47,44 @@ Every figure below is judged by each row, at every corner, that names it.
 | ff_hot_low | pa | psupply_mw | 34.38 | none at this crossing | | recorded |
 | ff_hot_low | pa | pdriver_mw | 3.362 | none at this crossing | | recorded |
 | ff_hot_low | pa | loss_stage_mw | 14.66 | none at this crossing | | recorded |
-| overdrive | pa | run failed | | | | no run folder, see build/crossings/overdrive.log |
+| overdrive ff_cold | pa | gsw_idle_v | 1.078e-07 V | idle_gsw (project) | <= 0.1 | met |
+| overdrive ff_cold | pa | idle_vdd_ua | 0.0288 uA | idle_vdd (project) | <= 1000 | met |
+| overdrive ff_cold | pa | pout_dbm | 13.32 dBm | pout (specification) | >= 9 | met |
+| overdrive ff_cold | pa | h2_dbc | -33.25 dBc | h2 (specification) | <= -30 | met |
+| overdrive ff_cold | pa | h3_dbc | -36.15 dBc | h3 (specification) | <= -30 | met |
+| overdrive ff_cold | pa | pae_pct | 39.18 % | pae (specification) | >= 25 | met |
+| overdrive ff_cold | pa | vgs_lv_v | 1.465 V | vgs_lv (specification) | <= 1.5 | met |
+| overdrive ff_cold | pa | vgd_lv_v | 1.465 V | vgd_lv (specification) | <= 1.5 | met |
+| overdrive ff_cold | pa | vgs_hv_v | 1.598 V | vgs_hv (specification) | <= 3.3 | met |
+| overdrive ff_cold | pa | vgd_hv_v | 2.589 V | vgd_hv (specification) | <= 3.3 | met |
+| overdrive ff_cold | pa | vg_distance_mv | 1.063 mV | vg_settled (project) | <= 2 | met |
+| overdrive ff_cold | pa | vg_v | 1.598 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | mid_peak_v | 0.9221 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | vdpeak_v | 3.243 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | vturnon_pct | 63.19 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | pin_mw | 1.995 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | psupply_mw | 49.78 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | pdriver_mw | 5.046 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | loss_stage_mw | 14.79 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | gsw_idle_v | 1.499e-09 V | idle_gsw (project) | <= 0.1 | met |
+| overdrive ss_cold | pa | idle_vdd_ua | -0.001069 uA | idle_vdd (project) | <= 1000 | met |
+| overdrive ss_cold | pa | pout_dbm | 10.99 dBm | pout (specification) | >= 9 | met |
+| overdrive ss_cold | pa | h2_dbc | -43.47 dBc | h2 (specification) | <= -30 | met |
+| overdrive ss_cold | pa | h3_dbc | -32.35 dBc | h3 (specification) | <= -30 | met |
+| overdrive ss_cold | pa | pae_pct | 31.28 % | pae (specification) | >= 25 | met |
+| overdrive ss_cold | pa | vgs_lv_v | 1.361 V | vgs_lv (specification) | <= 1.5 | met |
+| overdrive ss_cold | pa | vgd_lv_v | 1.304 V | vgd_lv (specification) | <= 1.5 | met |
+| overdrive ss_cold | pa | vgs_hv_v | 1.868 V | vgs_hv (specification) | <= 3.3 | met |
+| overdrive ss_cold | pa | vgd_hv_v | 2.199 V | vgd_hv (specification) | <= 3.3 | met |
+| overdrive ss_cold | pa | vg_distance_mv | 0.3491 mV | vg_settled (project) | <= 2 | met |
+| overdrive ss_cold | pa | vg_v | 1.867 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | mid_peak_v | 1 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | vdpeak_v | 2.171 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | vturnon_pct | 81.54 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | pin_mw | 1.995 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | psupply_mw | 33.77 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | pdriver_mw | 2.462 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | loss_stage_mw | 13.39 | none at this crossing | | recorded |
 | ff_hot_res_wcs | fbloop | pm_deg | 90.01 deg | selfbias_pm (specification) | >= 45 | met |
 | ff_hot_res_wcs | startup | settle_ns | 219.2 ns | selfbias_startup (specification) | <= 1000 | met |
 | ff_hot_res_wcs | bias | vg_off_v | 0.000638 V | vg_off (project) | <= 0.05 | met |
@@ -100,7 +137,9 @@ Every figure below is judged by each row, at every corner, that names it.
 The stress peaks of each pa run were set by these devices and modes:
 
 - ff_hot_low: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6234 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6255 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 0.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3603 ns
+- overdrive ff_cold: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6159 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6180 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3180 ns
+- overdrive ss_cold: vgs_lv_v peak from xdut.xdrv.x5 in stress_full.raw at 70.6731 ns; vgd_lv_v peak from xdut.xdrv.x5 in stress_en_fall.raw at 11.9278 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_full.raw at 70.4898 ns
 - ff_hot_res_wcs: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3325 ns
 - ss_hot_res_bcs: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6338 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6359 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.8361 ns
 
-The runs took 535 s with 2 ngspice processes at a time. 1 figures or runs failed.
+The runs took 849 s with 2 ngspice processes at a time. 0 figures or runs failed.
