@@ -16,26 +16,26 @@ the script paths of that run.
 
 ## Power-control code, model
 
-Written by `make records (model/records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at load_ohm=50, run of 2026-12-23, model view (pa_switch fitted at tt in each run).
+Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at load_ohm=50, run of 2026-12-24, model view (pa_switch fitted at tt in each run).
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.2 | 50 | 0 | 3.303e-09 | -280.8 | -11.73 | 8.529 | 1.2 | ok |
-| tt | 1 | 1.2 | 50 | 0 | 0.7725 | -21.44 | -9.312 | 10.66 | 0.4671 | ok |
-| tt | 2 | 1.2 | 50 | 0 | 0.8801 | -7.367 | -5.365 | 15.22 | 0.5413 | ok |
-| tt | 3 | 1.2 | 50 | 0 | 0.9714 | -1.115 | -1.111 | 20.38 | 0.6977 | ok |
-| tt | 4 | 1.2 | 50 | 0 | 1.054 | 2.643 | 3.287 | 25.5 | 0.8701 | ok |
-| tt | 5 | 1.2 | 50 | 0 | 1.133 | 5.232 | 7.718 | 30.27 | 0.9947 | ok |
-| tt | 6 | 1.2 | 50 | 0 | 1.207 | 7.166 | 12.15 | 34.63 | 1.066 | ok |
-| tt | 7 | 1.2 | 50 | 0 | 1.28 | 8.679 | 16.49 | 38.68 | 1.116 | ok |
-| tt | 8 | 1.2 | 50 | 0 | 1.35 | 9.813 | 20.3 | 42.25 | 1.156 | ok |
-| tt | 9 | 1.2 | 50 | 0 | 1.419 | 10.59 | 23.15 | 45.21 | 1.181 | ok |
-| tt | 10 | 1.2 | 50 | 0 | 1.486 | 11.12 | 25.07 | 47.58 | 1.187 | ok |
-| tt | 11 | 1.2 | 50 | 0 | 1.552 | 11.49 | 26.39 | 49.57 | 1.177 | ok |
-| tt | 12 | 1.2 | 50 | 0 | 1.617 | 11.76 | 27.31 | 51.28 | 1.155 | ok |
-| tt | 13 | 1.2 | 50 | 0 | 1.682 | 11.98 | 27.96 | 52.82 | 1.125 | ok |
-| tt | 14 | 1.2 | 50 | 0 | 1.746 | 12.15 | 28.4 | 54.2 | 1.09 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.809 | 12.28 | 28.7 | 55.47 | 1.05 | ok |
+| tt | 0 | 1.2 | 50 | 0 | 3.339e-09 | -287.1 | -29.98 | 3.336 | 1.2 | ok |
+| tt | 1 | 1.2 | 50 | 0 | 0.7725 | -20.84 | -18.38 | 5.394 | 0.4665 | ok |
+| tt | 2 | 1.2 | 50 | 0 | 0.8801 | -6.944 | -8.244 | 9.678 | 0.532 | ok |
+| tt | 3 | 1.2 | 50 | 0 | 0.9714 | -0.7566 | -1.104 | 14.48 | 0.6715 | ok |
+| tt | 4 | 1.2 | 50 | 0 | 1.054 | 2.94 | 5.045 | 19.19 | 0.8191 | ok |
+| tt | 5 | 1.2 | 50 | 0 | 1.133 | 5.437 | 10.63 | 23.49 | 0.9158 | ok |
+| tt | 6 | 1.2 | 50 | 0 | 1.207 | 7.293 | 15.91 | 27.41 | 0.9677 | ok |
+| tt | 7 | 1.2 | 50 | 0 | 1.28 | 8.704 | 20.75 | 30.94 | 0.9967 | ok |
+| tt | 8 | 1.2 | 50 | 0 | 1.35 | 9.685 | 24.5 | 33.89 | 1.015 | ok |
+| tt | 9 | 1.2 | 50 | 0 | 1.419 | 10.33 | 27.01 | 36.26 | 1.019 | ok |
+| tt | 10 | 1.2 | 50 | 0 | 1.486 | 10.78 | 28.69 | 38.23 | 1.006 | ok |
+| tt | 11 | 1.2 | 50 | 0 | 1.552 | 11.11 | 29.85 | 39.94 | 0.9783 | ok |
+| tt | 12 | 1.2 | 50 | 0 | 1.617 | 11.37 | 30.68 | 41.46 | 0.9418 | ok |
+| tt | 13 | 1.2 | 50 | 0 | 1.682 | 11.58 | 31.28 | 42.85 | 0.8983 | ok |
+| tt | 14 | 1.2 | 50 | 0 | 1.746 | 11.76 | 31.69 | 44.13 | 0.8505 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.809 | 11.9 | 31.95 | 45.31 | 0.7999 | ok |
 
 ## Power-control code, transistors (extracted)
 
@@ -64,15 +64,15 @@ Every stress figure is within its rating. The highest are vgs_lv 1.304 V of 1.5 
 
 ## Supply, model
 
-Written by `make records (model/records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at vdd=1.1,1.15,1.2,1.25,1.3 --at code=15 --at load_ohm=50, run of 2026-12-23, model view (pa_switch fitted at tt in each run).
+Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at vdd=1.1,1.15,1.2,1.25,1.3 --at code=15 --at load_ohm=50, run of 2026-12-24, model view (pa_switch fitted at tt in each run).
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.1 | 50 | 0 | 1.804 | 11.43 | 27.38 | 47.12 | 0.7919 | ok |
-| tt | 15 | 1.15 | 50 | 0 | 1.806 | 11.88 | 28.1 | 51.25 | 0.9239 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.809 | 12.28 | 28.7 | 55.47 | 1.05 | ok |
-| tt | 15 | 1.25 | 50 | 0 | 1.811 | 12.67 | 29.26 | 59.76 | 1.179 | ok |
-| tt | 15 | 1.3 | 50 | 0 | 1.813 | 13.03 | 29.75 | 64.15 | 1.305 | ok |
+| tt | 15 | 1.1 | 50 | 0 | 1.804 | 10.96 | 30.62 | 37.45 | 0.4986 | ok |
+| tt | 15 | 1.15 | 50 | 0 | 1.806 | 11.45 | 31.36 | 41.34 | 0.6525 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.809 | 11.9 | 31.95 | 45.31 | 0.7999 | ok |
+| tt | 15 | 1.25 | 50 | 0 | 1.811 | 12.32 | 32.5 | 49.37 | 0.9468 | ok |
+| tt | 15 | 1.3 | 50 | 0 | 1.813 | 12.7 | 32.96 | 53.5 | 1.089 | ok |
 
 ## Supply, transistors (extracted)
 
@@ -90,18 +90,18 @@ Every stress figure is within its rating. The highest are vgs_lv 1.388 V of 1.5 
 
 ## 2:1 VSWR at eight phases, model
 
-Written by `make records (model/records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=15 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7, run of 2026-12-23, model view (pa_switch fitted at tt in each run).
+Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=15 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7, run of 2026-12-24, model view (pa_switch fitted at tt in each run).
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.809 | 11.23 | 25.08 | 48.89 | 1.574 | ok |
-| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.809 | 11.58 | 24.23 | 55.22 | 1.517 | ok |
-| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.809 | 12.02 | 24.25 | 61.55 | 1.151 | ok |
-| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.809 | 12.15 | 23.87 | 64.57 | 0.5472 | ok |
-| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.809 | 12.03 | 23.79 | 62.81 | 0.9837 | ok |
-| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.809 | 11.76 | 24.52 | 57.03 | 1.619 | ok |
-| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.809 | 11.36 | 25.46 | 49.83 | 1.736 | ok |
-| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.809 | 11.13 | 25.87 | 46.33 | 1.629 | ok |
+| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.809 | 11 | 29.03 | 39.88 | 1.325 | ok |
+| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.809 | 11.34 | 27.68 | 45.58 | 1.311 | ok |
+| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.809 | 11.71 | 27.2 | 50.87 | 1.098 | ok |
+| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.809 | 11.69 | 26.03 | 52.79 | 0.7444 | ok |
+| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.809 | 11.47 | 25.47 | 51.1 | 0.9236 | ok |
+| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.809 | 11.23 | 26.53 | 46.29 | 1.342 | ok |
+| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.809 | 10.97 | 28.36 | 40.58 | 1.543 | ok |
+| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.809 | 10.85 | 29.76 | 37.55 | 1.406 | ok |
 
 ## 2:1 VSWR at eight phases, transistors (extracted)
 
