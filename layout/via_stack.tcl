@@ -1,0 +1,18 @@
+# Via stack
+
+# Stack vias from a terminal's own metal up to Metal4
+proc stack {x y from} {
+    set levels {m1 v1 m2 v2 m3 v3 m4}
+    if {$from eq "m5"} {
+        rect v4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        rect m4 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+        return
+    }
+    foreach layer [lrange $levels [lsearch $levels $from] end] {
+        if {[string match v* $layer]} {
+            rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        } else {
+            rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
+    }
+}

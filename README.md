@@ -135,9 +135,11 @@ ss_hot and 40 % at tt, but `mid` then overshoots M1's rating when the drive stop
 not adopted (note on the resonator at `mid`).
 
 `make crossings` ran every block's shortest bench at the crossings that the corners leave out
-on the stage before the gate resonator (`doc/crossings.md`), and is rerun in the next piece of
-work. The drain waveforms at tt in `doc/plots/pa_waveforms_tt.png` are of that stage too; the
-layouts are in `doc/plots/pa_cascode.png` and `doc/plots/pa_bias.png`.
+on the final stage with the three drawn blocks extracted (`doc/crossings.md`, 2026-12-24), and
+every row is met there, the highest sg13_lv figure being 1.465 V with 3 dB of overdrive at
+ff_cold. The drain waveforms at tt are in `doc/plots/pa_waveforms_tt.png` (sign-off run
+above), and the layouts in `doc/plots/pa_driver.png`, `doc/plots/pa_cascode.png` and
+`doc/plots/pa_bias.png`.
 
 ## Power control
 
@@ -245,16 +247,16 @@ prints the absolute error of the output power at code 15 (`pout_error_db`, held 
 tt by the `model_pout` row), the same at code 8 as a record (`pout_error_low_db`), and the
 fit's own figures. The project row `model_m2_ron` holds the fit's M2 on-resistance, taken at the
 corner's VG, to the cascode's own 6 ohm budget, and the planted fault `tests/faults/pa_cascode_m2_half.patch`
-(M2 drawn and netlisted with half its fingers) must fail it. In the sign-off run of 2026-12-23 at commit 193df1b (extracted core, gate
-resonator) the model read 11.83 dBm against 11.90 dBm on transistors at code 15 (0.06 dB) and
-9.65 against 9.23 dBm at code 8 (0.43 dB), its PAE at code 15 was 3.4 points under the
+(M2 drawn and netlisted with half its fingers) must fail it. In the sign-off run of 2026-12-24 at commit e71d3d3 (extracted driver, cascode and
+bias) the model read 11.91 dBm against 11.95 dBm on transistors at code 15 (0.04 dB) and
+9.69 against 9.24 dBm at code 8 (0.45 dB), its PAE at code 15 was 3.4 points under the
 transistors', and M2's fitted on-resistance was 3.33 ohm at VG 1.809 V. The notes
 `doc/notes/model-*.md` give the fit and the errors.
 
 The records too long for CI run outside it, through `records/hinge_e_records.toml` and the
 deck `benches/pa_record.sp`, and through `records/hinge_e_transitions.toml` and
-`benches/pa_transitions.sp`. The code, supply, VSWR and model records, and the crossings, are of
-the stage before the gate resonator and are rerun in the next piece of work. In the deck
+`benches/pa_transitions.sp`. Every record and the crossings were run on 2026-12-24 on the final
+stage, with pa_driver, pa_cascode and pa_bias extracted. In the deck
 `pa_record.sp` the 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
 scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
@@ -270,8 +272,10 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24, 54 minutes on 4 cores beside a sign-off run); every rating met at every corner |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's
-gate-to-drain voltage, 2.77 V against 3.3 V, at ff_cold with the reflection at -270 degrees
-(`make vswr-stress` of 2026-12-23, extracted core, note on VSWR stress).
+gate-to-drain voltage, 2.58 V against 3.3 V, at ff_cold with the reflection at -270 degrees
+(`make vswr-stress` of 2026-12-24, extracted core, note on VSWR stress). The d_cosim record
+(`doc/records/cosim.md`, 2026-12-24) shows pa_ctrl stepping PC once a tick to code 2 and back,
+with EN falling one tick after code 0, and VG settling at code 2 within 1.5 us.
 
 ## Getting started
 
@@ -337,9 +341,10 @@ stress figures are the peaks over all of these runs from t = 0, over every devic
 netlist that was simulated, with the source of each device taken at each instant as its
 diffusion at the lower (NMOS) or higher (PMOS) potential. The drive is the deck's parameter
 `pin_dbm` (0 dBm unless set, `--at pin_dbm=3` for 3 dB of overdrive), and PAE counts the power
-that the source makes available. The deck saves only device terminals and loss probes. On the
-project's extraction a `pa` run takes 2 min 45 s at tt on one core. A `standby` run takes 3 min 58 s at tt on
-one core (2026-12-24): its ramp and toggle runs take a 5 ps step, since the drive is on
+that the source makes available. The deck saves only device terminals and loss probes. With the three
+drawn blocks extracted, a `pa` run at tt took 4 min 13 s and a `standby` run 5 min 54 s, each on
+one core of a machine with all eight cores busy (sign-off run of 2026-12-24 at e71d3d3). The
+`standby` ramp and toggle runs take a 5 ps step, since the drive is on
 throughout, and the run without drive a 0.1 ns step.
 
 The benches simulate the drawn blocks from `make pex` (`layout/extract.tcl`), which extracts
