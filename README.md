@@ -356,8 +356,9 @@ against 14.6 minutes).
 
 The drawn blocks have configurations of their own of kind analog, `signoff/pa_driver.toml`,
 `signoff/pa_cascode.toml` and `signoff/pa_bias.toml`, each with zero DRC errors in the kit's
-KLayout decks, an LVS match, one row on the block alone (the on-time of GSW, M2's
-on-resistance, and VG at code 15) and a planted layout fault. `make layout` draws all three
+KLayout decks, an LVS match and one row on the block alone (the on-time of GSW, M2's
+on-resistance, and VG at code 15). pa_driver and pa_cascode each have a planted layout fault
+that LVS must catch, and pa_bias has none. `make layout` draws all three
 into `build/gds/` (Magic, then `layout/add_extblock.py`, which adds the EXTBlock layer that
 Magic leaves off rppd), and `make layout-plots` redraws `doc/plots/pa_driver.png`,
 `doc/plots/pa_cascode.png` and `doc/plots/pa_bias.png`. `make crossings` runs each block's
