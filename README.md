@@ -269,7 +269,7 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
 | `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
-| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24, 54 minutes on 4 cores beside a sign-off run); every rating met at every corner |
+| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24 at commit e71d3d3, with the drawn driver extracted, 83 minutes on 4 cores beside the other records); every rating met at every corner, sg13_lv at 1.41 V at most |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's
 gate-to-drain voltage, 2.58 V against 3.3 V, at ff_cold with the reflection at -270 degrees

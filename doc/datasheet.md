@@ -186,7 +186,7 @@ at the lower (NMOS) or higher (PMOS) potential.
 <!-- ratings: end -->
 
 The `standby` bench adds the supply ramp with EN low and the drive on, EN rising after it, and
-EN dropped for 10 ns from full drive, with the peaks in the characteristics above (1.40 V at
+EN dropped for 10 ns from full drive, with the peaks in the characteristics above (1.41 V at
 most on sg13_lv devices). EN rising and code steps with the drive on take over a microsecond
 each and run outside CI (`make transitions-record` of 2026-12-24, `doc/records/transitions.md`,
 extracted core, every corner). They keep every rating, with the sg13_lv devices at 1.41 V and

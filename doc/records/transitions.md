@@ -9,11 +9,11 @@ three, over every device of the netlist, against the oxide ratings.
 
 | figure | unit | tt | ss_hot | ss_cold | ff_cold | rating |
 |---|---|---|---|---|---|---|
-| peak gate-source, sg13_lv | V | 1.295 | 1.201 | 1.19 | 1.406 | 1.5 |
-| peak gate-drain, sg13_lv | V | 1.295 | 1.201 | 1.19 | 1.405 | 1.5 |
-| peak gate-source, sg13_hv | V | 1.743 | 1.967 | 1.799 | 1.536 | 3.3 |
+| peak gate-source, sg13_lv | V | 1.319 | 1.232 | 1.211 | 1.406 | 1.5 |
+| peak gate-drain, sg13_lv | V | 1.319 | 1.231 | 1.211 | 1.406 | 1.5 |
+| peak gate-source, sg13_hv | V | 1.743 | 1.967 | 1.799 | 1.537 | 3.3 |
 | peak gate-drain, sg13_hv | V | 2.373 | 2.157 | 2.157 | 2.588 | 3.3 |
-| peak of mid, EN rising | V | 1.022 | 1.117 | 0.9933 | 0.9225 |  |
-| peak of mid, code 15 to 8 | V | 1.271 | 1.149 | 1.186 | 1.175 |  |
-| peak of mid, code 8 to 15 | V | 1.026 | 1.133 | 1.004 | 0.9231 |  |
-| output power 1.6 us after EN rose | dBm | 11.96 | 9.932 | 10.87 | 13.28 |  |
+| peak of mid, EN rising | V | 1.022 | 1.113 | 0.9904 | 0.9224 |  |
+| peak of mid, code 15 to 8 | V | 1.271 | 1.148 | 1.187 | 1.175 |  |
+| peak of mid, code 8 to 15 | V | 1.025 | 1.129 | 1.005 | 0.923 |  |
+| output power 1.6 us after EN rose | dBm | 11.99 | 9.975 | 10.92 | 13.3 |  |
