@@ -14,7 +14,7 @@ replica of M2 on an rppd, and a 0.75 pF cap_cmim at the inner node `mid` absorbs
 M2 dumps there when the switch turns off. Together they keep `mid`, which is M1's gate-to-drain
 voltage with the switch off, under 1.4 V, and M2's gate-to-drain swing within its thick-oxide
 rating. The replica runs at a higher current density than M2, so VG rises with temperature
-(1.81 V at tt and 2.05 V at ss_hot, `bias` bench of the sign-off run of 2026-12-23, extracted
+(1.81 V at tt and 2.05 V at ss_hot, `bias` bench of the sign-off run of 2026-12-24, extracted
 pa_bias) and offsets M2's higher on-resistance at 125 C. VG is pulled to 0 V with EN low, at
 code 0 and when IREF is lost. The PA supply is 1.1 to 1.3 V. Every active block (pa_driver, pa_cascode and pa_bias) is
 drawn in Magic, and every row of the amplifier is simulated on the project's extraction of
@@ -215,9 +215,9 @@ pa_ctrl has no LVS check. It stops after routing and streams no GDS.
 | logic bench failures | 0 | `logic_bench` |
 | unknown output bits after reset | 0 | `logic_reset` |
 
-The flow figures are from `signoff sim signoff/hinge_e.toml flow --corner tt` of
-2026-12-23 on the routed pa_ctrl (98 cells after synthesis), and the logic figures from
-`signoff sim signoff/hinge_e.toml logic --corner tt` of the same day on the RTL. Both hold
+The flow figures are from the `flow` bench of the sign-off run of 2026-12-24 at commit
+e71d3d3 on the routed pa_ctrl (98 cells after synthesis), and the logic figures from its
+`logic` bench on the RTL. Both hold
 figures include the constraint's 0.1 ns of clock uncertainty. The worst hold path at the
 fast corner is the removal check of the tick counter's reset, and at the slow corner a
 register-to-register path of the same counter.
