@@ -35,7 +35,7 @@ set rewritten {
 }
 
 source [file join $root doc text.tcl]
-source [file join $root records netlists.tcl]
+source [file join $root records runs.tcl]
 
 # Devices that set the stress figures
 proc peak_notes {text} {
@@ -186,17 +186,6 @@ proc check_deck {text settings} {
     foreach pattern [list "mos_$process\\M" "res_$res\\M" "(?n)^\\.temp $temp\$" "(?n)^\\.param vdd=$vdd\$" "(?n)^\\.param vddio=$vddio\$"] {
         if {![regexp $pattern $text]} {error "the rewritten deck has no line matching $pattern"}
     }
-}
-
-# Errors that void a run
-proc run_errors {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|exit status} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
 }
 
 # Stop here when the procedures are only read

@@ -26,7 +26,7 @@ set record_titles {
 set view_titles {model {model} extracted {transistors (extracted)}}
 
 source [file join $root doc text.tcl]
-source [file join $root records netlists.tcl]
+source [file join $root records runs.tcl]
 
 proc is_number {text} {
     global number_pattern
@@ -294,17 +294,6 @@ proc records_page {directory ratings_path} {
 }
 
 # Runs
-
-# Errors that void a run
-proc run_errors {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|exit status} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
 
 # Parameters of a run deck, the later setting winning
 proc deck_parameters {text} {

@@ -1,4 +1,4 @@
-# Netlists of a run folder
+# Run folders
 
 # Which blocks were simulated extracted and which as schematics
 proc netlist_kinds {folder} {
@@ -17,4 +17,15 @@ proc netlist_kinds {folder} {
     if {[llength $extracted] > 0} {lappend parts "extracted: [join $extracted {, }]"}
     if {[llength $schematic] > 0} {lappend parts "schematic: [join $schematic {, }]"}
     return [join $parts "; "]
+}
+
+# Errors that void a run
+proc run_errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|exit status} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
 }
