@@ -33,7 +33,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/via_stack.tcl
+build/gds/%.gds: layout/%.tcl layout/ties.tcl
 	@mkdir -p build/gds
 	@echo "drawing $*"
 	@rm -f $@

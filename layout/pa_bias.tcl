@@ -76,7 +76,8 @@ proc track_y {net} {
     return [expr {$track_y0 + $index * $track_pitch}]
 }
 
-source [file join [file dirname [info script]] via_stack.tcl]
+source [file join [file dirname [info script]] ties.tcl]
+set tie_clearance 0.95  ;# um between a tie column and any jumper
 
 # Metal4 jumper from a stack to the net's track; two jumpers must never overlap
 set jumpers {}
@@ -336,22 +337,6 @@ foreach {left right} {1 2 3 4} net {PCAS X} {
 lassign [lindex $ends 5] cx bottom
 tie $cx $bottom m1 VSS
 
-# Free column for a tie, clear of every jumper
-proc free_x {near} {
-    global jumpers
-    set x $near
-    while 1 {
-        set clear 1
-        foreach other $jumpers {
-            if {abs([lindex $other 0] - $x) < 0.95} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {return $x}
-        set x [expr {$x + 0.5}]
-    }
-}
 
 # A cap_cmim unit on its own Metal5 plate, tied down to the VSS track
 proc cap_unit {x0 y0 side} {

@@ -108,7 +108,8 @@ proc track_y {net} {
     return [expr {$track_y0 + $index * $track_pitch}]
 }
 
-source [file join [file dirname [info script]] via_stack.tcl]
+source [file join [file dirname [info script]] ties.tcl]
+set tie_clearance 1.0  ;# um between a tie column and any jumper
 
 # Metal4 jumper from a stack to the net's track; two jumpers of different nets must never
 # come closer than 0.85 um, which keeps 0.25 um of Metal4 between their stacks' pads
@@ -363,22 +364,6 @@ rect nsd [expr {$well_x0 + 0.8}] [expr {$vddd_y + 0.8}] [expr {$x_end - 0.8}] [e
 rect nsc [expr {$well_x0 + 1.0}] [expr {$vddd_y + 1.0}] [expr {$x_end - 1.0}] [expr {$vddd_y + 2.0}]
 rect nwell $well_x0 [expr {$track_top + 0.75}] [expr {$x_end - 0.2}] [expr {$top_y + 0.3}]
 
-# Free column for a tie, clear of every jumper
-proc free_x {near} {
-    global jumpers
-    set x $near
-    while 1 {
-        set clear 1
-        foreach other $jumpers {
-            if {abs([lindex $other 0] - $x) < 1.0} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {return $x}
-        set x [expr {$x + 0.5}]
-    }
-}
 
 # One cap_cmim: Metal5 plate below, TopMetal1 plate above
 proc mim {x0 y0 side} {

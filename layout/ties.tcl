@@ -1,4 +1,4 @@
-# Via stack
+# Via stacks and tie columns
 
 # Stack vias from a terminal's own metal up to Metal4
 proc stack {x y from} {
@@ -14,5 +14,22 @@ proc stack {x y from} {
         } else {
             rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
         }
+    }
+}
+
+# Free column for a tie, tie_clearance from every jumper
+proc free_x {near} {
+    global jumpers tie_clearance
+    set x $near
+    while 1 {
+        set clear 1
+        foreach other $jumpers {
+            if {abs([lindex $other 0] - $x) < $tie_clearance} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $x}
+        set x [expr {$x + 0.5}]
     }
 }
