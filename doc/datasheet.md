@@ -86,7 +86,8 @@ after EN. pa_ctrl waits 2.0 us before its first code.
 
 The rise time is what the `standby` bench shows. The first inverter's gate follows VDDD only
 through its 10 kohm feedback rppd, so a faster ramp with the drive on leaves MP1's gate behind
-its source. Scratch copies of that bench (2026-12-24, extracted core) put 1.52 V on MP1 at tt
+its source. Scratch copies of that bench (2026-12-24, extracted cascode and bias, driver from its
+schematic with estimated wire loads, before it was drawn) put 1.52 V on MP1 at tt
 with a 20 ns ramp, over its rating, and 1.31 V at ss_cold with a 50 ns ramp. With the drive off
 no node leaves the rails, so no device sees more than VDDD and the rise time is free.
 
