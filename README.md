@@ -291,16 +291,15 @@ make
 
 `make test` runs all that CI runs: the netlists, the project's extraction of the drawn core,
 `signoff run` of every configuration in `signoff/`, whole, and the project's tests (`tclsh
-tests/run.tcl`). `.ci/run` in a fresh clone at commit 9784769, pinned to two cores (`taskset -c
-0,1 bash .ci/run`), took 44 min 39 s on 2026-12-24 and exited 0, with hinge_e SIGNOFF OPEN
+tests/run.tcl`). `.ci/run` in a fresh clone at commit c3bdcf8, pinned to two cores (`taskset -c
+0,1 bash .ci/run`), took 41 min 44 s on 2026-12-24 and exited 0, with hinge_e SIGNOFF OPEN
 (only the turn-on row), pa_bias, pa_cascode and pa_driver SIGNOFF PASS and 191 tests passed.
 Most of it is in the 14 `pa` runs (four corners and ten samples) and the four `standby` runs,
 beside the `model` bench and its planted fault and the `flow` bench (about a minute). Its
 figures equal those of the sign-off run in the table above within the last printed digit,
-except H3 at ff_cold (-35.89 against -35.90 dBc), after the `pa` deck's drive expression was
-rewritten, and the model's error (0.04395 against 0.04386 dB). The `model` bench's deck did not
-change, and its error differed by 0.07 mdB between two runs of one design before, so that
-difference was not traced further.
+except the model's error (0.04397 against 0.04386 dB) and VG's distance from its settled value
+at ff_cold (1.046 against 1.045 mV). Neither bench's deck changed between the two runs, and
+the differences were not traced further.
 
 ## Sign-off
 
