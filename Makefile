@@ -143,3 +143,13 @@ cosim-record: netlists layout pex model
 transitions-record: netlists layout pex
 	signoff sim records/hinge_e_transitions.toml transitions --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/signoff/transitions
 	tclsh records/transitions_record.tcl build/signoff/transitions doc/records/transitions.md
+
+# output power and PAE over the 2.4 GHz band at every corner, outside CI
+.PHONY: band-record
+# signoff sim exits 1 when a band row misses its limit, so its status is ignored here and
+# band_record.tcl fails instead on any run that left no figures.
+band-record: netlists layout pex
+	rm -rf build/signoff/band-record
+	-signoff sim signoff/hinge_e.toml band --corner tt,ss_hot,ss_cold,ff_cold --at f0=2.4e9,2.42e9,2.44e9,2.46e9,2.4835e9 \
+	  --samples 0 -j $$(n=$$(nproc); echo $$((n < 6 ? n : 6))) --out build/signoff/band-record
+	tclsh records/band_record.tcl build/signoff/band-record

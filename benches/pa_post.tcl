@@ -146,6 +146,15 @@ proc harmonic_amplitude {times values start stop omega order} {
     return [expr {hypot($a, $b)}]
 }
 
+# Share of the drive's mean square in its component at f0
+proc carrier_share {times source start stop omega} {
+    set squares [lmap value $source {expr {$value * $value}}]
+    set mean_square [window_mean $times $squares $start $stop]
+    if {!($mean_square > 0)} {return 0.0}
+    set amplitude [harmonic_amplitude $times $source $start $stop $omega 1]
+    return [expr {0.5 * $amplitude ** 2 / $mean_square}]
+}
+
 proc rail_power {times voltages currents start stop} {
     lassign [window_range $times $start $stop] low high
     set power {}
@@ -214,6 +223,15 @@ proc wave_figures {options netlist} {
     set middle [expr {$stop - 10 * $period}]
     set start [expr {$stop - 20 * $period}]
 
+    # check that the drive runs at f0
+    # A carrier other than f0 still leaks into the correlation and gives a lower figure, so
+    # a drive that is not almost all at f0 over the window fails the run instead.
+    set share [carrier_share $times $source $middle $stop $omega]
+    if {!($share >= 0.99)} {
+        error [format "v(rfsource) holds %.2f %% of its mean square at f0 = %.6g Hz over the last ten periods, under 99 %%, so the run's carrier is not f0" \
+            [expr {100 * $share}] $f0]
+    }
+
     # output power and harmonics
     foreach order {1 2 3} {
         set amplitude($order) [harmonic_amplitude $times $rfout $middle $stop $omega $order]
@@ -257,7 +275,7 @@ proc wave_figures {options netlist} {
     dict set figures drain_eff_pct [expr {100 * $pout_mw / (1e3 * $rail_vdd)}]
 
     # coil losses from the power of their resistors
-    set notes {}
+    set notes [list [format "pa_post: the drive holds %.3f %% of its mean square at %.6g Hz" [expr {100 * $share}] $f0]]
     set load_coils_mw 0.0
     dict for {path vectors} [dict get $probes coils] {
         set loss 0.0
@@ -354,7 +372,7 @@ proc wave_figures {options netlist} {
 # about the drop that the drive start gives. Over the same windows after t = 0 both
 # recover towards one settled value with one slow time constant (the bias, about 250 ns),
 # so the ratio of their differences in two windows gives the recovery per window, and
-# the full run's own two windows then give the settled value. The windows start at 40 ns,
+# the full run's own two windows then give the settled value. The windows start near 40 ns,
 # because a faster part of the start (about 16 ns, under 0.5 mV) is common to both runs
 # and would be read as the slow recovery.
 proc window_of {path times values start stop} {
@@ -368,7 +386,12 @@ proc window_of {path times values start stop} {
 proc settle_figures {options} {
     set directory [dict get $options directory]
     set period [expr {1.0 / [dict get $options f0]}]
-    set windows {40e-9 50e-9 60e-9}
+
+    # take windows of whole periods that end at 60 ns
+    # VG carries tens of mV of ripple at f0, and the settled value multiplies a window's
+    # error about 30 times, so a window that cuts a period would read the ripple as drift.
+    set count [expr {int(floor(10e-9 / $period + 1e-6))}]
+    set windows [list [expr {60e-9 - 2 * $count * $period}] [expr {60e-9 - $count * $period}] 60e-9]
     foreach run {start full} {
         set path [file join $directory vg_$run.txt]
         lassign [read_wave $path {time v(xdut.vg)}] times values

@@ -1,18 +1,10 @@
 # Plots of the amplifier records
 
-# read arguments
-if {[llength $argv] ni {0 2}} {
-    puts stderr "usage: tclsh records/record_plots.tcl ?RECORDS_DIR PLOTS_DIR?"
-    exit 2
-}
-set records_dir doc/records
-set plots_dir doc/plots
-if {[llength $argv] == 2} {lassign [lmap path $argv {file normalize $path}] records_dir plots_dir}
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set records_library 1
 source [file join $root records transistor_records.tcl]
-cd $root
+set records_dir doc/records
+set plots_dir doc/plots
 
 set line_styles {model {dashtype 2 pointtype 6} extracted {dashtype 1 pointtype 7}}
 set view_names {model model extracted {transistors, extracted core}}
@@ -172,6 +164,17 @@ proc plot_vswr_circle {out} {
     gnuplot_run $script $temporary
     puts "record_plots: wrote $out"
 }
+
+# Stop here when another script reads the procedures
+if {[info exists plots_library]} return
+
+# read arguments
+if {[llength $argv] ni {0 2}} {
+    puts stderr "usage: tclsh records/record_plots.tcl ?RECORDS_DIR PLOTS_DIR?"
+    exit 2
+}
+if {[llength $argv] == 2} {lassign [lmap path $argv {file normalize $path}] records_dir plots_dir}
+cd $root
 
 if {[catch {
     plot_vswr_circle [file join $plots_dir records_vswr_circle.png]

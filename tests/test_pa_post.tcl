@@ -30,10 +30,12 @@ proc gate_level {phase rise fall edge high} {
     return 0.0
 }
 
-proc write_wave {path {drop ""}} {
-    global wave period pi
+proc write_wave {path {drop ""} {carrier ""}} {
+    global wave f0 pi
     dict with wave {}
-    set omega [expr {2 * $pi / $period}]
+    if {$carrier eq ""} {set carrier $f0}
+    set period [expr {1.0 / $carrier}]
+    set omega [expr {2 * $pi * $carrier}]
     set names {v(xdut.gsw) time v(vddio) i(vvdd) v(rfout) v(vdd) v(xdut.mid) i(vvddd)
         v(xdut.d) v(vddd) i(vvddio) v(vref) i(vvref) v(rfsource) @r.xload.xlch.r1[p] @r.xload.xlch.r2[p]
         v(xdut.vg)}
@@ -301,15 +303,63 @@ case "a device on a node that was not simulated fails" {
     expect_failure [run tclsh $post $folder] {lacks nodes: xdut\.spare \(device xdut\.xm5\)}
 }
 
+# Carriers in the band
+# The figures of the synthetic run do not depend on its carrier, so a run at the top of the
+# band gives the same known answer. A run read at another carrier must fail on its drive,
+# so the run at 2.4 GHz has 240 points a period and passes the sampling check at 2.4835 GHz.
+proc carrier_folder {name carrier {points 200}} {
+    global wave
+    set folder [broken_copy $name]
+    set saved $wave
+    try {
+        dict set wave points $points
+        write_wave [file join $folder pa_wave.txt] "" $carrier
+    } finally {
+        set wave $saved
+    }
+    return $folder
+}
+
+case "a run at 2.4835 GHz read at its carrier gives the known figures" {
+    set result [run tclsh $post [carrier_folder band_top 2.4835e9] --f0 2.4835e9]
+    expect_success $result
+    set values [figures $result]
+    dict for {name expected} [expected_wave] {
+        expect_near $values $name $expected [dict get $tolerances $name]
+    }
+    expect_line $result {^pa_post: the drive holds 100\.000 % of its mean square at 2\.4835e\+09 Hz$}
+}
+
+case "a run at 2.4 GHz read at 2.42 or 2.4835 GHz fails" {
+    set folder [carrier_folder band_low 2.4e9 240]
+    foreach carrier {2.42e9 2.4835e9} {
+        set pattern "holds \[0-9.\]+ % of its mean square at f0 = [string map {. \\. + \\+} [format %.6g $carrier]] Hz"
+        expect_failure [run tclsh $post $folder --f0 $carrier] $pattern
+    }
+}
+
+case "a run at 2.4835 GHz read at the default carrier fails" {
+    set folder [carrier_folder band_default 2.4835e9]
+    expect_failure [run tclsh $post $folder] {holds [0-9.]+ % of its mean square at f0 = 2\.4e\+09 Hz}
+}
+
+case "an empty, a non-numeric or a missing --f0 fails" {
+    foreach carrier {"" abc} {
+        expect_failure [run tclsh $post $good --f0 $carrier] "--f0 needs a positive number, not '$carrier'"
+    }
+    expect_failure [run tclsh $post $good --f0] {usage}
+}
+
 # VG settling runs
 # Both runs recover towards 1.8 V with 250 ns, the full one from 1 mV under it and the
 # start one from 32 mV under it, so the settled value is 1.8 V and the measured window's
 # 1.8004 V lies 0.4 mV from it.
-proc write_vg {path offset {fast 0.0} {stop 60e-9}} {
+proc write_vg {path offset {fast 0.0} {stop 60e-9} {ripple 0.0} {carrier 2.4e9}} {
     set lines [list "time  v(xdut.vg)"]
-    for {set n 0} {$n <= 6000} {incr n} {
-        set t [expr {$n * $stop / 6000}]
-        set v [expr {1.8 + $offset * exp(-$t / 250e-9) + $fast * exp(-$t / 16e-9)}]
+    set omega [expr {2 * acos(-1) * $carrier}]
+    for {set n 0} {$n <= 12000} {incr n} {
+        set t [expr {$n * $stop / 12000}]
+        set v [expr {1.8 + $offset * exp(-$t / 250e-9) + $fast * exp(-$t / 16e-9) + $ripple * sin($omega * $t)}]
         lappend lines [format "%.12e  %.12e" $t $v]
     }
     write_text $path [join $lines \n]\n
@@ -330,6 +380,19 @@ case "VG settling gives the settled value and the distance from it" {
     expect_near $values vg_measured_v 1.8004 1e-6
     expect_near $values vg_distance_mv 0.4 1e-3
     expect_near $values vg_recovery_ns 250 0.01
+}
+
+# The ripple of 30 mV at 2.4835 GHz would move the settled value by several mV through
+# windows that cut a period.
+case "VG ripple at 2.4835 GHz leaves the settled value in place" {
+    set folder [carrier_folder settle_band 2.4835e9]
+    write_vg [file join $folder vg_start.txt] -0.032 0.0 60e-9 0.03 2.4835e9
+    write_vg [file join $folder vg_full.txt] -0.001 0.0 60e-9 0.03 2.4835e9
+    set result [run tclsh $post $folder --settle --f0 2.4835e9]
+    expect_success $result
+    set values [figures $result]
+    expect_near $values vg_settled_v 1.8 0.1e-3
+    expect_near $values vg_recovery_ns 250 5
 }
 
 case "VG settling from above reads the same settled value" {

@@ -270,6 +270,7 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
 | `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24 at commit e71d3d3, with the drawn driver extracted, 83 minutes on 4 cores beside the other records); every rating met at every corner, sg13_lv at 1.41 V at most |
+| `make band-record` | transistors (extracted core) with the `band` bench at every corner at 2.400, 2.42, 2.44, 2.46 and 2.4835 GHz, into `doc/records/band.csv`, `doc/records/band.md` and `doc/plots/band.png` (`records/band_record.tcl`) |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's
 gate-to-drain voltage, 2.58 V against 3.3 V, at ff_cold with the reflection at -270 degrees
@@ -334,8 +335,11 @@ start), then presets VG by `.ic` above its operating value by the drop that the 
 drives it again for 60 ns. The figures are taken over the last 10 whole periods of that run,
 and the change from the 10 periods before is printed as `pout_change_db`. `pa_post.tcl
 --settle` finds VG's settled value from both runs and prints its distance from VG over the
-measured window (note on VG settling). The same run then stops the drive abruptly at a zero
-crossing and restarts it 10 ns later from the state that the stop left. Further runs of 20 ns
+measured window (note on VG settling). The periods are those of `--f0` (2.4 GHz unless
+set), and pa_post fails when the drive `v(rfsource)` holds less than 99 % of its mean
+square at that frequency over the measured window, so a run read at another carrier gives
+no figure. The same run then stops the drive abruptly at a zero crossing and restarts it
+10 ns later from the state that the stop left. Further runs of 20 ns
 stop the drive over 2 ns and drop EN with the drive on, and the deck then steps EN without
 drive, drives the amplifier in standby, at codes 0, 4, 8 and 12, with IREF absent and with
 VDDIO absent, and brings up VDDIO alone. Each of those starts from its own operating point. The
