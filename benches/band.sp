@@ -2,7 +2,7 @@ hinge-e power amplifier at full power, carrier anywhere in the band
 .include spice/hinge_e.spice
 
 * carrier and drive available from 50 ohms
-* f0 stands alone in its braces, because signoff's --at must find it there
+* f0 and pin_dbm stand alone in their braces, because signoff's --at must find them there
 .param f0=2.4835e9
 .param pin_dbm=0
 .csparam carrier={f0}
@@ -18,7 +18,7 @@ vvref vref 0 {vddio}
 iiref vref iref 10u
 
 * drive applied at t = 0
-vrf rfsource 0 dc 0 sin(0 {0.6325*pow(10, pin_dbm/20)} {f0} 0 0)
+brf rfsource 0 v = 0.6325 * pow(10, {pin_dbm}/20) * sin(6.283185307179586 * {f0} * time)
 rrf rfsource rfin 50
 
 * EN and code 15 through 1 kohm

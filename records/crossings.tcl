@@ -4,8 +4,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set out build/crossings
 set config signoff/hinge_e.toml
 set jobs 2
-set benches {fbloop startup bias pa}
-set posts {pa {tclsh benches/pa_post.tcl}}
+set benches {fbloop startup bias pa band}
+set posts {pa {tclsh benches/pa_post.tcl} band {tclsh benches/pa_post.tcl --settle --f0 2.4835e9}}
 
 # Figures recorded where no row judges them
 set recorded {
@@ -20,9 +20,9 @@ set recorded {
 set direct {
     ff_hot_low_driver {crossing ff_hot_low corner ff_cold at {temp=125 vdd=1.1} benches {fbloop startup}
         about "ff, 125 C, VDD 1.1 V, res, cap and hbt bcs"}
-    ff_hot_low {crossing ff_hot_low corner ff_cold at {temp=125 vdd=1.1 vddio=3.0} benches {bias pa}
+    ff_hot_low {crossing ff_hot_low corner ff_cold at {temp=125 vdd=1.1 vddio=3.0} benches {bias pa band}
         about "ff, 125 C, VDD 1.1 V, VDDIO 3.0 V, res, cap and hbt bcs"}
-    overdrive {crossing overdrive corner ff_cold,ss_cold at {pin_dbm=3} benches {pa}
+    overdrive {crossing overdrive corner ff_cold,ss_cold at {pin_dbm=3} benches {pa band}
         about "ff_cold and ss_cold with 3 dBm available (3 dB of overdrive)"}
 }
 
