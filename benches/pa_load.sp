@@ -27,9 +27,9 @@ let drain_x3_ohm = imag(v(d)[2])
 print drain_r0_ohm drain_x0_ohm drain_r2_ohm drain_x2_ohm drain_r3_ohm drain_x3_ohm
 
 * series branch at the carrier: the drain impedance with the feed and its decoupling taken out
-* The feed is the coil model of 4.3 nH (series w0 L / 29.93, parallel 15.03 w0 L) over 20 pF.
+* The feed is the coil model of 4.72 nH (series w0 L / 29.93, parallel 15.03 w0 L) over 20 pF.
 let w0 = 2*3.141592653589793*2.4e9
-let feed_l = 4.3e-9
+let feed_l = 4.72e-9
 let coil_series = 0.0334074069*w0*feed_l + j(w0*feed_l)
 let coil = coil_series*15.0334445*w0*feed_l/(coil_series + 15.0334445*w0*feed_l)
 let feed = coil + 1/(j(w0*20e-12))

@@ -34,7 +34,3 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=D}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=G}
 C {iopin.sym} -300 -140 0 0 {name=p3 lab=VG}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=VSS}
-T {Cmid: 0.75 pF holds the mid overshoot at M1 turn-off under 1.4 V at ff_cold} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=Cmid model=cap_cmim w=22.31e-6 l=22.31e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 30 0 0 {name=l15 lab=mid}
-C {lab_pin.sym} 300 90 0 0 {name=l16 lab=VSS}

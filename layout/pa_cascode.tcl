@@ -8,7 +8,7 @@ set m2_fingers    149
 set m2_length     0.45
 
 # cap_cmim side from mid to VSS (um), 0 for none
-set mid_cap_side  22.31
+set mid_cap_side  0
 
 # Buses (um)
 set vss_bus_h     6.0
