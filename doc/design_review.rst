@@ -8,7 +8,8 @@ are the review of the plan, rows 9 to 19 the review of the first cut, rows 20 to
 review of the drawn core and rows 33 to 36 the review of the driver's standby state, numbered as
 in the plan's design review. Rows S1 to S4 were found by this project in a second reading of the
 plan and in the first simulations of the output stage, rows S5 to S7 in the simulations of
-the driver's slow footer, and rows S8 and S9 in the simulations of the drawn driver.
+the driver's slow footer, and rows S8 and S9 in the simulations of the drawn driver. The review
+of the band and of the change that its retune made is the last table.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +119,10 @@ amplifier with pa_cascode and pa_bias drawn and extracted.
        M2's gate-drain voltage within their ratings at ff_cold.
      - binding rows 3 and 4
      - The follow is the switch current and M2's channel charge dumped into ``mid`` at
-       turn-off, plus a slow weak-inversion tail. A 0.75 pF cap_cmim at ``mid`` holds the
-       overshoot. The window at each corner is in the note on the stress window.
+       turn-off, plus a slow weak-inversion tail. A 0.75 pF cap_cmim at ``mid`` held the
+       overshoot. The window at each corner is in the note on the stress window. With the gate
+       resonator and today's VG the overshoot no longer sets the stress, and the capacitor was
+       removed for the band (row 41).
      - ``vgd_lv`` and ``vgd_hv`` at every corner and in every mode
    * - 12
      - A longer on-time raises the drain peak, and a duty set by a skewed stage can leave GSW
@@ -274,7 +277,8 @@ Faults found in simulation
      - row 2 at ss_hot; row 3 in transitions
      - Tried once on top of the gate resonator (31.9 % at ss_hot), with a diode clamp and with
        larger coils as the damping path. No case held ``mid`` at 1.4 V in every stop and start, so
-       it was not adopted and the stage keeps its 0.75 pF (note on the resonator at ``mid``).
+       it was not adopted (note on the resonator at ``mid``). The 0.75 pF was later removed
+       (row 41).
      - the note's scratch runs
    * - 27
      - The note on the drawn drain capacitance leaves open which device form is right.
@@ -385,3 +389,72 @@ Faults found in simulation
      - Not adopted. The skewed stage keeps MN2 at 12 um, and the on-time is set at the
        predriver, which has no part in the idle park.
      - ``idle_gsw``, ``idle_vdd``, ``idle_gsw_mismatch``
+
+Review of the band
+------------------
+
+The plan's section on the band was read against the signed-off design by one reviewer with two
+scratch runs (rows 37 and 40 to 42, numbered as in the plan's design review). The change that
+the retune then made to the stage, the capacitor at ``mid`` removed, was read by another
+reviewer who had no part in it (rows B1 onwards). Rows S10 and S11 were found by this project in
+the retune's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 37
+     - At ss_hot PAE is 26.08 % at 2.400 GHz, 25.49 % at 2.44 GHz and 24.90 % at 2.4835 GHz
+       with the output near 9.98 dBm, and M1 and M2 lose 17.0 to 18.1 mW.
+     - misses row 2 in a third of the band
+     - The ``band`` bench runs the amplifier at full power at 2.4835 GHz at every corner, with
+       project rows at the specification's limits. The retune (note on PAE over the band)
+       removes the capacitor at ``mid`` and moves the load's tanks.
+     - ``band_pout``, ``band_pae`` and the other band rows; ``make band-record``
+   * - 40
+     - ss_cold at 2.4835 GHz gives H3 of -31.03 dBc against the -32 dBc budget, because the 3f0
+       tank falls to 6.89 GHz at cap wcs. The band runs started VG 17 to 19 mV under its
+       settled value.
+     - H3 budget; row 5 holds by 1 dB
+     - The band bench presets VG as the ``pa`` deck does, and its ``band_vg_settled`` row holds
+       it at every corner. The 3f0 tank now sits at 7.57 GHz (7.2 GHz at cap wcs). H3 still
+       misses the budget at ss_cold and at ff_cold and 2.4 GHz by 0.2 to 0.6 dB, because the MIM
+       spread moves the tank by about 10 %. The limit holds.
+     - ``band_h3`` and ``h3`` at every corner; ``band_vg_settled``; the band record
+   * - 41
+     - The three ss_hot points lie on a line, so the optimum is not shown to sit below the band,
+       and part of the loss grows with frequency. Centring alone gives about 25.7 %.
+     - the 26.5 % budget out of reach by centring
+     - The sweep from 2.2 to 2.6 GHz showed no optimum and 1.35 points lost each 100 MHz.
+       Centring gained 0.4 to 1.9 points but broke H2 at cap bcs. Of the stage's own levers, the
+       capacitor at ``mid`` gave most at no cost in the stress, and was removed (29.1 to 27.8 %
+       across the band at ss_hot in scratch runs). The resonator at ``mid`` (30.7 %) is not
+       adopted, because its stop overshoot is unsolved, so ``pa_core`` needs no ``mid`` pin.
+     - the note on PAE over the band; ``band_pae``, ``pae``
+   * - 42
+     - The 2f0 trap moved to 4.88 GHz gives H2 of -32.37 dBc at ff_cold and 2.400 GHz, and about
+       -30.6 dBc at the ff_hot_res_wcs crossing. The MIM spread moves the trap by more than the
+       band's span at 2f0.
+     - H2 budget at a crossing
+     - The two 2f0 resonators are staggered, the trap at 4.73 GHz for the bcs corners at
+       2.400 GHz and the series tank at 4.85 GHz for the wcs corners at 2.4835 GHz. Every
+       candidate was run at ff_cold and at the crossing at 2.400 GHz and at ss_hot at 2.4835 GHz.
+     - ``h2``, ``band_h2``; ``make crossings``, which runs the band bench too
+   * - S10
+     - The band bench put VG 6 to 32 mV from its settled value at carriers where 10 ns is not a
+       whole number of periods, because VG's ripple entered the settling windows.
+     - false fail of ``band_vg_settled``
+     - The settling windows are whole periods of f0 (note on the VG settling windows).
+     - the test "VG ripple at 2.4835 GHz leaves the settled value in place"
+   * - S11
+     - The staggered load of the second attempt (trap 4.73 GHz, tank 5.06 GHz, feed 4.3 nH, Cs
+       3.83 pF) signed off, but gave H2 of -30.7 dBc at the ff_hot_res_wcs crossing.
+     - H2 budget; 0.7 dB from row 5
+     - The feed and Cs went back to their first values and the tank to 4.85 GHz, -32.1 dBc at the
+       crossing in scratch runs.
+     - ``make crossings``

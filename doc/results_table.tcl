@@ -32,6 +32,8 @@ while {[gets $handle line] >= 0} {
     }
     set units($row) $unit
     set sources($row) $netlist
+    # put a row run at a set carrier in its corner's column, since its name says where it runs
+    regexp {^(\S+) f0=\S+$} $where -> where
     if {[regexp {^tt sample} $where]} {
         lappend samples($row) $value
     } else {

@@ -114,3 +114,38 @@ case "the model's comparison and the tt-only figures come from their benches' co
         error "a missing ron_ohm was accepted: $message"
     }
 }
+
+# Write pa and band runs of four corners, ff_cold's band run last in the list
+proc band_spec {name {skip ""}} {
+    set spec [scratch $name]
+    set pout 10.0
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        fake_run $spec pa $corner [list "pout_dbm = $pout" "pae_pct = 30.5" "h2_dbc = -33.25" "h3_dbc = -34.5"]
+        if {$corner ne $skip} {
+            fake_run $spec band ${corner}_f0_2483500000.0 [list "pout_dbm = [expr {$pout - 0.25}]" "pae_pct = 28.5" \
+                "h2_dbc = -31.5" "h3_dbc = -36.75"]
+        }
+        set pout [expr {$pout + 1.0}]
+    }
+    return $spec
+}
+
+case "the band table takes 2.4 GHz from pa and 2.4835 GHz from band" {
+    set lines [split [band_table [band_spec datasheet_band]] \n]
+    if {[llength $lines] != 10} {error "[llength $lines] lines"}
+    if {[lindex $lines 2] ne "| tt | 2.400 | 10 | 30.5 | -33.25 | -34.5 |"} {error "line [lindex $lines 2]"}
+    if {[lindex $lines 3] ne "| tt | 2.4835 | 9.75 | 28.5 | -31.5 | -36.75 |"} {error "line [lindex $lines 3]"}
+    if {[lindex $lines 9] ne "| ff_cold | 2.4835 | 12.75 | 28.5 | -31.5 | -36.75 |"} {error "line [lindex $lines 9]"}
+}
+
+case "a missing band run or band figure fails" {
+    set spec [band_spec datasheet_band_missing ss_cold]
+    if {![catch {band_table $spec} message] || ![string match *ss_cold_f0_2483500000.0* $message]} {
+        error "a missing band run was accepted: $message"
+    }
+    set spec [band_spec datasheet_band_figure]
+    fake_run $spec band tt_f0_2483500000.0 [list "pout_dbm = 9.75" "pae_pct = 28.5" "h2_dbc = -31.5"]
+    if {![catch {band_table $spec} message] || ![string match *h3_dbc* $message]} {
+        error "a band run without h3_dbc was accepted: $message"
+    }
+}

@@ -10,10 +10,10 @@ There is no shunt capacitor at the drain: M2's own drain capacitance, with its w
 class-E shunt capacitance, so the drawn layout sets the switching. A resonator at the switch gate
 (4.2 nH with 5.0 pF) carries M1's gate charge, so the driver supplies little more than its loss.
 The cascode gate VG is biased near 1.8 V from the 3.0 to 3.6 V I/O rail through an sg13_hv
-replica of M2 on an rppd, and a 0.75 pF cap_cmim at the inner node `mid` absorbs the charge that
-M2 dumps there when the switch turns off. Together they keep `mid`, which is M1's gate-to-drain
-voltage with the switch off, under 1.4 V, and M2's gate-to-drain swing within its thick-oxide
-rating. The replica runs at a higher current density than M2, so VG rises with temperature
+replica of M2 on an rppd. VG keeps the inner node `mid`, which is M1's gate-to-drain voltage
+with the switch off, under 1.4 V, and M2's gate-to-drain swing within its thick-oxide rating.
+`mid` has no capacitor of its own, because the charge that one holds is dumped through M1 at
+every turn-on, which cost the most PAE at the top of the band. The replica runs at a higher current density than M2, so VG rises with temperature
 (1.81 V at tt and 2.05 V at ss_hot, `bias` bench of the sign-off run of 2026-12-24, extracted
 pa_bias) and offsets M2's higher on-resistance at 125 C. VG is pulled to 0 V with EN low, at
 code 0 and when IREF is lost. The PA supply is 1.1 to 1.3 V. Every active block (pa_driver, pa_cascode and pa_bias) is
@@ -30,7 +30,7 @@ RFIN --Cg--+--[pa_driver]---- GSW --+--[pa_resonator]--VSS   feed (4.7 nH)
  50 ohm    Lg  self-biased inverter,|   4.2 nH + 5.0 pF       |
            |   tapered chain on VDDD|   [pa_cascode]          |             +-- RFOUT 50 ohm
          cmim  Rs (rppd)            +-> M1 sg13_lv  D --------+--Cs--Lx||Cx--Lm||C3-+
-                                        M2 sg13_hv  Cmid (mid)     [pa_load]        Lt
+                                        M2 sg13_hv  (mid)          [pa_load]        Lt
                                          ^ VG                                       Ct  (2f0 trap)
                 IREF 10 uA, EN, PC[3:0] --[pa_bias]  replica + rppd + 22 pF, VDDIO 3.0-3.6 V
 ```
@@ -39,9 +39,9 @@ RFIN --Cg--+--[pa_driver]---- GSW --+--[pa_resonator]--VSS   feed (4.7 nH)
 |---|---|---|---|
 | `pa_driver` | xschem, drawn (`layout/pa_driver.tcl`) | RFIN GSW EN VDDD VSS GATE1 LGRET | Cg of a Cg-Lg high-pass match with a shunt rppd of 240 ohms (Lg, 8 nH, sits off the drawn block between GATE1 and LGRET), an rppd-fed-back first inverter at its trip point whose footer's gate rises over 167 to 255 ns after EN, a skewed second stage that parks GSW low without drive and, under a header, until the footer is on, a 14/22 um predriver whose low trip point sets a 54 % on-time at tt, and an 80/50 um output stage; 116 x 59 um |
 | `pa_resonator` | xschem | A VSS | a project coil in series with a DC-blocking cap_cmim from A to VSS, with the inductance `l` and the capacitor's side `side` as parameters; at GSW 4.2 nH with 5.0 pF (57.6 um) |
-| `pa_cascode` | xschem, drawn (`layout/pa_cascode.tcl`) | D G VG VSS | M1 760 um / 0.13 um (152 fingers), M2 745 um / 0.45 um (149 fingers), 0.75 pF cap_cmim from `mid` to VSS; 112 x 47 um |
+| `pa_cascode` | xschem, drawn (`layout/pa_cascode.tcl`) | D G VG VSS | M1 760 um / 0.13 um (152 fingers), M2 745 um / 0.45 um (149 fingers), no capacitor at `mid`; 84 x 47 um |
 | `pa_bias` | xschem, drawn (`layout/pa_bias.tcl`) | IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS | IREF mirrored through PC-weighted legs (interdigitated, with dummies) into an sg13_hv replica of M2 (2 um, 0.45 um) on an rppd, 22 pF of cap_cmim on VG, low-side switching only, NMOS pull-down of VG with EN low, code 0 or IREF lost; 468 x 90 um |
-| `pa_load` | xschem | D RFOUT VDD VSS | 4.72 nH feed with a 20 pF supply decoupling, series Cs of 3.42 pF, a 4.8 GHz tank (Lx 0.5 nH, Cx 2.2 pF) that blocks H2, match coil Lm with C3 across it (a 7.2 GHz tank that blocks H3), and a 4.8 GHz series Lt-Ct trap as the match's shunt arm |
+| `pa_load` | xschem | D RFOUT VDD VSS | 4.72 nH feed with a 20 pF supply decoupling, series Cs of 3.42 pF, a 4.85 GHz tank (Lx 0.49 nH, Cx 2.2 pF) that blocks H2, match coil Lm with C3 across it (a 7.57 GHz tank that blocks H3), and a 4.73 GHz series Lt-Ct trap as the match's shunt arm; the two 2f0 resonators are staggered to cover the band's second harmonic at both ends of the MIM spread |
 | `coil` | SPICE | A B | every coil: L with a DC resistance of w0 L / 30 and a Q of exactly 10 at 2.4 GHz |
 | `hinge_e` | SPICE | RFIN RFOUT VDD VDDD VDDIO IREF EN PC[3] PC[2] PC[1] PC[0] VSS | top level; VDDD is the driver's own pin on the PA rail |
 
@@ -50,37 +50,36 @@ benches hold EN high at code 15 except where they step through the other modes.
 
 ## Results
 
-The table below is from the sign-off run of 2026-12-24 at commit e71d3d3 (`signoff run
-signoff/hinge_e.toml --release`, 26 min 55 s on 4 cores while the records ran on the other
-four), with pa_driver, pa_cascode and pa_bias simulated from the project's extraction of their
+The table below is from the sign-off run of 2026-12-24 at commit db46e8a (`signoff run
+signoff/hinge_e.toml --release`, 24 min on 5 cores beside a review's scratch runs), with pa_driver, pa_cascode and pa_bias simulated from the project's extraction of their
 drawn layouts and pa_resonator, pa_load and the coils from their schematics. The netlist column
 is signoff's own label, which reads schematic whenever any block of a run is a schematic; the
 run folders' `netlists/` hold the three extracted blocks. It was generated by `tclsh
 doc/results_table.tcl RUN/spec/values.csv`. The specification's limits are in
 `signoff/hinge_e.limits.toml`, and the project's own rows (idle state, bias settling, VG settled
-under drive, the load's H2 rejection, window settling, the driver's standby state) in
-`signoff/hinge_e.toml`.
+under drive, the load's H2 rejection, window settling, the driver's standby state, and the rows
+`band_*` at the top of the band, 2.4835 GHz, in the corner's column) in `signoff/hinge_e.toml`.
 
 | row | unit | tt | ss_hot | ss_cold | ff_cold | 10 samples at tt | netlist |
 |---|---|---|---|---|---|---|---|
-| pout | dBm | 12 | 10.01 | 10.95 | 13.3 |  | schematic |
-| pout_mismatch | dBm |  |  |  |  | 11.85 to 12.08 | schematic |
-| function_tt | dBm | 12 |  |  |  |  | schematic |
-| pae | % | 35.44 | 26.07 | 34.26 | 41.17 |  | schematic |
-| pae_mismatch | % |  |  |  |  | 35.26 to 35.59 | schematic |
+| pout | dBm | 12.09 | 10.25 | 11 | 13.3 |  | schematic |
+| pout_mismatch | dBm |  |  |  |  | 11.92 to 12.13 | schematic |
+| function_tt | dBm | 12.09 |  |  |  |  | schematic |
+| pae | % | 37.92 | 29.2 | 36.35 | 42.84 |  | schematic |
+| pae_mismatch | % |  |  |  |  | 37.71 to 38.05 | schematic |
 | vgs_lv | V | 1.315 | 1.227 | 1.211 | 1.417 |  | schematic |
 | vgd_lv | V | 1.315 | 1.227 | 1.211 | 1.417 |  | schematic |
 | vgs_hv | V | 1.809 | 2.051 | 1.868 | 1.598 |  | schematic |
-| vgd_hv | V | 2.373 | 2.157 | 2.157 | 2.589 |  | schematic |
-| zvs | % | 78.12 |  |  |  |  | schematic |
-| h2 | dBc | -37.87 | -35.74 | -44.57 | -33.42 |  | schematic |
-| h3 | dBc | -37.25 | -36 | -32.2 | -35.9 |  | schematic |
-| rollett_k |  | 8.039e+09 | 4.286e+08 | 2.776e+10 | 1.086e+10 |  | schematic |
-| delta |  | 0.7851 | 0.4135 | 0.7711 | 0.8009 |  | schematic |
-| psupply | mW | 41.9 |  |  |  |  | schematic |
+| vgd_hv | V | 2.374 | 2.158 | 2.158 | 2.59 |  | schematic |
+| zvs | % | 73.44 |  |  |  |  | schematic |
+| h2 | dBc | -38.35 | -36.45 | -47.34 | -34.02 |  | schematic |
+| h3 | dBc | -34.55 | -35.78 | -31.48 | -31.66 |  | schematic |
+| rollett_k |  | 1.988e+09 | 1.701e+08 | 6.461e+09 | 3.368e+09 |  | schematic |
+| delta |  | 0.7858 | 0.485 | 0.7718 | 0.8016 |  | schematic |
+| psupply | mW | 40.01 |  |  |  |  | schematic |
 | selfbias_pm | deg | 83.5 | 84.84 | 81.9 | 85.35 |  | schematic |
 | selfbias_startup | ns | 243.5 | 290.8 | 277.6 | 178.1 |  | schematic |
-| model_pout | dB | 0.04386 |  |  |  |  | schematic |
+| model_pout | dB | 0.09453 |  |  |  |  | schematic |
 | logic_bench |  | 0 |  |  |  |  | configured |
 | logic_reset |  | 0 |  |  |  |  | configured |
 | flow_violations |  | 0 |  |  |  |  | configured |
@@ -88,51 +87,66 @@ under drive, the load's H2 rejection, window settling, the driver's standby stat
 | hold_slow | ns | 0.3724 |  |  |  |  | configured |
 | setup_fast | ns | 49.25 |  |  |  |  | configured |
 | hold_fast | ns | 0.0927 |  |  |  |  | configured |
-| pae_stretch | % | 35.44 |  |  |  |  | schematic |
-| pout_at_tt | dBm | 12 |  |  |  |  | schematic |
-| pout_at_ss_hot | dBm |  | 10.01 |  |  |  | schematic |
-| pout_at_ss_cold | dBm |  |  | 10.95 |  |  | schematic |
+| pae_stretch | % | 37.92 |  |  |  |  | schematic |
+| pout_at_tt | dBm | 12.09 |  |  |  |  | schematic |
+| pout_at_ss_hot | dBm |  | 10.25 |  |  |  | schematic |
+| pout_at_ss_cold | dBm |  |  | 11 |  |  | schematic |
 | pout_at_ff_cold | dBm |  |  |  | 13.3 |  | schematic |
-| idle_gsw | V | 5.892e-08 | 5.349e-07 | 1.499e-09 | 1.078e-07 |  | schematic |
-| idle_vdd | uA | 0.03546 | 0.2351 | -0.001069 | 0.0288 |  | schematic |
-| idle_gsw_mismatch | V |  |  |  |  | 4.89e-08 to 7.648e-08 | schematic |
-| vg_settle | ns | 1066 | 1371 | 1214 | 836 |  | schematic |
-| vg_off | V | 0.0004435 | 0.001288 | 0.0004195 | 0.0001926 |  | schematic |
-| settled_window | dB | -0.0006951 |  |  |  |  | schematic |
-| vg_settled | mV | 0.8301 | 0.5378 | 0.4924 | 1.045 |  | schematic |
-| load_h2 | dB | -19.86 | -17.01 | -17.03 | -18.32 |  | schematic |
+| idle_gsw | V | 5.268e-08 | 5.349e-07 | 1.558e-09 | 1.029e-07 |  | schematic |
+| idle_vdd | uA | 0.03391 | 0.2351 | -0.000958 | 0.018 |  | schematic |
+| idle_gsw_mismatch | V |  |  |  |  | 4.859e-08 to 5.707e-08 | schematic |
+| vg_settle | ns | 1066 | 1371 | 1213 | 836.8 |  | schematic |
+| vg_off | V | 0.0004429 | 0.001274 | 0.0004197 | 0.0001926 |  | schematic |
+| settled_window | dB | -0.0009384 |  |  |  |  | schematic |
+| vg_settled | mV | 1.124 | 0.7089 | 0.8912 | 1.125 |  | schematic |
+| load_h2 | dB | -19.95 | -16.42 | -16.45 | -18.86 |  | schematic |
 | standby_vgs_lv | V | 1.318 | 1.228 | 1.205 | 1.406 |  | schematic |
 | standby_vgd_lv | V | 1.317 | 1.228 | 1.205 | 1.406 |  | schematic |
-| standby_vgs_hv | V | 1.725 | 1.952 | 1.786 | 1.522 |  | schematic |
+| standby_vgs_hv | V | 1.725 | 1.953 | 1.787 | 1.522 |  | schematic |
 | standby_vgd_hv | V | 2.373 | 2.157 | 2.157 | 2.588 |  | schematic |
-| standby_gsw_high | ns | 0.2273 | 0.2424 | 0.2452 | 0.221 |  | schematic |
+| standby_gsw_high | ns | 0.228 | 0.2442 | 0.2498 | 0.2213 |  | schematic |
 | standby_vddd_drive | uA | 4.5 | 6.572 | 5.731 | 2.763 |  | schematic |
 | standby_vddd_idle | uA | 0.008101 | 0.05094 | 0.000272 | 0.0126 |  | schematic |
 | standby_en_to_drive | ns | 189.3 | 238.5 | 223.5 | 154.3 |  | schematic |
+| band_pout | dBm | 12.1 | 10.24 | 11.12 | 13.35 |  | schematic |
+| band_pae | % | 36.55 | 27.84 | 35.29 | 42.14 |  | schematic |
+| band_h2 | dBc | -35.82 | -32.22 | -39.82 | -36 |  | schematic |
+| band_h3 | dBc | -35.2 | -35.63 | -31.35 | -33.73 |  | schematic |
+| band_vgs_lv | V | 1.249 | 1.134 | 1.156 | 1.395 |  | schematic |
+| band_vgd_lv | V | 1.249 | 1.147 | 1.154 | 1.394 |  | schematic |
+| band_vgs_hv | V | 1.742 | 1.968 | 1.798 | 1.535 |  | schematic |
+| band_vgd_hv | V | 1.794 | 1.974 | 1.851 | 1.819 |  | schematic |
+| band_vg_settled | mV | 1.368 | 0.797 | 1.237 | 1.131 |  | schematic |
 | model_m2_ron | ohm | 3.329 |  |  |  |  | schematic |
 
-The amplifier delivers 10.01 to 13.30 dBm over the corners and 11.85 to 12.08 dBm over the ten
-samples, with PAE of 26.1 % at ss_hot and 34.3 % or more at every other corner and in every
-sample, and every oxide, harmonic, stability and start-up row met on the extracted core. VG is
-within 1.05 mV of its settled value under drive when the figures are taken. With EN low and the
+The amplifier delivers 10.25 to 13.30 dBm over the corners at 2.4 GHz and 10.24 to 13.35 dBm at
+2.4835 GHz, and 11.92 to 12.13 dBm over the ten samples. PAE is 29.2 % at ss_hot at 2.4 GHz and
+27.8 % at 2.4835 GHz, and 35.3 % or more at every other corner, at both band edges and in every
+sample. Every oxide, harmonic, stability and start-up row is met on the extracted core, at
+2.4 GHz and at the top of the band. VG is within 1.37 mV of its settled value under drive when
+the figures are taken. With EN low and the
 drive on, the driver holds the switch gate low, draws 6.6 uA from VDDD at most and keeps every
 sg13_lv device at 1.41 V or less through a supply ramp, EN rising and a 10 ns EN drop. It starts
 switching 154 to 239 ns after EN rises, and no switch-gate pulse with VG up is longer than an
-ordinary one (0.25 ns). The model matches the transistors' output power within 0.05 dB at tt,
+ordinary one (0.25 ns). The model matches the transistors' output power within 0.1 dB at tt,
 the logic bench and reset test find no failure, and pa_ctrl routes with no violation and
-positive slack. One row is open, the zero-voltage switching at tt (78.1 % of the drain peak),
+positive slack. One row is open, the zero-voltage switching at tt (73.4 % of the drain peak),
 which the locked limits mark out of reach with its three records, and `signoff/pending` lists
-with its analysis in `doc/notes/`. The stretch rows are missed: PAE at tt is 35.4 % against
-40 %, and the output power spreads 3.29 dB against 3 dB.
+with its analysis in `doc/notes/`. The stretch rows are missed: PAE at tt is 37.9 % against
+40 %, and the output power spreads 3.06 dB against 3 dB.
 The Rollett K figures are very large because, with no drive, the driver parks the switch off
 and the amplifier has almost no forward gain.
 
 The resonator at the switch gate took the driver from 6.4 to 2.5 mW at ss_hot, which is what
-brought PAE there over the limit (23.3 % before). At ss_hot the loss splits into M2 10.1 mW,
-M1 7.7 mW, feed coil 2.6 mW, the other coils 2.4 mW, driver 2.5 mW and bias 0.35 mW, against
-10.1 mW into the load (same run). A resonator at `mid` as well would have given 31.9 % at
-ss_hot and 40 % at tt, but `mid` then overshoots M1's rating when the drive stops, so it was
-not adopted (note on the resonator at `mid`).
+first brought PAE there over the limit at 2.4 GHz (23.3 % before). Across the band PAE at ss_hot
+then fell from 26.1 % to 24.9 %, because the charge that M2 pulls into `mid` while M1 is off,
+and that M1 dumps at every turn-on, costs more at a higher carrier. The 0.75 pF capacitor at
+`mid` was removed, which the stress at every corner allowed, and the load's tanks were moved
+for the band (note on PAE over the band). At ss_hot and 2.4 GHz the loss now splits into M2
+9.0 mW, M1 6.6 mW, feed coil 2.5 mW, the other coils 1.9 mW, driver 2.5 mW and bias 0.35 mW,
+against 10.6 mW into the load (same run). A resonator at `mid` would give more still, but `mid`
+then overshoots M1's rating when the drive stops, so it was not adopted (note on the resonator
+at `mid`).
 
 `make crossings` ran every block's shortest bench at the crossings that the corners leave out
 on the final stage with the three drawn blocks extracted (`doc/crossings.md`, 2026-12-24), and

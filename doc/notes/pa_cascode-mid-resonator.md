@@ -45,3 +45,6 @@ ss_hot with 10 to 15 nH, but `mid` still reaches 1.42 to 1.52 V at tt and ff_col
 drive starts), and PAE at ss_hot falls back towards 30 %. No case holds `mid` at 1.4 V
 in every stop and start, so the resonator at `mid` was not adopted. The restart and EN
 transitions were not run for it.
+
+The 0.75 pF capacitor itself was removed later for the band (note on PAE over the band), with
+`mid` still an inner net of pa_cascode.

@@ -87,3 +87,10 @@ above its plateau even with the capacitor. At ss_hot the operating point with M1
 at 1.45 V, so a mode that holds the drain near 2 V for microseconds with M1 off would exceed the
 budget there. No such mode exists in the `pa` bench, where the drain sits at VDD when the switch
 is parked.
+
+## Later
+
+With the gate resonator, the slower turn-off it gives M1 and the present VG, the overshoot no
+longer sets any stress figure, and the capacitor was removed to hold PAE over the band (note on
+PAE over the band). The full-power peak of `mid` is then about 0.93 V at ff_cold and 1.15 V at
+ss_hot.
