@@ -396,8 +396,11 @@ Review of the band
 The plan's section on the band was read against the signed-off design by one reviewer with two
 scratch runs (rows 37 and 40 to 42, numbered as in the plan's design review). The change that
 the retune then made to the stage, the capacitor at ``mid`` removed, was read by another
-reviewer who had no part in it (rows B1 onwards). Rows S10 and S11 were found by this project in
-the retune's own runs.
+reviewer who had no part in it, with scratch runs of the amplifier at ss_cold, ff_cold, ss_hot
+and the ff_hot_res_wcs crossing, harsher stops and restarts, 3:1 VSWR at ff_cold and the model
+at tt (rows B1 to B3). That reviewer did not run the ``pa`` deck at tt and ss_cold, the mismatch
+samples or the transitions. Rows S10 and S11 were found by this project in the retune's own
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -458,3 +461,31 @@ the retune's own runs.
      - The feed and Cs went back to their first values and the tank to 4.85 GHz, -32.1 dBc at the
        crossing in scratch runs.
      - ``make crossings``
+   * - B1
+     - Without the capacitor at ``mid``, H3 at ss_cold is -31.54 dBc at 2.400 GHz and -31.40 dBc
+       at 2.4835 GHz against the -32 dBc budget. Putting the 0.75 pF back gives -32.65 dBc at
+       2.400 GHz but takes PAE at ss_cold from 36.3 to 34.2 %, and C3 alone does not recover it.
+     - H3 budget; row 5 holds by 1.4 dB
+     - Not fixed. A capacitor at ``mid`` costs about 1.2 points of PAE at ss_hot at the band top
+       for each 0.3 pF, which the PAE budget there cannot spare, so the H3 budget is missed by
+       0.4 to 0.6 dB at ss_cold and stated in the datasheet.
+     - ``h3`` and ``band_h3`` at every corner; the band record
+   * - B2
+     - H3 at ff_cold and 2.400 GHz is -31.78 dBc (-32.00 dBc with 3 dB of overdrive), against
+       -35.9 dBc before, because the smaller C3 puts the 3f0 tank well above 7.2 GHz at cap
+       bcs. C3 of 15.59 um gives -33.74 dBc there.
+     - H3 budget
+     - Not fixed. C3 of 14.9 um is the value that holds H3 at ss_cold at the band top (-31.4
+       against -30.1 dBc with 15.59 um, note on PAE over the band), and the MIM spread leaves no
+       value that meets -32 dBc at both. Stated with B1.
+     - ``h3`` at ff_cold; ``make crossings`` (overdrive)
+   * - B3
+     - At the ff_hot_res_wcs crossing ``mid`` reaches 1.385 V at the drive start and at a
+       restart, against 1.161 V with the capacitor, 15 mV under the 1.4 V budget, while M1's
+       gate-drain voltage stays at 1.30 V.
+     - margin of row 3 at a crossing
+     - None needed: the rating applies to M1's gate-drain voltage, which the stress scan holds at
+       every corner and crossing; the worst sg13_lv figures (1.417, 1.426 and 1.465 V) are those
+       of the design before the change and come from M1 at a start with VG at 0 V and from the
+       driver.
+     - ``vgd_lv`` at every corner; ``make crossings``

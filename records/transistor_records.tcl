@@ -254,7 +254,9 @@ proc record_files {directory} {
             if {[file exists $path]} {lappend found $record $view $path}
         }
     }
+    # pass over the band record, which has its own page (band.md)
     foreach path [glob -nocomplain -directory $directory *.csv] {
+        if {[file tail $path] eq "band.csv"} continue
         if {![regexp {^(model|extracted)_(code|vdd|vswr)\.csv$} [file tail $path]]} {
             error "[file tail $path] is not a record of this project"
         }

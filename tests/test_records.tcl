@@ -153,6 +153,15 @@ case "a stray file in the records folder fails" {
     expect_error {records_page $directory [file join $cases records_limits.toml]} {notes\.csv is not a record}
 }
 
+case "the band record beside the records is passed over" {
+    set directory [scratch band_beside]
+    file copy [file join $cases records_vswr.csv] [file join $directory extracted_vswr.csv]
+    write_text [file join $directory band.csv] "# band record\ncorner,f0_ghz\n"
+    set text [records_page $directory [file join $cases records_limits.toml]]
+    if {![regexp {(?n)^## 2:1 VSWR at eight phases, transistors \(extracted\)$} $text]} {error "no VSWR section in:\n$text"}
+    if {[regexp {band} $text]} {error "the band record is on the records page:\n$text"}
+}
+
 case "each sweep lists every point" {
     set points [sweep_points vswr]
     if {[llength $points] != 16} {error "[llength $points] VSWR points, 16 expected"}

@@ -168,7 +168,7 @@ without dropping EN.
 A tick is 32 clock cycles (2.0 us), and every change of EN or PC starts a new one, so VG is
 given at least 2.0 us after EN rises and after each code step. That covers the 2000 ns
 bound of the `vg_settle` row, against 836 to 1371 ns measured over the corners in the
-sign-off run of 2026-12-24 at commit e71d3d3 (extracted pa_bias). If you clock pa_ctrl at another frequency,
+sign-off run of 2026-12-24 at commit db46e8a (extracted pa_bias). If you clock pa_ctrl at another frequency,
 set its parameter TICK_CYCLES to at least 2.0 us of cycles (64 at 32 MHz).
 
 | port | direction | function |
@@ -230,7 +230,7 @@ pa_ctrl has no LVS check. It stops after routing and streams no GDS.
 | unknown output bits after reset | 0 | `logic_reset` |
 
 The flow figures are from the `flow` bench of the sign-off run of 2026-12-24 at commit
-e71d3d3 on the routed pa_ctrl (98 cells after synthesis), and the logic figures from its
+db46e8a on the routed pa_ctrl (98 cells after synthesis), and the logic figures from its
 `logic` bench on the RTL. Both hold
 figures include the constraint's 0.1 ns of clock uncertainty. The worst hold path at the
 fast corner is the removal check of the tick counter's reset, and at the slow corner a
@@ -261,10 +261,10 @@ prints the absolute error of the output power at code 15 (`pout_error_db`, held 
 tt by the `model_pout` row), the same at code 8 as a record (`pout_error_low_db`), and the
 fit's own figures. The project row `model_m2_ron` holds the fit's M2 on-resistance, taken at the
 corner's VG, to the cascode's own 6 ohm budget, and the planted fault `tests/faults/pa_cascode_m2_half.patch`
-(M2 drawn and netlisted with half its fingers) must fail it. In the sign-off run of 2026-12-24 at commit e71d3d3 (extracted driver, cascode and
-bias) the model read 11.91 dBm against 11.95 dBm on transistors at code 15 (0.04 dB) and
-9.69 against 9.24 dBm at code 8 (0.45 dB), its PAE at code 15 was 3.4 points under the
-transistors', and M2's fitted on-resistance was 3.33 ohm at VG 1.809 V. The notes
+(M2 drawn and netlisted with half its fingers) must fail it. In the sign-off run of 2026-12-24 at commit db46e8a (extracted driver, cascode and
+bias, no capacitor at `mid`) the model read 11.94 dBm against 12.04 dBm on transistors at code
+15 (0.09 dB) and 9.82 against 9.44 dBm at code 8 (0.38 dB), its PAE at code 15 was 3.6 points
+under the transistors', and M2's fitted on-resistance was 3.33 ohm at VG 1.809 V. The notes
 `doc/notes/model-*.md` give the fit and the errors.
 
 The records too long for CI run outside it, through `records/hinge_e_records.toml` and the
@@ -331,6 +331,7 @@ signoff sim signoff/hinge_e.toml pa --corner tt --samples 0
 | bench | deck | figures |
 |---|---|---|
 | `pa` | `benches/pa.sp` (it runs `benches/pa_probes.tcl` for its save list), then `benches/pa_post.tcl --settle` | output power, harmonics, on-time of GSW, VG's settled value and distance from it, available input power, supply, driver and bias power, PAE, drain efficiency, turn-on voltage, drain peak, the loss of each coil (`loss_choke_mw`, `loss_match_mw`, `loss_trap_mw`, `loss_input_mw`), the stage's loss from the VDD balance (`loss_stage_mw`), its split from the channel currents (`loss_m1_mw`, `loss_m2_mw`) with the balance's residue (`loss_residue_mw`), and peak \|Vgs\| and \|Vgd\| of every sg13_lv and sg13_hv device over every mode |
+| `band` | `benches/band.sp`, then `benches/pa_post.tcl --settle --f0` | the full-power case of the `pa` deck (drive start from the operating point, VG preset, full run) with the carrier `f0` as a parameter, measured at that carrier: output power, harmonics, PAE, the loss split, VG's distance from its settled value and the stress of both runs. Its rows set 2.4835 GHz, and one run takes about 2 minutes on one core |
 | `kstab` | `benches/kstab.sp`, then `benches/kstab_post.py` | least Rollett K and largest \|Delta\| from 1 to 6 GHz (scikit-rf) |
 | `fbloop` | `benches/fbloop.sp` | phase margin of the first stage's feedback loop |
 | `startup` | `benches/startup.sp` | settling of the self-biased stage after VDDD ramps up |
@@ -362,8 +363,9 @@ netlist that was simulated, with the source of each device taken at each instant
 diffusion at the lower (NMOS) or higher (PMOS) potential. The drive is the deck's parameter
 `pin_dbm` (0 dBm unless set, `--at pin_dbm=3` for 3 dB of overdrive), and PAE counts the power
 that the source makes available. The deck saves only device terminals and loss probes. With the three
-drawn blocks extracted, a `pa` run at tt took 4 min 13 s and a `standby` run 5 min 54 s, each on
-one core of a machine with all eight cores busy (sign-off run of 2026-12-24 at e71d3d3). The
+drawn blocks extracted, a `pa` run at tt took 4 min 52 s, a `standby` run 5 min 29 s and a `band`
+run 1 min 47 s, each on one core of a machine with all eight cores busy (sign-off run of
+2026-12-24 at db46e8a). The
 `standby` ramp and toggle runs take a 5 ps step, since the drive is on
 throughout, and the run without drive a 0.1 ns step.
 
@@ -404,17 +406,22 @@ writes `doc/crossings.md`.
 ## Open items
 
 `signoff/pending` lists every row that is not met. One row of the specification is open, the
-zero-voltage switching at tt (78.1 % of the drain peak at turn-on), with its best figure. The
+zero-voltage switching at tt (73.4 % of the drain peak at turn-on), with its best figure. The
 locked limits mark it out of reach with its three records (the searches with an ideal gate
 pulse, the design from the finite-feed equations, and the feed and load of the adopted design),
-and the note on zero-voltage switching gives the analysis. `signoff run signoff/hinge_e.toml
---release` (run of 2026-12-24 at commit e71d3d3) ends with these lines, with nothing failed:
+and the note on zero-voltage switching gives the analysis. Every band row is met at every
+corner. `signoff run signoff/hinge_e.toml --release` (run of 2026-12-24 at commit db46e8a) ends
+with these lines, with nothing failed:
 
 ```
-OPEN  spec         41 of 42 items passed, 1467 s
-        fail zvs: 78.1208 % (at most 15) at tt [open: ...]
-PASS  faults       3 of 3 items passed, 148 s
+OPEN  spec         50 of 51 items passed, 1262 s
+        fail zvs: 73.4427 % (at most 15) at tt [open: ...]
+PASS  faults       3 of 3 items passed, 141 s
 SIGNOFF OPEN hinge_e (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
+
+Two budgets of the design are missed while every row holds: H3 at ss_cold and at ff_cold and
+2.400 GHz is -31.35 to -31.66 dBc against -32 dBc, and the worst sg13_lv figure is 1.42 V at
+ff_cold against 1.4 V (design review, rows 40, B1 and B2).
 
 The datasheet, `doc/datasheet.md`, states the open row and the limits of the IP as a user guide.

@@ -39,28 +39,28 @@ Written by `make records (records/model_records.tcl)` from the run signoff sim r
 
 ## Power-control code, transistors (extracted)
 
-Written by `tclsh records/transistor_records.tcl collect code` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
+Written by `make transistor-records (tclsh records/transistor_records.tcl run code)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.2 | 50 | 0 | 4.315e-07 | -41.54 | -32.46 | 3.081 | 1.208 | 1.304 | 1.304 | 1.238 | 2.373 | ok |
-| tt | 1 | 1.2 | 50 | 0 | 0.7674 | -14.33 | -15.15 | 6.359 | 0.5767 | 1.295 | 1.293 | 1.173 | 1.154 | ok |
-| tt | 2 | 1.2 | 50 | 0 | 0.8739 | -6.388 | -8.129 | 9.476 | 0.5583 | 1.292 | 1.29 | 1.173 | 1.154 | ok |
-| tt | 3 | 1.2 | 50 | 0 | 0.9641 | -1.367 | -2.088 | 12.93 | 0.5589 | 1.289 | 1.287 | 1.173 | 1.164 | ok |
-| tt | 4 | 1.2 | 50 | 0 | 1.046 | 2.114 | 3.787 | 16.56 | 0.5787 | 1.286 | 1.284 | 1.174 | 1.155 | ok |
-| tt | 5 | 1.2 | 50 | 0 | 1.123 | 4.717 | 9.681 | 20.27 | 0.6196 | 1.284 | 1.282 | 1.173 | 1.164 | ok |
-| tt | 6 | 1.2 | 50 | 0 | 1.197 | 6.675 | 15.32 | 23.83 | 0.6796 | 1.281 | 1.279 | 1.174 | 1.164 | ok |
-| tt | 7 | 1.2 | 50 | 0 | 1.269 | 8.167 | 20.49 | 27.13 | 0.7532 | 1.278 | 1.276 | 1.229 | 1.233 | ok |
-| tt | 8 | 1.2 | 50 | 0 | 1.338 | 9.28 | 24.87 | 30.05 | 0.822 | 1.275 | 1.273 | 1.294 | 1.291 | ok |
-| tt | 9 | 1.2 | 50 | 0 | 1.406 | 10.08 | 28.25 | 32.54 | 0.8693 | 1.272 | 1.271 | 1.358 | 1.37 | ok |
-| tt | 10 | 1.2 | 50 | 0 | 1.472 | 10.65 | 30.67 | 34.61 | 0.891 | 1.27 | 1.268 | 1.421 | 1.439 | ok |
-| tt | 11 | 1.2 | 50 | 0 | 1.537 | 11.06 | 32.36 | 36.36 | 0.8929 | 1.267 | 1.265 | 1.483 | 1.509 | ok |
-| tt | 12 | 1.2 | 50 | 0 | 1.601 | 11.37 | 33.55 | 37.86 | 0.8806 | 1.264 | 1.263 | 1.544 | 1.572 | ok |
-| tt | 13 | 1.2 | 50 | 0 | 1.664 | 11.61 | 34.39 | 39.21 | 0.8583 | 1.261 | 1.26 | 1.605 | 1.641 | ok |
-| tt | 14 | 1.2 | 50 | 0 | 1.727 | 11.8 | 34.97 | 40.43 | 0.8287 | 1.259 | 1.257 | 1.665 | 1.706 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.789 | 11.95 | 35.35 | 41.54 | 0.7937 | 1.256 | 1.254 | 1.725 | 1.771 | ok |
+| tt | 0 | 1.2 | 50 | 0 | 4.649e-07 | -38.42 | -32.45 | 3.081 | 1.211 | 1.303 | 1.303 | 1.239 | 2.374 | ok |
+| tt | 1 | 1.2 | 50 | 0 | 0.7676 | -13.19 | -15.21 | 6.258 | 0.6134 | 1.293 | 1.291 | 1.173 | 1.154 | ok |
+| tt | 2 | 1.2 | 50 | 0 | 0.8742 | -5.689 | -7.905 | 9.237 | 0.5908 | 1.29 | 1.288 | 1.173 | 1.154 | ok |
+| tt | 3 | 1.2 | 50 | 0 | 0.9645 | -0.862 | -1.431 | 12.58 | 0.5915 | 1.288 | 1.286 | 1.173 | 1.164 | ok |
+| tt | 4 | 1.2 | 50 | 0 | 1.046 | 2.515 | 4.87 | 16.11 | 0.6188 | 1.286 | 1.284 | 1.174 | 1.155 | ok |
+| tt | 5 | 1.2 | 50 | 0 | 1.124 | 5.049 | 11.14 | 19.73 | 0.6729 | 1.283 | 1.282 | 1.173 | 1.164 | ok |
+| tt | 6 | 1.2 | 50 | 0 | 1.198 | 6.957 | 17.08 | 23.2 | 0.7486 | 1.281 | 1.279 | 1.174 | 1.164 | ok |
+| tt | 7 | 1.2 | 50 | 0 | 1.269 | 8.406 | 22.46 | 26.4 | 0.8353 | 1.278 | 1.277 | 1.229 | 1.234 | ok |
+| tt | 8 | 1.2 | 50 | 0 | 1.338 | 9.474 | 26.92 | 29.19 | 0.9111 | 1.276 | 1.274 | 1.294 | 1.292 | ok |
+| tt | 9 | 1.2 | 50 | 0 | 1.406 | 10.24 | 30.31 | 31.53 | 0.96 | 1.274 | 1.272 | 1.358 | 1.372 | ok |
+| tt | 10 | 1.2 | 50 | 0 | 1.472 | 10.77 | 32.73 | 33.45 | 0.9815 | 1.271 | 1.27 | 1.421 | 1.441 | ok |
+| tt | 11 | 1.2 | 50 | 0 | 1.537 | 11.16 | 34.46 | 35.04 | 0.9825 | 1.269 | 1.267 | 1.483 | 1.511 | ok |
+| tt | 12 | 1.2 | 50 | 0 | 1.601 | 11.46 | 35.71 | 36.41 | 0.969 | 1.267 | 1.265 | 1.544 | 1.574 | ok |
+| tt | 13 | 1.2 | 50 | 0 | 1.664 | 11.7 | 36.63 | 37.62 | 0.945 | 1.264 | 1.263 | 1.605 | 1.643 | ok |
+| tt | 14 | 1.2 | 50 | 0 | 1.727 | 11.89 | 37.31 | 38.71 | 0.9133 | 1.262 | 1.26 | 1.665 | 1.707 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.789 | 12.04 | 37.79 | 39.69 | 0.8752 | 1.259 | 1.258 | 1.725 | 1.773 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.304 V of 1.5 V (tt, code 0, VDD 1.2 V), vgd_lv 1.304 V of 1.5 V (tt, code 0, VDD 1.2 V), vgs_hv 1.725 V of 3.3 V (tt, code 15, VDD 1.2 V) and vgd_hv 2.373 V of 3.3 V (tt, code 0, VDD 1.2 V).
+Every stress figure is within its rating. The highest are vgs_lv 1.303 V of 1.5 V (tt, code 0, VDD 1.2 V), vgd_lv 1.303 V of 1.5 V (tt, code 0, VDD 1.2 V), vgs_hv 1.725 V of 3.3 V (tt, code 15, VDD 1.2 V) and vgd_hv 2.374 V of 3.3 V (tt, code 0, VDD 1.2 V).
 
 ## Supply, model
 
@@ -76,17 +76,17 @@ Written by `make records (records/model_records.tcl)` from the run signoff sim r
 
 ## Supply, transistors (extracted)
 
-Written by `tclsh records/transistor_records.tcl collect vdd` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
+Written by `make transistor-records (tclsh records/transistor_records.tcl run vdd)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.1 | 50 | 0 | 1.785 | 10.97 | 33.6 | 34.26 | 0.4831 | 1.149 | 1.139 | 1.719 | 1.76 | ok |
-| tt | 15 | 1.15 | 50 | 0 | 1.787 | 11.48 | 34.56 | 37.83 | 0.6392 | 1.198 | 1.195 | 1.722 | 1.766 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.789 | 11.95 | 35.35 | 41.54 | 0.7937 | 1.256 | 1.254 | 1.725 | 1.771 | ok |
-| tt | 15 | 1.25 | 50 | 0 | 1.79 | 12.39 | 35.99 | 45.38 | 0.9461 | 1.323 | 1.322 | 1.727 | 1.776 | ok |
-| tt | 15 | 1.3 | 50 | 0 | 1.792 | 12.79 | 36.51 | 49.34 | 1.096 | 1.388 | 1.387 | 1.729 | 1.78 | ok |
+| tt | 15 | 1.1 | 50 | 0 | 1.785 | 11.07 | 36.09 | 32.69 | 0.5497 | 1.149 | 1.143 | 1.719 | 1.761 | ok |
+| tt | 15 | 1.15 | 50 | 0 | 1.787 | 11.58 | 37.03 | 36.12 | 0.7132 | 1.2 | 1.199 | 1.722 | 1.768 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.789 | 12.04 | 37.79 | 39.69 | 0.8752 | 1.259 | 1.258 | 1.725 | 1.773 | ok |
+| tt | 15 | 1.25 | 50 | 0 | 1.791 | 12.47 | 38.4 | 43.4 | 1.036 | 1.327 | 1.325 | 1.727 | 1.778 | ok |
+| tt | 15 | 1.3 | 50 | 0 | 1.793 | 12.87 | 38.89 | 47.22 | 1.193 | 1.392 | 1.39 | 1.729 | 1.782 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.388 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.387 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.729 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.780 V of 3.3 V (tt, code 15, VDD 1.3 V).
+Every stress figure is within its rating. The highest are vgs_lv 1.392 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.390 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.729 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.782 V of 3.3 V (tt, code 15, VDD 1.3 V).
 
 ## 2:1 VSWR at eight phases, model
 

@@ -3,8 +3,10 @@
 The amplifier was tuned at 2.4 GHz, the bottom of the ISM band. At ss_hot its PAE fell across
 the band and missed the 25 % limit at the top, while the output held near 10 dBm. The stage
 now has no capacitor at `mid`, and the load's three tanks were moved for the band. PAE at
-ss_hot is 29.1, 28.5 and 27.8 % at 2.400, 2.44 and 2.4835 GHz in the scratch runs that chose
-the design, against the 26.5 % budget. The sign-off figures are in the datasheet's band section.
+ss_hot is 29.2, 28.5 and 27.8 % at 2.400, 2.44 and 2.4835 GHz against the 26.5 % budget (sign-off
+run of 2026-12-24 at commit db46e8a and `make band-record` of the same design, extracted core).
+H3 misses its -32 dBc budget by up to 0.65 dB at ss_cold and at ff_cold and 2.400 GHz, and the
+limit of -30 dBc holds.
 
 ## The starting point
 
@@ -77,10 +79,12 @@ mode, stop and restart) at ff_cold, ss_hot, tt and the ff_hot_res_wcs crossing.
 
 The capacitor at `mid` was placed in an earlier cut, when M1 turned off faster and VG was lower,
 to hold `mid`'s overshoot at M1 turn-off under 1.4 V at ff_cold. With the gate resonator and the
-present VG the full-power peak of `mid` is 0.93 V at ff_cold and 1.15 V at ss_hot with 0.5 pF,
-and without the capacitor the worst sg13_lv figure of the `pa` deck at every corner and at the
+present VG the full-power peak of `mid` is 0.93 V at ff_cold and 1.15 V at ss_hot with 0.5 pF.
+Without the capacitor the worst sg13_lv figure of the `pa` deck at every corner and at the
 crossing stays where it was (1.417 V at ff_cold, M1 at a drive start with VG at 0 V, and driver
-devices elsewhere). Without it, H3 at ss_cold and 2.4835 GHz reached -30.1 to -30.3 dBc and H2
+devices elsewhere). The review of the change found `mid` at 1.21 to 1.24 V at ss_hot and at
+1.385 V at the crossing's drive start and restarts, with M1's gate-drain voltage at 1.30 V or
+less (design review, rows B1 to B3). Without it, H3 at ss_cold and 2.4835 GHz reached -30.1 to -30.3 dBc and H2
 at the crossing -30.8 dBc with the load of attempt 2, so the load was retuned around the
 original feed and Cs:
 
