@@ -328,10 +328,10 @@ dict for {name settings} $rewritten {
 append text "\nEvery figure below is judged by each row, at every corner, that names it.\n\n"
 append text "| crossing | bench | figure | value | row | limit | result |\n|---|---|---|---|---|---|---|\n"
 append text "[join $lines \n]\n\n"
-append text "The stress peaks of each pa run were set by these devices and modes:\n\n"
+append text "The stress peaks of each pa and band run were set by these devices and modes:\n\n"
 foreach record $records {
     if {[dict exists $record peaks]} {
-        append text "- [dict get $record crossing]: [join [dict get $record peaks] {; }]\n"
+        append text "- [dict get $record crossing] ([dict get $record bench]): [join [dict get $record peaks] {; }]\n"
     }
 }
 append text "\nThe runs took $elapsed s with $jobs ngspice processes at a time. $failures figures or runs failed.\n"

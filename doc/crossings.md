@@ -13,8 +13,8 @@ resistor corner, the other two are the first crossing's `run.sp` with the kit's 
 | crossing | conditions | how it was run |
 |---|---|---|
 | ff_hot_low_driver | ff, 125 C, VDD 1.1 V, res, cap and hbt bcs | `signoff sim signoff/hinge_e.toml fbloop startup --corner ff_cold --samples 0 -j 2 --out build/crossings/ff_hot_low_driver --at temp=125 --at vdd=1.1` |
-| ff_hot_low | ff, 125 C, VDD 1.1 V, VDDIO 3.0 V, res, cap and hbt bcs | `signoff sim signoff/hinge_e.toml bias pa --corner ff_cold --samples 0 -j 2 --out build/crossings/ff_hot_low --at temp=125 --at vdd=1.1 --at vddio=3.0` |
-| overdrive | ff_cold and ss_cold with 3 dBm available (3 dB of overdrive) | `signoff sim signoff/hinge_e.toml pa --corner ff_cold,ss_cold --samples 0 -j 2 --out build/crossings/overdrive --at pin_dbm=3` |
+| ff_hot_low | ff, 125 C, VDD 1.1 V, VDDIO 3.0 V, res, cap and hbt bcs | `signoff sim signoff/hinge_e.toml bias pa band --corner ff_cold --samples 0 -j 2 --out build/crossings/ff_hot_low --at temp=125 --at vdd=1.1 --at vddio=3.0` |
+| overdrive | ff_cold and ss_cold with 3 dBm available (3 dB of overdrive) | `signoff sim signoff/hinge_e.toml pa band --corner ff_cold,ss_cold --samples 0 -j 2 --out build/crossings/overdrive --at pin_dbm=3` |
 | ff_hot_res_wcs | ff, 125 C, VDD 1.3 V, VDDIO 3.6 V, res wcs, cap and hbt bcs (highest mid) | `run.sp` of ff_hot_low rewritten |
 | ss_hot_res_bcs | ss, 125 C, VDD 1.1 V, VDDIO 3.0 V, res bcs, cap and hbt bcs (lowest VG) | `run.sp` of ff_hot_low rewritten |
 
@@ -24,122 +24,172 @@ Every figure below is judged by each row, at every corner, that names it.
 |---|---|---|---|---|---|---|
 | ff_hot_low | fbloop | pm_deg | 88.36 deg | selfbias_pm (specification) | >= 45 | met |
 | ff_hot_low | startup | settle_ns | 192.3 ns | selfbias_startup (specification) | <= 1000 | met |
-| ff_hot_low | bias | vg_off_v | 0.0008512 V | vg_off (project) | <= 0.05 | met |
-| ff_hot_low | bias | vg_settle_ns | 960 ns | vg_settle (project) | <= 2000 | met |
+| ff_hot_low | bias | vg_off_v | 0.0008705 V | vg_off (project) | <= 0.05 | met |
+| ff_hot_low | bias | vg_settle_ns | 960.2 ns | vg_settle (project) | <= 2000 | met |
 | ff_hot_low | bias | vg_v | 1.759 | none at this crossing | | recorded |
 | ff_hot_low | bias | vg_code8_v | 1.292 | none at this crossing | | recorded |
 | ff_hot_low | pa | gsw_idle_v | 1.408e-05 V | idle_gsw (project) | <= 0.1 | met |
 | ff_hot_low | pa | idle_vdd_ua | 6.983 uA | idle_vdd (project) | <= 1000 | met |
-| ff_hot_low | pa | pout_dbm | 10.59 dBm | pout (specification) | >= 9 | met |
-| ff_hot_low | pa | h2_dbc | -32.7 dBc | h2 (specification) | <= -30 | met |
-| ff_hot_low | pa | h3_dbc | -42.07 dBc | h3 (specification) | <= -30 | met |
-| ff_hot_low | pa | pae_pct | 30.39 % | pae (specification) | >= 25 | met |
+| ff_hot_low | pa | pout_dbm | 10.75 dBm | pout (specification) | >= 9 | met |
+| ff_hot_low | pa | h2_dbc | -33.27 dBc | h2 (specification) | <= -30 | met |
+| ff_hot_low | pa | h3_dbc | -39 dBc | h3 (specification) | <= -30 | met |
+| ff_hot_low | pa | pae_pct | 33.25 % | pae (specification) | >= 25 | met |
 | ff_hot_low | pa | vgs_lv_v | 1.22 V | vgs_lv (specification) | <= 1.5 | met |
 | ff_hot_low | pa | vgd_lv_v | 1.219 V | vgd_lv (specification) | <= 1.5 | met |
 | ff_hot_low | pa | vgs_hv_v | 1.759 V | vgs_hv (specification) | <= 3.3 | met |
 | ff_hot_low | pa | vgd_hv_v | 2.158 V | vgd_hv (specification) | <= 3.3 | met |
-| ff_hot_low | pa | vg_distance_mv | 0.7197 mV | vg_settled (project) | <= 2 | met |
+| ff_hot_low | pa | vg_distance_mv | 0.8478 mV | vg_settled (project) | <= 2 | met |
 | ff_hot_low | pa | vg_v | 1.759 | none at this crossing | | recorded |
-| ff_hot_low | pa | mid_peak_v | 1.028 | none at this crossing | | recorded |
-| ff_hot_low | pa | vdpeak_v | 2.374 | none at this crossing | | recorded |
-| ff_hot_low | pa | vturnon_pct | 79.7 | none at this crossing | | recorded |
-| ff_hot_low | pa | pin_mw | 0.9999 | none at this crossing | | recorded |
-| ff_hot_low | pa | psupply_mw | 34.38 | none at this crossing | | recorded |
-| ff_hot_low | pa | pdriver_mw | 3.362 | none at this crossing | | recorded |
-| ff_hot_low | pa | loss_stage_mw | 14.66 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | gsw_idle_v | 1.078e-07 V | idle_gsw (project) | <= 0.1 | met |
-| overdrive ff_cold | pa | idle_vdd_ua | 0.0288 uA | idle_vdd (project) | <= 1000 | met |
-| overdrive ff_cold | pa | pout_dbm | 13.32 dBm | pout (specification) | >= 9 | met |
-| overdrive ff_cold | pa | h2_dbc | -33.25 dBc | h2 (specification) | <= -30 | met |
-| overdrive ff_cold | pa | h3_dbc | -36.15 dBc | h3 (specification) | <= -30 | met |
-| overdrive ff_cold | pa | pae_pct | 39.18 % | pae (specification) | >= 25 | met |
+| ff_hot_low | pa | mid_peak_v | 1.078 | none at this crossing | | recorded |
+| ff_hot_low | pa | vdpeak_v | 2.443 | none at this crossing | | recorded |
+| ff_hot_low | pa | vturnon_pct | 73.3 | none at this crossing | | recorded |
+| ff_hot_low | pa | pin_mw | 1 | none at this crossing | | recorded |
+| ff_hot_low | pa | psupply_mw | 32.72 | none at this crossing | | recorded |
+| ff_hot_low | pa | pdriver_mw | 3.367 | none at this crossing | | recorded |
+| ff_hot_low | pa | loss_stage_mw | 12.71 | none at this crossing | | recorded |
+| ff_hot_low | band | pout_dbm | 10.73 dBm | band_pout (project) | >= 9 | met |
+| ff_hot_low | band | h2_dbc | -35.17 dBc | band_h2 (project) | <= -30 | met |
+| ff_hot_low | band | h3_dbc | -39.84 dBc | band_h3 (project) | <= -30 | met |
+| ff_hot_low | band | pae_pct | 32.08 % | band_pae (project) | >= 25 | met |
+| ff_hot_low | band | vgs_lv_v | 1.138 V | band_vgs_lv (project) | <= 1.5 | met |
+| ff_hot_low | band | vgd_lv_v | 1.138 V | band_vgd_lv (project) | <= 1.5 | met |
+| ff_hot_low | band | vgs_hv_v | 1.684 V | band_vgs_hv (project) | <= 3.3 | met |
+| ff_hot_low | band | vgd_hv_v | 1.735 V | band_vgd_hv (project) | <= 3.3 | met |
+| ff_hot_low | band | vg_distance_mv | 0.9169 mV | band_vg_settled (project) | <= 2 | met |
+| overdrive ff_cold | pa | gsw_idle_v | 1.029e-07 V | idle_gsw (project) | <= 0.1 | met |
+| overdrive ff_cold | pa | idle_vdd_ua | 0.018 uA | idle_vdd (project) | <= 1000 | met |
+| overdrive ff_cold | pa | pout_dbm | 13.33 dBm | pout (specification) | >= 9 | met |
+| overdrive ff_cold | pa | h2_dbc | -33.83 dBc | h2 (specification) | <= -30 | met |
+| overdrive ff_cold | pa | h3_dbc | -31.88 dBc | h3 (specification) | <= -30 | met |
+| overdrive ff_cold | pa | pae_pct | 40.78 % | pae (specification) | >= 25 | met |
 | overdrive ff_cold | pa | vgs_lv_v | 1.465 V | vgs_lv (specification) | <= 1.5 | met |
 | overdrive ff_cold | pa | vgd_lv_v | 1.465 V | vgd_lv (specification) | <= 1.5 | met |
 | overdrive ff_cold | pa | vgs_hv_v | 1.598 V | vgs_hv (specification) | <= 3.3 | met |
-| overdrive ff_cold | pa | vgd_hv_v | 2.589 V | vgd_hv (specification) | <= 3.3 | met |
-| overdrive ff_cold | pa | vg_distance_mv | 1.063 mV | vg_settled (project) | <= 2 | met |
+| overdrive ff_cold | pa | vgd_hv_v | 2.59 V | vgd_hv (specification) | <= 3.3 | met |
+| overdrive ff_cold | pa | vg_distance_mv | 1.187 mV | vg_settled (project) | <= 2 | met |
 | overdrive ff_cold | pa | vg_v | 1.598 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | mid_peak_v | 0.9221 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | vdpeak_v | 3.243 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | vturnon_pct | 63.19 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | mid_peak_v | 0.987 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | vdpeak_v | 3.336 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | vturnon_pct | 61.2 | none at this crossing | | recorded |
 | overdrive ff_cold | pa | pin_mw | 1.995 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | psupply_mw | 49.78 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | pdriver_mw | 5.046 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | loss_stage_mw | 14.79 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | gsw_idle_v | 1.499e-09 V | idle_gsw (project) | <= 0.1 | met |
-| overdrive ss_cold | pa | idle_vdd_ua | -0.001069 uA | idle_vdd (project) | <= 1000 | met |
-| overdrive ss_cold | pa | pout_dbm | 10.99 dBm | pout (specification) | >= 9 | met |
-| overdrive ss_cold | pa | h2_dbc | -43.47 dBc | h2 (specification) | <= -30 | met |
-| overdrive ss_cold | pa | h3_dbc | -32.35 dBc | h3 (specification) | <= -30 | met |
-| overdrive ss_cold | pa | pae_pct | 31.28 % | pae (specification) | >= 25 | met |
+| overdrive ff_cold | pa | psupply_mw | 47.85 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | pdriver_mw | 5.049 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | loss_stage_mw | 13.03 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | gsw_idle_v | 1.558e-09 V | idle_gsw (project) | <= 0.1 | met |
+| overdrive ss_cold | pa | idle_vdd_ua | -0.000958 uA | idle_vdd (project) | <= 1000 | met |
+| overdrive ss_cold | pa | pout_dbm | 11.05 dBm | pout (specification) | >= 9 | met |
+| overdrive ss_cold | pa | h2_dbc | -45.91 dBc | h2 (specification) | <= -30 | met |
+| overdrive ss_cold | pa | h3_dbc | -31.63 dBc | h3 (specification) | <= -30 | met |
+| overdrive ss_cold | pa | pae_pct | 33.25 % | pae (specification) | >= 25 | met |
 | overdrive ss_cold | pa | vgs_lv_v | 1.361 V | vgs_lv (specification) | <= 1.5 | met |
 | overdrive ss_cold | pa | vgd_lv_v | 1.304 V | vgd_lv (specification) | <= 1.5 | met |
 | overdrive ss_cold | pa | vgs_hv_v | 1.868 V | vgs_hv (specification) | <= 3.3 | met |
-| overdrive ss_cold | pa | vgd_hv_v | 2.199 V | vgd_hv (specification) | <= 3.3 | met |
-| overdrive ss_cold | pa | vg_distance_mv | 0.3491 mV | vg_settled (project) | <= 2 | met |
+| overdrive ss_cold | pa | vgd_hv_v | 2.294 V | vgd_hv (specification) | <= 3.3 | met |
+| overdrive ss_cold | pa | vg_distance_mv | 0.7123 mV | vg_settled (project) | <= 2 | met |
 | overdrive ss_cold | pa | vg_v | 1.867 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | mid_peak_v | 1 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | vdpeak_v | 2.171 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | vturnon_pct | 81.54 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | mid_peak_v | 1.083 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | vdpeak_v | 2.238 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | vturnon_pct | 78.15 | none at this crossing | | recorded |
 | overdrive ss_cold | pa | pin_mw | 1.995 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | psupply_mw | 33.77 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | pdriver_mw | 2.462 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | loss_stage_mw | 13.39 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | psupply_mw | 32.29 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | pdriver_mw | 2.456 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | loss_stage_mw | 11.86 | none at this crossing | | recorded |
+| overdrive ff_cold | band | pout_dbm | 13.37 dBm | band_pout (project) | >= 9 | met |
+| overdrive ff_cold | band | h2_dbc | -35.83 dBc | band_h2 (project) | <= -30 | met |
+| overdrive ff_cold | band | h3_dbc | -33.98 dBc | band_h3 (project) | <= -30 | met |
+| overdrive ff_cold | band | pae_pct | 40.12 % | band_pae (project) | >= 25 | met |
+| overdrive ff_cold | band | vgs_lv_v | 1.397 V | band_vgs_lv (project) | <= 1.5 | met |
+| overdrive ff_cold | band | vgd_lv_v | 1.396 V | band_vgd_lv (project) | <= 1.5 | met |
+| overdrive ff_cold | band | vgs_hv_v | 1.535 V | band_vgs_hv (project) | <= 3.3 | met |
+| overdrive ff_cold | band | vgd_hv_v | 1.813 V | band_vgd_hv (project) | <= 3.3 | met |
+| overdrive ff_cold | band | vg_distance_mv | 1.031 mV | band_vg_settled (project) | <= 2 | met |
+| overdrive ss_cold | band | pout_dbm | 11.18 dBm | band_pout (project) | >= 9 | met |
+| overdrive ss_cold | band | h2_dbc | -38.44 dBc | band_h2 (project) | <= -30 | met |
+| overdrive ss_cold | band | h3_dbc | -31.59 dBc | band_h3 (project) | <= -30 | met |
+| overdrive ss_cold | band | pae_pct | 32.33 % | band_pae (project) | >= 25 | met |
+| overdrive ss_cold | band | vgs_lv_v | 1.369 V | band_vgs_lv (project) | <= 1.5 | met |
+| overdrive ss_cold | band | vgd_lv_v | 1.257 V | band_vgd_lv (project) | <= 1.5 | met |
+| overdrive ss_cold | band | vgs_hv_v | 1.798 V | band_vgs_hv (project) | <= 3.3 | met |
+| overdrive ss_cold | band | vgd_hv_v | 1.851 V | band_vgd_hv (project) | <= 3.3 | met |
+| overdrive ss_cold | band | vg_distance_mv | 0.9872 mV | band_vg_settled (project) | <= 2 | met |
 | ff_hot_res_wcs | fbloop | pm_deg | 90.01 deg | selfbias_pm (specification) | >= 45 | met |
 | ff_hot_res_wcs | startup | settle_ns | 219.2 ns | selfbias_startup (specification) | <= 1000 | met |
-| ff_hot_res_wcs | bias | vg_off_v | 0.000638 V | vg_off (project) | <= 0.05 | met |
-| ff_hot_res_wcs | bias | vg_settle_ns | 1058 ns | vg_settle (project) | <= 2000 | met |
+| ff_hot_res_wcs | bias | vg_off_v | 0.0006568 V | vg_off (project) | <= 0.05 | met |
+| ff_hot_res_wcs | bias | vg_settle_ns | 1057 ns | vg_settle (project) | <= 2000 | met |
 | ff_hot_res_wcs | bias | vg_v | 1.902 | none at this crossing | | recorded |
 | ff_hot_res_wcs | bias | vg_code8_v | 1.37 | none at this crossing | | recorded |
 | ff_hot_res_wcs | pa | gsw_idle_v | 1.397e-05 V | idle_gsw (project) | <= 0.1 | met |
 | ff_hot_res_wcs | pa | idle_vdd_ua | 7.774 uA | idle_vdd (project) | <= 1000 | met |
-| ff_hot_res_wcs | pa | pout_dbm | 12.55 dBm | pout (specification) | >= 9 | met |
-| ff_hot_res_wcs | pa | h2_dbc | -31.67 dBc | h2 (specification) | <= -30 | met |
-| ff_hot_res_wcs | pa | h3_dbc | -46.17 dBc | h3 (specification) | <= -30 | met |
-| ff_hot_res_wcs | pa | pae_pct | 33.48 % | pae (specification) | >= 25 | met |
+| ff_hot_res_wcs | pa | pout_dbm | 12.68 dBm | pout (specification) | >= 9 | met |
+| ff_hot_res_wcs | pa | h2_dbc | -32.12 dBc | h2 (specification) | <= -30 | met |
+| ff_hot_res_wcs | pa | h3_dbc | -40.46 dBc | h3 (specification) | <= -30 | met |
+| ff_hot_res_wcs | pa | pae_pct | 36.3 % | pae (specification) | >= 25 | met |
 | ff_hot_res_wcs | pa | vgs_lv_v | 1.426 V | vgs_lv (specification) | <= 1.5 | met |
 | ff_hot_res_wcs | pa | vgd_lv_v | 1.426 V | vgd_lv (specification) | <= 1.5 | met |
 | ff_hot_res_wcs | pa | vgs_hv_v | 1.902 V | vgs_hv (specification) | <= 3.3 | met |
-| ff_hot_res_wcs | pa | vgd_hv_v | 2.589 V | vgd_hv (specification) | <= 3.3 | met |
+| ff_hot_res_wcs | pa | vgd_hv_v | 2.59 V | vgd_hv (specification) | <= 3.3 | met |
 | ff_hot_res_wcs | pa | vg_v | 1.902 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | mid_peak_v | 1.161 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | vdpeak_v | 3.008 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | vturnon_pct | 72.72 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | mid_peak_v | 1.208 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | vdpeak_v | 3.105 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | vturnon_pct | 66.94 | none at this crossing | | recorded |
 | ff_hot_res_wcs | pa | pin_mw | 1 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | psupply_mw | 50.71 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | pdriver_mw | 5.261 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | loss_stage_mw | 19.74 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | psupply_mw | 48.33 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | pdriver_mw | 5.265 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | loss_stage_mw | 17.01 | none at this crossing | | recorded |
+| ff_hot_res_wcs | band | pout_dbm | 12.66 dBm | band_pout (project) | >= 9 | met |
+| ff_hot_res_wcs | band | h2_dbc | -34.17 dBc | band_h2 (project) | <= -30 | met |
+| ff_hot_res_wcs | band | h3_dbc | -41.99 dBc | band_h3 (project) | <= -30 | met |
+| ff_hot_res_wcs | band | pae_pct | 35.15 % | band_pae (project) | >= 25 | met |
+| ff_hot_res_wcs | band | vgs_lv_v | 1.38 V | band_vgs_lv (project) | <= 1.5 | met |
+| ff_hot_res_wcs | band | vgd_lv_v | 1.377 V | band_vgd_lv (project) | <= 1.5 | met |
+| ff_hot_res_wcs | band | vgs_hv_v | 1.822 V | band_vgs_hv (project) | <= 3.3 | met |
+| ff_hot_res_wcs | band | vgd_hv_v | 1.896 V | band_vgd_hv (project) | <= 3.3 | met |
+| ff_hot_res_wcs | band | vg_distance_mv | 1.981 mV | band_vg_settled (project) | <= 2 | met |
 | ss_hot_res_bcs | fbloop | pm_deg | 83.52 deg | selfbias_pm (specification) | >= 45 | met |
 | ss_hot_res_bcs | startup | settle_ns | 220.7 ns | selfbias_startup (specification) | <= 1000 | met |
-| ss_hot_res_bcs | bias | vg_off_v | 0.001203 V | vg_off (project) | <= 0.05 | met |
+| ss_hot_res_bcs | bias | vg_off_v | 0.001194 V | vg_off (project) | <= 0.05 | met |
 | ss_hot_res_bcs | bias | vg_settle_ns | 1025 ns | vg_settle (project) | <= 2000 | met |
 | ss_hot_res_bcs | bias | vg_v | 1.918 | none at this crossing | | recorded |
 | ss_hot_res_bcs | bias | vg_code8_v | 1.444 | none at this crossing | | recorded |
 | ss_hot_res_bcs | pa | gsw_idle_v | 5.349e-07 V | idle_gsw (project) | <= 0.1 | met |
 | ss_hot_res_bcs | pa | idle_vdd_ua | 0.2416 uA | idle_vdd (project) | <= 1000 | met |
-| ss_hot_res_bcs | pa | pout_dbm | 9.852 dBm | pout (specification) | >= 9 | met |
-| ss_hot_res_bcs | pa | h2_dbc | -36.26 dBc | h2 (specification) | <= -30 | met |
-| ss_hot_res_bcs | pa | h3_dbc | -36.91 dBc | h3 (specification) | <= -30 | met |
-| ss_hot_res_bcs | pa | pae_pct | 28.57 % | pae (specification) | >= 25 | met |
+| ss_hot_res_bcs | pa | pout_dbm | 10.02 dBm | pout (specification) | >= 9 | met |
+| ss_hot_res_bcs | pa | h2_dbc | -37.48 dBc | h2 (specification) | <= -30 | met |
+| ss_hot_res_bcs | pa | h3_dbc | -34.02 dBc | h3 (specification) | <= -30 | met |
+| ss_hot_res_bcs | pa | pae_pct | 31.26 % | pae (specification) | >= 25 | met |
 | ss_hot_res_bcs | pa | vgs_lv_v | 1.209 V | vgs_lv (specification) | <= 1.5 | met |
 | ss_hot_res_bcs | pa | vgd_lv_v | 1.209 V | vgd_lv (specification) | <= 1.5 | met |
 | ss_hot_res_bcs | pa | vgs_hv_v | 1.918 V | vgs_hv (specification) | <= 3.3 | met |
-| ss_hot_res_bcs | pa | vgd_hv_v | 2.157 V | vgd_hv (specification) | <= 3.3 | met |
+| ss_hot_res_bcs | pa | vgd_hv_v | 2.158 V | vgd_hv (specification) | <= 3.3 | met |
 | ss_hot_res_bcs | pa | vg_v | 1.918 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | mid_peak_v | 1.043 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | vdpeak_v | 2.103 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | vturnon_pct | 89.45 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | pin_mw | 0.9999 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | psupply_mw | 30.33 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | pdriver_mw | 2.474 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | loss_stage_mw | 14.27 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | mid_peak_v | 1.105 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | vdpeak_v | 2.162 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | vturnon_pct | 83.49 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | pin_mw | 1 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | psupply_mw | 28.95 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | pdriver_mw | 2.466 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | loss_stage_mw | 12.6 | none at this crossing | | recorded |
+| ss_hot_res_bcs | band | pout_dbm | 10.05 dBm | band_pout (project) | >= 9 | met |
+| ss_hot_res_bcs | band | h2_dbc | -38.45 dBc | band_h2 (project) | <= -30 | met |
+| ss_hot_res_bcs | band | h3_dbc | -35.63 dBc | band_h3 (project) | <= -30 | met |
+| ss_hot_res_bcs | band | pae_pct | 30.24 % | band_pae (project) | >= 25 | met |
+| ss_hot_res_bcs | band | vgs_lv_v | 1.13 V | band_vgs_lv (project) | <= 1.5 | met |
+| ss_hot_res_bcs | band | vgd_lv_v | 1.143 V | band_vgd_lv (project) | <= 1.5 | met |
+| ss_hot_res_bcs | band | vgs_hv_v | 1.84 V | band_vgs_hv (project) | <= 3.3 | met |
+| ss_hot_res_bcs | band | vgd_hv_v | 1.794 V | band_vgd_hv (project) | <= 3.3 | met |
+| ss_hot_res_bcs | band | vg_distance_mv | 0.7627 mV | band_vg_settled (project) | <= 2 | met |
 
-The stress peaks of each pa run were set by these devices and modes:
+The stress peaks of each pa and band run were set by these devices and modes:
 
-- ff_hot_low: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6234 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6255 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 0.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3603 ns
-- overdrive ff_cold: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6159 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6180 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3180 ns
-- overdrive ss_cold: vgs_lv_v peak from xdut.xdrv.x5 in stress_full.raw at 70.6731 ns; vgd_lv_v peak from xdut.xdrv.x5 in stress_en_fall.raw at 11.9278 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_full.raw at 70.4898 ns
-- ff_hot_res_wcs: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3325 ns
-- ss_hot_res_bcs: vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6338 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6359 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.8361 ns
+- ff_hot_low (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6234 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6255 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 0.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3600 ns
+- ff_hot_low (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 1.0090 ns; vgd_lv_v peak from xdut.xdrv.x20 in stress_start.raw at 0.4066 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.7816 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 1.2584 ns
+- overdrive ff_cold (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6159 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6180 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3165 ns
+- overdrive ss_cold (pa): vgs_lv_v peak from xdut.xdrv.x5 in stress_full.raw at 70.6731 ns; vgd_lv_v peak from xdut.xdrv.x5 in stress_en_fall.raw at 11.9282 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_full.raw at 70.4835 ns
+- overdrive ff_cold (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 0.9470 ns; vgd_lv_v peak from xdut.xdrv.x4 in stress_start.raw at 0.9490 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.3207 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_start.raw at 0.7809 ns
+- overdrive ss_cold (band): vgs_lv_v peak from xdut.xdrv.x5 in stress_start.raw at 0.6542 ns; vgd_lv_v peak from xdut.xdrv.x5 in stress_start.raw at 0.4623 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.4376 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 1.6872 ns
+- ff_hot_res_wcs (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3326 ns
+- ff_hot_res_wcs (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 0.9678 ns; vgd_lv_v peak from xdut.xdrv.x4 in stress_start.raw at 0.9699 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.7420 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 0.8129 ns
+- ss_hot_res_bcs (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6338 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6359 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.8333 ns
+- ss_hot_res_bcs (band): vgs_lv_v peak from xdut.xdrv.x20 in stress_start.raw at 3.9096 ns; vgd_lv_v peak from xdut.xcas.x1 in stress_full.raw at 0.4054 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.0550 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 2.9803 ns
 
-The runs took 849 s with 2 ngspice processes at a time. 0 figures or runs failed.
+The runs took 1220 s with 2 ngspice processes at a time. 0 figures or runs failed.
