@@ -269,8 +269,12 @@ under the transistors', and M2's fitted on-resistance was 3.33 ohm at VG 1.809 V
 
 The records too long for CI run outside it, through `records/hinge_e_records.toml` and the
 deck `benches/pa_record.sp`, and through `records/hinge_e_transitions.toml` and
-`benches/pa_transitions.sp`. Every record and the crossings were run on 2026-12-24 on the final
-stage, with pa_driver, pa_cascode and pa_bias extracted. In the deck
+`benches/pa_transitions.sp`. After the band retune (no capacitor at `mid`, the load's tanks
+moved) the crossings, the band record, the code, supply and VSWR records of the transistors,
+the model records and the transitions record were rerun on 2026-12-24 on the retuned stage,
+with pa_driver, pa_cascode and pa_bias extracted. The d_cosim record was not rerun. It is of the
+stage before, on the model, and shows the sequence of pa_ctrl, which the retune does not
+change. In the deck
 `pa_record.sp` the 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
 scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
@@ -287,8 +291,9 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make band-record` | transistors (extracted core) with the `band` bench at every corner at 2.400, 2.42, 2.44, 2.46 and 2.4835 GHz, into `doc/records/band.csv`, `doc/records/band.md` and `doc/plots/band.png` (`records/band_record.tcl`) |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's
-gate-to-drain voltage, 2.58 V against 3.3 V, at ff_cold with the reflection at -270 degrees
-(`make vswr-stress` of 2026-12-24, extracted core, note on VSWR stress). The d_cosim record
+gate-to-drain voltage, 2.76 V against 3.3 V, at ff_cold with the reflection at -270 degrees
+(`make vswr-stress` of 2026-12-24 at commit 6623f9b, extracted core with no capacitor at `mid`,
+note on VSWR stress). It was 2.58 V with the capacitor, so the band retune adds 0.18 V there. The d_cosim record
 (`doc/records/cosim.md`, 2026-12-24) shows pa_ctrl stepping PC once a tick to code 2 and back,
 with EN falling one tick after code 0, and VG settling at code 2 within 1.5 us.
 

@@ -228,9 +228,10 @@ extracted core, every corner). They keep every rating, with the sg13_lv devices 
 `mid` at 1.27 V at most.
 
 Into a 2:1 VSWR at any phase, on the extracted core at tt and ff_cold at full power, no rating
-is exceeded (`make vswr-stress` of 2026-12-24). The highest figure is M2's gate-to-drain
-voltage, 2.58 V against 3.3 V at ff_cold with the reflection at -270 degrees (40 + j30 ohm),
-no more than its figure into 50 ohm (2.59 V). The sg13_lv devices reach 1.40 V. Only the
+is exceeded (`make vswr-stress` of 2026-12-24 at commit 6623f9b, the stage without a capacitor
+at `mid`). The highest figure is M2's gate-to-drain voltage, 2.76 V against 3.3 V at ff_cold
+with the reflection at -270 degrees (40 + j30 ohm), 0.17 V above its figure into 50 ohm
+(2.59 V) and inside the 3.1 V budget. The sg13_lv devices reach 1.40 V. Only the
 full-power run was scanned into the mismatch, not standby, the lower codes or missing supplies,
 and ss_hot, ss_cold and overdrive were not run into it.
 
@@ -242,26 +243,26 @@ were only shown inside the operating conditions.
 You set the output power with the code PC[3:0]. Each code switches binary-weighted mirror legs
 of pa_bias, so VG, and with it M2's on-resistance and saturation current, rises with the code.
 Code 0, or EN low, pulls VG to 0 V. The figures below are from the code record at tt on the
-extracted core (`make transistor-records` of 2026-12-24, 0 dBm drive, 50 ohm), and the full
-table is in `doc/records.md`. PAE is left out where it is negative.
+extracted core (`make transistor-records` of 2026-12-24 at commit db46e8a, 0 dBm drive,
+50 ohm), and the full table is in `doc/records.md`. PAE is left out where it is negative.
 
 | code | VG (V) | output power (dBm) | PAE (%) |
 |---|---|---|---|
-| 0 | 0.00 | -41.5 | |
-| 2 | 0.87 | -6.4 | |
-| 4 | 1.05 | 2.1 | 3.8 |
-| 8 | 1.34 | 9.3 | 24.9 |
-| 12 | 1.60 | 11.4 | 33.5 |
-| 15 | 1.79 | 12.0 | 35.3 |
+| 0 | 0.00 | -38.4 | |
+| 2 | 0.87 | -5.7 | |
+| 4 | 1.05 | 2.5 | 4.9 |
+| 8 | 1.34 | 9.5 | 26.9 |
+| 12 | 1.60 | 11.5 | 35.7 |
+| 15 | 1.79 | 12.0 | 37.8 |
 
 From code 8 up, the output stays within 3 dB of full power. Below code 8 each step down
-costs more, from 1.1 dB (code 8 to 7) to 7.9 dB (code 2 to 1).
+costs more, from 1.1 dB (code 8 to 7) to 7.5 dB (code 2 to 1).
 
 ![output power and PAE against code](plots/records_code.png)
 
-Against the supply at code 15 (tt, extracted core, `make transistor-records` of 2026-12-24),
-the output rises from 10.97 dBm at 1.1 V to 12.79 dBm at 1.3 V, and PAE from 33.6 % to 36.5 %.
-The model (`make records` of the same day) follows within 0.09 dB, with PAE 3.0 to 3.5 points
+Against the supply at code 15 (tt, extracted core, the same run), the output rises from
+11.07 dBm at 1.1 V to 12.87 dBm at 1.3 V, and PAE from 36.1 % to 38.9 %.
+The model (`make records` of the same day) follows within 0.15 dB, with PAE 3.2 to 3.9 points
 low.
 
 ![output power and PAE against VDD](plots/records_vdd.png)
@@ -350,17 +351,19 @@ The `model_pout` row holds the error at code 15 within 0.5 dB at tt. The project
 and the planted fault that draws M2 with half its fingers must fail it.
 
 In the code record (`doc/records.md`, `make records` and `make transistor-records` of
-2026-12-24) the model reads within 0.5 dB of the transistors from code 8 up and within 0.9 dB
+2026-12-24) the model reads within 0.34 dB of the transistors from code 8 up and within 0.76 dB
 from code 2 up. It has no gate-to-drain coupling, so it reads far too low at codes 0 and 1.
-Its PAE at code 15 is 3.4 points under the transistors', because it draws more supply
+Its PAE at code 15 is 3.7 points under the transistors', because it draws more supply
 current. Use it for output power, not for efficiency or stress, because it has no oxide and
 prints no stress figures.
 
 ## Records
 
 The records run outside CI (`doc/records.md` has every table, with failures). Every record
-below is of the final stage, with pa_driver, pa_cascode and pa_bias extracted and the load,
-the gate resonator and the coils as schematics. The 2:1 VSWR is a 100 ohm load behind a
+below but the d_cosim record is of the retuned stage (no capacitor at `mid`, the load's tanks
+moved for the band), rerun on 2026-12-24 with pa_driver, pa_cascode and pa_bias extracted and
+the load, the gate resonator and the coils as schematics. The d_cosim record is of the stage
+before, on the model, and shows pa_ctrl's sequence, which the retune does not change. The 2:1 VSWR is a 100 ohm load behind a
 lossless 50 ohm line of (8 + phase_step)/16 of a wavelength, so the reflection at RFOUT is 1/3
 at -45 degrees times phase_step (0 degrees is 100 ohm, -180 degrees is 25 ohm).
 
@@ -370,14 +373,15 @@ at -45 degrees times phase_step (0 degrees is 100 ohm, -180 degrees is 25 ohm).
 | output power and PAE against VDD, 1.1 to 1.3 V | model and extracted core | the same |
 | output power, PAE and drain peak minus VG into the 2:1 VSWR at eight phases | model at tt, extracted core at tt and ff_cold with the stress scan | `make records`, `make vswr-stress`, 2026-12-24 |
 | EN rising and code steps with the drive on, every corner | extracted core with the stress scan | `make transitions-record`, 2026-12-24 (`doc/records/transitions.md`) |
-| pa_ctrl ramping the amplifier to code 2 and back through `d_cosim` | model | `make cosim-record`, tt, 2026-12-24 (`doc/records/cosim.md`) |
+| pa_ctrl ramping the amplifier to code 2 and back through `d_cosim` | model, stage before the band retune | `make cosim-record`, tt, 2026-12-24 (`doc/records/cosim.md`) |
+| output power, PAE, harmonics and stress at 2.400 to 2.4835 GHz, every corner | extracted core | `make band-record`, 2026-12-24 (`doc/records/band.md`) |
 | the crossings of the specification's ranges that the corners leave out | extracted core | `make crossings`, 2026-12-24 (`doc/crossings.md`), every row met |
 
-Into the 2:1 VSWR at tt on the extracted core, the output stays between 10.96 dBm (0 degrees)
-and 11.75 dBm (-180 degrees), and PAE between 27.7 and 34.7 %. At ff_cold the output is 12.11
-to 13.15 dBm, and the drain peak minus VG reaches 2.57 V at -270 degrees. The model follows the
-transistors' output within 0.42 dB at every phase at tt, and their drain peak minus VG within
-0.18 V.
+Into the 2:1 VSWR at tt on the extracted core, the output stays between 11.07 dBm (0 degrees)
+and 11.85 dBm (-180 degrees), and PAE between 29.2 and 37.8 %. At ff_cold the output is 12.13
+to 13.14 dBm, and the drain peak minus VG reaches 2.76 V at -270 degrees. The model follows the
+transistors' output within 0.53 dB at every phase at tt, and their drain peak minus VG within
+0.31 V.
 
 ![output power, PAE and drain peak minus VG into a 2:1 VSWR](plots/records_vswr.png)
 

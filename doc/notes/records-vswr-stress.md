@@ -52,3 +52,11 @@ Only the full-power transient of the record deck was scanned, from t = 0 to 100 
 0 dBm of drive and no mismatch. The other modes of the `pa` bench (EN steps, standby, the
 lower codes, IREF or VDDIO absent), ss_hot, ss_cold and overdrive were not run into the
 mismatched load.
+
+## After the band retune
+
+With the capacitor at `mid` removed and the load's tanks moved for the band, `make
+vswr-stress` of 2026-12-24 at commit 6623f9b (driver, cascode and bias extracted) gave M2's
+gate-to-drain voltage 2.756 V at ff_cold and phase_step 6 (-270 degrees), and the drain peak
+minus VG 2.76 V in the last window, against 2.58 V before. The sg13_lv devices reach 1.398 V.
+Every rating still holds at every phase, and M2 stays inside its 3.1 V budget.
