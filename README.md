@@ -271,10 +271,9 @@ The records too long for CI run outside it, through `records/hinge_e_records.tom
 deck `benches/pa_record.sp`, and through `records/hinge_e_transitions.toml` and
 `benches/pa_transitions.sp`. After the band retune (no capacitor at `mid`, the load's tanks
 moved) the crossings, the band record, the code, supply and VSWR records of the transistors,
-the model records and the transitions record were rerun on 2026-12-24 on the retuned stage,
-with pa_driver, pa_cascode and pa_bias extracted. The d_cosim record was not rerun. It is of the
-stage before, on the model, and shows the sequence of pa_ctrl, which the retune does not
-change. In the deck
+the model records, the transitions record and the d_cosim record were rerun on 2026-12-24 on
+the retuned stage, with pa_driver, pa_cascode and pa_bias extracted (the model records and the
+d_cosim record on the model, with the driver and bias extracted). In the deck
 `pa_record.sp` the 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
 scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
@@ -287,7 +286,7 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
 | `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
-| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24 at commit e71d3d3, with the drawn driver extracted, 83 minutes on 4 cores beside the other records); every rating met at every corner, sg13_lv at 1.41 V at most |
+| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24 at commit 6623f9b, the retuned stage with the drawn driver extracted, 86 minutes on 4 cores beside the d_cosim record); every rating met at every corner, sg13_lv at 1.41 V at most, `mid` at 1.33 V at most |
 | `make band-record` | transistors (extracted core) with the `band` bench at every corner at 2.400, 2.42, 2.44, 2.46 and 2.4835 GHz, into `doc/records/band.csv`, `doc/records/band.md` and `doc/plots/band.png` (`records/band_record.tcl`) |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's

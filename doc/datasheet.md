@@ -15,8 +15,7 @@ markers come from the sign-off run of 2026-12-24 at commit db46e8a (`signoff run
 signoff/hinge_e.toml --release`, 24 min on 5 cores beside a review's scratch runs, SIGNOFF OPEN
 with only the turn-on row open), written into this page by `tclsh doc/datasheet.tcl RUN/spec
 signoff/hinge_e.limits.toml doc/datasheet.md`. That design has no capacitor at `mid` and the
-load's tanks moved for the band. The Records section says which records were rerun on it and
-which are of the stage before.
+load's tanks moved for the band. Every record in the Records section was rerun on it.
 
 | view | meaning |
 |---|---|
@@ -224,8 +223,9 @@ The `standby` bench adds the supply ramp with EN low and the drive on, EN rising
 EN dropped for 10 ns from full drive, with the peaks in the characteristics above (1.41 V at
 most on sg13_lv devices). EN rising and code steps with the drive on take over a microsecond
 each and run outside CI (`make transitions-record` of 2026-12-24, `doc/records/transitions.md`,
-extracted core, every corner). They keep every rating, with the sg13_lv devices at 1.41 V and
-`mid` at 1.27 V at most.
+extracted core of the retuned stage, every corner, 86 minutes on 4 cores). They keep every
+rating, with the sg13_lv devices at 1.41 V and `mid` at 1.33 V at most (tt, code 15 to 8), up
+from 1.27 V with the capacitor at `mid`.
 
 Into a 2:1 VSWR at any phase, on the extracted core at tt and ff_cold at full power, no rating
 is exceeded (`make vswr-stress` of 2026-12-24 at commit 6623f9b, the stage without a capacitor
@@ -304,7 +304,7 @@ characteristics). The flow's `make lvs` fails as installed, so pa_ctrl has no LV
 `make cosim-record` runs the amplifier on the model with pa_ctrl inside ngspice through
 `d_cosim` (Icarus), with the drive on, PC_SET at 2 and EN_REQ high from 0.28 to 4.78 us, and
 writes the sequence of EN, PC, VG and output power to `doc/records/cosim.md` (run of
-2026-12-24, model view with the extracted driver and bias). The ramp below is taken from that
+2026-12-24, model view of the retuned stage with the extracted driver and bias). The ramp below is taken from that
 page.
 
 | event | time (us) | VG before the next event | output power before the next event |
@@ -312,9 +312,9 @@ page.
 | EN_REQ rises | 0.281 | | |
 | EN rises | 0.315 | 0 V | below -180 dBm |
 | code 1 | 2.315 | 0.33 V, still rising | below -180 dBm |
-| code 2 | 4.315 | 0.87 V | -7.4 dBm |
+| code 2 | 4.315 | 0.87 V | -6.9 dBm |
 | EN_REQ falls | 4.781 | | |
-| code 1, ramping down | 6.315 | 0.77 V | -20.5 dBm |
+| code 1, ramping down | 6.315 | 0.77 V | -19.6 dBm |
 | code 0 | 8.315 | 0 V within 0.2 us | below -180 dBm |
 | EN falls | 10.315 | | |
 
@@ -322,7 +322,7 @@ PC steps once a tick up to 2 and back, and EN falls one tick after code 0, as th
 expects. At code 1, VG rises at about 0.27 V/us from 0 V and reaches only 0.33 V of its settled
 0.77 V before the next tick, so at the lowest codes VG does not settle within one tick. It then
 lags the steps and never overshoots them, and it settles at code 2 within 1.5 us. The model
-reads low at code 1 (-20.5 dBm against -14.3 dBm on transistors in the code record), so its
+reads low at code 1 (-19.6 dBm against -13.2 dBm on transistors in the code record), so its
 output power there is a guide only.
 
 ## Verilog-A model
@@ -360,10 +360,10 @@ prints no stress figures.
 ## Records
 
 The records run outside CI (`doc/records.md` has every table, with failures). Every record
-below but the d_cosim record is of the retuned stage (no capacitor at `mid`, the load's tanks
+below is of the retuned stage (no capacitor at `mid`, the load's tanks
 moved for the band), rerun on 2026-12-24 with pa_driver, pa_cascode and pa_bias extracted and
-the load, the gate resonator and the coils as schematics. The d_cosim record is of the stage
-before, on the model, and shows pa_ctrl's sequence, which the retune does not change. The 2:1 VSWR is a 100 ohm load behind a
+the load, the gate resonator and the coils as schematics (the d_cosim record on the model, with
+the driver and bias extracted). The 2:1 VSWR is a 100 ohm load behind a
 lossless 50 ohm line of (8 + phase_step)/16 of a wavelength, so the reflection at RFOUT is 1/3
 at -45 degrees times phase_step (0 degrees is 100 ohm, -180 degrees is 25 ohm).
 
@@ -373,7 +373,7 @@ at -45 degrees times phase_step (0 degrees is 100 ohm, -180 degrees is 25 ohm).
 | output power and PAE against VDD, 1.1 to 1.3 V | model and extracted core | the same |
 | output power, PAE and drain peak minus VG into the 2:1 VSWR at eight phases | model at tt, extracted core at tt and ff_cold with the stress scan | `make records`, `make vswr-stress`, 2026-12-24 |
 | EN rising and code steps with the drive on, every corner | extracted core with the stress scan | `make transitions-record`, 2026-12-24 (`doc/records/transitions.md`) |
-| pa_ctrl ramping the amplifier to code 2 and back through `d_cosim` | model, stage before the band retune | `make cosim-record`, tt, 2026-12-24 (`doc/records/cosim.md`) |
+| pa_ctrl ramping the amplifier to code 2 and back through `d_cosim` | model | `make cosim-record`, tt, 2026-12-24 (`doc/records/cosim.md`) |
 | output power, PAE, harmonics and stress at 2.400 to 2.4835 GHz, every corner | extracted core | `make band-record`, 2026-12-24 (`doc/records/band.md`) |
 | the crossings of the specification's ranges that the corners leave out | extracted core | `make crossings`, 2026-12-24 (`doc/crossings.md`), every row met |
 

@@ -74,3 +74,9 @@ within one tick; the `vg_settle` row (2 us at most) is taken at EN rising at cod
 rises more slowly than the tick, never faster, so the drain swing only grows more gently, and
 code 2 gave -7.7 dBm against -7.3 dBm on transistors (code record, extracted core). Code 0
 pulls VG to ground within one sample.
+
+## Later runs
+The record was written by its generator on 2026-12-24 (`doc/records/cosim.md`), and rerun on
+the same day on the band's retuned stage (no capacitor at `mid`), at commit 6623f9b: 83 minutes
+on one core beside the transitions record, the same sequence of events, and code 2 at -6.9 dBm
+against -7.4 dBm before the retune (model view at tt).

@@ -11,9 +11,9 @@ three, over every device of the netlist, against the oxide ratings.
 |---|---|---|---|---|---|---|
 | peak gate-source, sg13_lv | V | 1.319 | 1.232 | 1.211 | 1.406 | 1.5 |
 | peak gate-drain, sg13_lv | V | 1.319 | 1.231 | 1.211 | 1.406 | 1.5 |
-| peak gate-source, sg13_hv | V | 1.743 | 1.967 | 1.799 | 1.537 | 3.3 |
+| peak gate-source, sg13_hv | V | 1.743 | 1.967 | 1.8 | 1.536 | 3.3 |
 | peak gate-drain, sg13_hv | V | 2.373 | 2.157 | 2.157 | 2.588 | 3.3 |
-| peak of mid, EN rising | V | 1.022 | 1.113 | 0.9904 | 0.9224 |  |
-| peak of mid, code 15 to 8 | V | 1.271 | 1.148 | 1.187 | 1.175 |  |
-| peak of mid, code 8 to 15 | V | 1.025 | 1.129 | 1.005 | 0.923 |  |
-| output power 1.6 us after EN rose | dBm | 11.99 | 9.975 | 10.92 | 13.3 |  |
+| peak of mid, EN rising | V | 1.091 | 1.189 | 1.073 | 0.9878 |  |
+| peak of mid, code 15 to 8 | V | 1.329 | 1.223 | 1.259 | 1.235 |  |
+| peak of mid, code 8 to 15 | V | 1.095 | 1.205 | 1.081 | 0.9884 |  |
+| output power 1.6 us after EN rose | dBm | 12.07 | 10.2 | 10.97 | 13.3 |  |
