@@ -286,7 +286,7 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
 | `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
-| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24 at commit 6623f9b, the retuned stage with the drawn driver extracted, 86 minutes on 4 cores beside the d_cosim record); every rating met at every corner, sg13_lv at 1.41 V at most, `mid` at 1.33 V at most |
+| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-24 at commit f0118b2, the retuned stage with the drawn driver extracted, 86 minutes on 4 cores beside the d_cosim record); every rating met at every corner, sg13_lv at 1.41 V at most, `mid` at 1.33 V at most |
 | `make band-record` | transistors (extracted core) with the `band` bench at every corner at 2.400, 2.42, 2.44, 2.46 and 2.4835 GHz, into `doc/records/band.csv`, `doc/records/band.md` and `doc/plots/band.png` (`records/band_record.tcl`) |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's

@@ -77,6 +77,6 @@ pulls VG to ground within one sample.
 
 ## Later runs
 The record was written by its generator on 2026-12-24 (`doc/records/cosim.md`), and rerun on
-the same day on the band's retuned stage (no capacitor at `mid`), at commit 6623f9b: 83 minutes
+the same day on the band's retuned stage (no capacitor at `mid`), at commit f0118b2: 83 minutes
 on one core beside the transitions record, the same sequence of events, and code 2 at -6.9 dBm
 against -7.4 dBm before the retune (model view at tt).
