@@ -24,6 +24,10 @@ set direct {
         about "ff, 125 C, VDD 1.1 V, VDDIO 3.0 V, res, cap and hbt bcs"}
     overdrive {crossing overdrive corner ff_cold,ss_cold at {pin_dbm=3} benches {pa band}
         about "ff_cold and ss_cold with 3 dBm available (3 dB of overdrive)"}
+    ss_cold_high_driver {crossing ss_cold_high corner ss_cold_bcs at {vdd=1.3} benches {fbloop startup}
+        about "ss, -40 C, VDD 1.3 V, res, cap and hbt bcs"}
+    ss_cold_high {crossing ss_cold_high corner ss_cold_bcs at {vdd=1.3 vddio=3.6} benches {bias pa band}
+        about "ss, -40 C, VDD 1.3 V, VDDIO 3.6 V, res, cap and hbt bcs (slow devices against the 3f0 tank at its highest)"}
 }
 
 # Crossings rewritten from the template's run.sp

@@ -419,8 +419,11 @@ writes `doc/crossings.md`.
 zero-voltage switching at tt (73.4 % of the drain peak at turn-on), with its best figure. The
 locked limits mark it out of reach with its three records (the searches with an ideal gate
 pulse, the design from the finite-feed equations, and the feed and load of the adopted design),
-and the note on zero-voltage switching gives the analysis. Every band row is met at every
-corner. `signoff run signoff/hinge_e.toml --release` (run of 2026-12-24 at commit db46e8a) ends
+and the note on zero-voltage switching gives the analysis. H3 at the load also fails at the
+locked corner ss_cold_bcs (slow devices at -40 C against best-case passives), -28.0 dBc against
+-30 dBc in `signoff sim signoff/hinge_e.toml pa --corner ss_cold_bcs` (2026-12-25, extracted
+driver, cascode and bias), and `signoff/pending` lists it. The crossings below did not run slow
+devices cold against best-case passives. `signoff run signoff/hinge_e.toml --release` (run of 2026-12-24 at commit db46e8a) ends
 with these lines, with nothing failed:
 
 ```
