@@ -6,8 +6,8 @@ S {}
 E {}
 T {feed: 4.72 nH, DC drop about 75 mV at tt} 40 -280 0 0 0.2 0.2 {}
 T {supply end of the choke: 20 pF} 240 -280 0 0 0.2 0.2 {}
-T {series Cs: 3.42 pF sets the excess reactance with Lx and Lm} 40 -60 0 0 0.2 0.2 {}
-T {Lm: 1.33 nH, with C3 a tank at 7.57 GHz that blocks H3; 7.2 GHz at cap wcs, where H3 is highest at the band top} 240 -60 0 0 0.2 0.2 {}
+T {series Cs: 1.97 pF sets the excess reactance with Lx and Lm} 40 -60 0 0 0.2 0.2 {}
+T {Lm: 2.0 nH, with C3 a tank at 7.35 GHz that blocks H3 (7.0 to 7.75 GHz over the MIM spread); its peak impedance scales with Lm, since the coil's Q is fixed} 240 -60 0 0 0.2 0.2 {}
 T {trap: Lt and Ct series-resonant at 4.73 GHz, capacitive at 2.4 GHz; below the tank, for H2 at cap bcs} 440 -60 0 0 0.2 0.2 {}
 C {coil.sym} 0 -200 0 0 {name=Lch l=4.72n spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=VDD}
@@ -15,13 +15,13 @@ C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=D}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=Cdec model=cap_cmim w=115.4e-6 l=115.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cs model=cap_cmim w=47.75e-6 l=47.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cs model=cap_cmim w=36.15e-6 l=36.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=D}
 C {lab_pin.sym} 0 30 0 0 {name=l6 lab=series}
-C {coil.sym} 200 0 0 0 {name=Lm l=1.33n spiceprefix=X}
+C {coil.sym} 200 0 0 0 {name=Lm l=2.0n spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l7 lab=series2}
 C {lab_pin.sym} 200 30 0 0 {name=l8 lab=RFOUT}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C3 model=cap_cmim w=14.9e-6 l=14.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C3 model=cap_cmim w=12.45e-6 l=12.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=series2}
 C {lab_pin.sym} 300 30 0 0 {name=l10 lab=RFOUT}
 C {coil.sym} 400 0 0 0 {name=Lt l=1.76n spiceprefix=X}
