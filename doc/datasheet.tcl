@@ -1,6 +1,6 @@
 # Datasheet tables from a sign-off run
 
-set corners {tt ss_hot ss_cold ff_cold}
+set corners {tt ss_hot ss_cold ss_cold_bcs ff_cold}
 
 # Characteristics: bench, figure, parameter, unit, view
 set characteristics {
