@@ -389,6 +389,12 @@ Faults found in simulation
      - Not adopted. The skewed stage keeps MN2 at 12 um, and the on-time is set at the
        predriver, which has no part in the idle park.
      - ``idle_gsw``, ``idle_vdd``, ``idle_gsw_mismatch``
+   * - S12
+     - H3 -28.0 dBc at ss_cold_bcs: the cold slow switch leaves most H3 at the drain, the 3f0
+       tank sits at 7.94 GHz.
+     - row 5
+     - Lm 2.0 nH, tank at 7.35 GHz (note on H3 with best-case passives).
+     - ``h3`` at ss_cold_bcs
 
 Review of the band
 ------------------
@@ -425,9 +431,8 @@ runs.
        settled value.
      - H3 budget; row 5 holds by 1 dB
      - The band bench presets VG as the ``pa`` deck does, and its ``band_vg_settled`` row holds
-       it at every corner. The 3f0 tank now sits at 7.57 GHz (7.2 GHz at cap wcs). H3 still
-       misses the budget at ss_cold and at ff_cold and 2.4 GHz by 0.2 to 0.6 dB, because the MIM
-       spread moves the tank by about 10 %. The limit holds.
+       it at every corner. The 3f0 tank now has a 2.0 nH coil (row S12), and H3 meets the budget at
+       every corner.
      - ``band_h3`` and ``h3`` at every corner; ``band_vg_settled``; the band record
    * - 41
      - The three ss_hot points lie on a line, so the optimum is not shown to sit below the band,
@@ -466,18 +471,16 @@ runs.
        at 2.4835 GHz against the -32 dBc budget. Putting the 0.75 pF back gives -32.65 dBc at
        2.400 GHz but takes PAE at ss_cold from 36.3 to 34.2 %, and C3 alone does not recover it.
      - H3 budget; row 5 holds by 1.4 dB
-     - Not fixed. A capacitor at ``mid`` costs about 1.2 points of PAE at ss_hot at the band top
-       for each 0.3 pF, which the PAE budget there cannot spare, so the H3 budget is missed by
-       0.4 to 0.6 dB at ss_cold and stated in the datasheet.
+     - The capacitor stays out, because it costs about 1.2 points of PAE at ss_hot at the band
+       top for each 0.3 pF. The 2.0 nH match coil of row S12 meets the budget at ss_cold.
      - ``h3`` and ``band_h3`` at every corner; the band record
    * - B2
      - H3 at ff_cold and 2.400 GHz is -31.78 dBc (-32.00 dBc with 3 dB of overdrive), against
        -35.9 dBc before, because the smaller C3 puts the 3f0 tank well above 7.2 GHz at cap
        bcs. C3 of 15.59 um gives -33.74 dBc there.
      - H3 budget
-     - Not fixed. C3 of 14.9 um is the value that holds H3 at ss_cold at the band top (-31.4
-       against -30.1 dBc with 15.59 um, note on PAE over the band), and the MIM spread leaves no
-       value that meets -32 dBc at both. Stated with B1.
+     - No place of the tank with a 1.33 nH coil meets -32 dBc at both ends of the MIM spread.
+       The 2.0 nH coil of row S12 does.
      - ``h3`` at ff_cold; ``make crossings`` (overdrive)
    * - B3
      - At the ff_hot_res_wcs crossing ``mid`` reaches 1.385 V at the drive start and at a

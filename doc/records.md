@@ -16,114 +16,114 @@ the script paths of that run.
 
 ## Power-control code, model
 
-Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at load_ohm=50, run of 2026-12-24, model view (pa_switch fitted at tt in each run).
+Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at load_ohm=50, run of 2026-12-25, model view (pa_switch fitted at tt in each run).
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.2 | 50 | 0 | 3.339e-09 | -290.7 | -29.97 | 3.336 | 1.2 | ok |
-| tt | 1 | 1.2 | 50 | 0 | 0.7725 | -20.02 | -18.55 | 5.338 | 0.4709 | ok |
-| tt | 2 | 1.2 | 50 | 0 | 0.8801 | -6.446 | -8.137 | 9.504 | 0.5638 | ok |
-| tt | 3 | 1.2 | 50 | 0 | 0.9714 | -0.3631 | -0.5651 | 14.19 | 0.7444 | ok |
-| tt | 4 | 1.2 | 50 | 0 | 1.054 | 3.239 | 5.924 | 18.71 | 0.9175 | ok |
-| tt | 5 | 1.2 | 50 | 0 | 1.133 | 5.685 | 11.86 | 22.78 | 1.014 | ok |
-| tt | 6 | 1.2 | 50 | 0 | 1.207 | 7.515 | 17.51 | 26.52 | 1.069 | ok |
-| tt | 7 | 1.2 | 50 | 0 | 1.28 | 8.889 | 22.58 | 29.87 | 1.108 | ok |
-| tt | 8 | 1.2 | 50 | 0 | 1.35 | 9.811 | 26.32 | 32.57 | 1.138 | ok |
-| tt | 9 | 1.2 | 50 | 0 | 1.419 | 10.41 | 28.78 | 34.7 | 1.148 | ok |
-| tt | 10 | 1.2 | 50 | 0 | 1.486 | 10.82 | 30.43 | 36.45 | 1.136 | ok |
-| tt | 11 | 1.2 | 50 | 0 | 1.552 | 11.14 | 31.62 | 37.97 | 1.107 | ok |
-| tt | 12 | 1.2 | 50 | 0 | 1.617 | 11.39 | 32.51 | 39.33 | 1.07 | ok |
-| tt | 13 | 1.2 | 50 | 0 | 1.682 | 11.6 | 33.19 | 40.58 | 1.024 | ok |
-| tt | 14 | 1.2 | 50 | 0 | 1.746 | 11.78 | 33.71 | 41.74 | 0.9738 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.809 | 11.93 | 34.1 | 42.83 | 0.9193 | ok |
+| tt | 0 | 1.2 | 50 | 0 | 3.339e-09 | -298.5 | -29.97 | 3.336 | 1.2 | ok |
+| tt | 1 | 1.2 | 50 | 0 | 0.7725 | -19.84 | -18.54 | 5.338 | 0.4849 | ok |
+| tt | 2 | 1.2 | 50 | 0 | 0.8801 | -6.272 | -8.039 | 9.505 | 0.6203 | ok |
+| tt | 3 | 1.2 | 50 | 0 | 0.9714 | -0.1886 | -0.2995 | 14.19 | 0.8471 | ok |
+| tt | 4 | 1.2 | 50 | 0 | 1.054 | 3.405 | 6.363 | 18.71 | 1.051 | ok |
+| tt | 5 | 1.2 | 50 | 0 | 1.133 | 5.822 | 12.4 | 22.75 | 1.139 | ok |
+| tt | 6 | 1.2 | 50 | 0 | 1.207 | 7.627 | 18.11 | 26.45 | 1.181 | ok |
+| tt | 7 | 1.2 | 50 | 0 | 1.28 | 8.943 | 23.05 | 29.68 | 1.213 | ok |
+| tt | 8 | 1.2 | 50 | 0 | 1.35 | 9.78 | 26.41 | 32.21 | 1.237 | ok |
+| tt | 9 | 1.2 | 50 | 0 | 1.419 | 10.33 | 28.58 | 34.21 | 1.24 | ok |
+| tt | 10 | 1.2 | 50 | 0 | 1.486 | 10.72 | 30.06 | 35.9 | 1.224 | ok |
+| tt | 11 | 1.2 | 50 | 0 | 1.552 | 11.02 | 31.16 | 37.39 | 1.194 | ok |
+| tt | 12 | 1.2 | 50 | 0 | 1.617 | 11.27 | 31.98 | 38.72 | 1.156 | ok |
+| tt | 13 | 1.2 | 50 | 0 | 1.682 | 11.47 | 32.61 | 39.94 | 1.112 | ok |
+| tt | 14 | 1.2 | 50 | 0 | 1.746 | 11.64 | 33.09 | 41.07 | 1.064 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.809 | 11.78 | 33.43 | 42.12 | 1.011 | ok |
 
 ## Power-control code, transistors (extracted)
 
-Written by `make transistor-records (tclsh records/transistor_records.tcl run code)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
+Written by `make transistor-records (tclsh records/transistor_records.tcl run code)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/records/code on 2026-12-25, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.2 | 50 | 0 | 4.649e-07 | -38.42 | -32.45 | 3.081 | 1.211 | 1.303 | 1.303 | 1.239 | 2.374 | ok |
-| tt | 1 | 1.2 | 50 | 0 | 0.7676 | -13.19 | -15.21 | 6.258 | 0.6134 | 1.293 | 1.291 | 1.173 | 1.154 | ok |
-| tt | 2 | 1.2 | 50 | 0 | 0.8742 | -5.689 | -7.905 | 9.237 | 0.5908 | 1.29 | 1.288 | 1.173 | 1.154 | ok |
-| tt | 3 | 1.2 | 50 | 0 | 0.9645 | -0.862 | -1.431 | 12.58 | 0.5915 | 1.288 | 1.286 | 1.173 | 1.164 | ok |
-| tt | 4 | 1.2 | 50 | 0 | 1.046 | 2.515 | 4.87 | 16.11 | 0.6188 | 1.286 | 1.284 | 1.174 | 1.155 | ok |
-| tt | 5 | 1.2 | 50 | 0 | 1.124 | 5.049 | 11.14 | 19.73 | 0.6729 | 1.283 | 1.282 | 1.173 | 1.164 | ok |
-| tt | 6 | 1.2 | 50 | 0 | 1.198 | 6.957 | 17.08 | 23.2 | 0.7486 | 1.281 | 1.279 | 1.174 | 1.164 | ok |
-| tt | 7 | 1.2 | 50 | 0 | 1.269 | 8.406 | 22.46 | 26.4 | 0.8353 | 1.278 | 1.277 | 1.229 | 1.234 | ok |
-| tt | 8 | 1.2 | 50 | 0 | 1.338 | 9.474 | 26.92 | 29.19 | 0.9111 | 1.276 | 1.274 | 1.294 | 1.292 | ok |
-| tt | 9 | 1.2 | 50 | 0 | 1.406 | 10.24 | 30.31 | 31.53 | 0.96 | 1.274 | 1.272 | 1.358 | 1.372 | ok |
-| tt | 10 | 1.2 | 50 | 0 | 1.472 | 10.77 | 32.73 | 33.45 | 0.9815 | 1.271 | 1.27 | 1.421 | 1.441 | ok |
-| tt | 11 | 1.2 | 50 | 0 | 1.537 | 11.16 | 34.46 | 35.04 | 0.9825 | 1.269 | 1.267 | 1.483 | 1.511 | ok |
-| tt | 12 | 1.2 | 50 | 0 | 1.601 | 11.46 | 35.71 | 36.41 | 0.969 | 1.267 | 1.265 | 1.544 | 1.574 | ok |
-| tt | 13 | 1.2 | 50 | 0 | 1.664 | 11.7 | 36.63 | 37.62 | 0.945 | 1.264 | 1.263 | 1.605 | 1.643 | ok |
-| tt | 14 | 1.2 | 50 | 0 | 1.727 | 11.89 | 37.31 | 38.71 | 0.9133 | 1.262 | 1.26 | 1.665 | 1.707 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.789 | 12.04 | 37.79 | 39.69 | 0.8752 | 1.259 | 1.258 | 1.725 | 1.773 | ok |
+| tt | 0 | 1.2 | 50 | 0 | 7.411e-07 | -38.27 | -32.44 | 3.082 | 1.213 | 1.303 | 1.303 | 1.239 | 2.374 | ok |
+| tt | 1 | 1.2 | 50 | 0 | 0.7676 | -13.01 | -15.18 | 6.258 | 0.6446 | 1.293 | 1.291 | 1.173 | 1.154 | ok |
+| tt | 2 | 1.2 | 50 | 0 | 0.8741 | -5.539 | -7.809 | 9.229 | 0.6369 | 1.29 | 1.288 | 1.173 | 1.154 | ok |
+| tt | 3 | 1.2 | 50 | 0 | 0.9645 | -0.7206 | -1.217 | 12.56 | 0.6489 | 1.288 | 1.286 | 1.173 | 1.164 | ok |
+| tt | 4 | 1.2 | 50 | 0 | 1.046 | 2.643 | 5.209 | 16.08 | 0.6793 | 1.286 | 1.284 | 1.174 | 1.155 | ok |
+| tt | 5 | 1.2 | 50 | 0 | 1.124 | 5.155 | 11.58 | 19.67 | 0.73 | 1.284 | 1.282 | 1.174 | 1.164 | ok |
+| tt | 6 | 1.2 | 50 | 0 | 1.198 | 7.04 | 17.58 | 23.09 | 0.803 | 1.281 | 1.279 | 1.174 | 1.164 | ok |
+| tt | 7 | 1.2 | 50 | 0 | 1.269 | 8.459 | 22.93 | 26.23 | 0.8899 | 1.278 | 1.277 | 1.229 | 1.234 | ok |
+| tt | 8 | 1.2 | 50 | 0 | 1.338 | 9.482 | 27.23 | 28.92 | 0.9638 | 1.276 | 1.274 | 1.294 | 1.293 | ok |
+| tt | 9 | 1.2 | 50 | 0 | 1.406 | 10.2 | 30.39 | 31.14 | 1.009 | 1.274 | 1.272 | 1.358 | 1.373 | ok |
+| tt | 10 | 1.2 | 50 | 0 | 1.472 | 10.69 | 32.59 | 32.94 | 1.027 | 1.272 | 1.27 | 1.421 | 1.441 | ok |
+| tt | 11 | 1.2 | 50 | 0 | 1.537 | 11.06 | 34.14 | 34.44 | 1.027 | 1.269 | 1.268 | 1.484 | 1.512 | ok |
+| tt | 12 | 1.2 | 50 | 0 | 1.601 | 11.34 | 35.26 | 35.73 | 1.013 | 1.267 | 1.265 | 1.545 | 1.575 | ok |
+| tt | 13 | 1.2 | 50 | 0 | 1.664 | 11.55 | 36.07 | 36.88 | 0.9887 | 1.265 | 1.263 | 1.606 | 1.643 | ok |
+| tt | 14 | 1.2 | 50 | 0 | 1.727 | 11.73 | 36.63 | 37.9 | 0.9581 | 1.262 | 1.26 | 1.666 | 1.708 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.789 | 11.87 | 37.02 | 38.83 | 0.9215 | 1.26 | 1.258 | 1.726 | 1.774 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.303 V of 1.5 V (tt, code 0, VDD 1.2 V), vgd_lv 1.303 V of 1.5 V (tt, code 0, VDD 1.2 V), vgs_hv 1.725 V of 3.3 V (tt, code 15, VDD 1.2 V) and vgd_hv 2.374 V of 3.3 V (tt, code 0, VDD 1.2 V).
+Every stress figure is within its rating. The highest are vgs_lv 1.303 V of 1.5 V (tt, code 0, VDD 1.2 V), vgd_lv 1.303 V of 1.5 V (tt, code 0, VDD 1.2 V), vgs_hv 1.726 V of 3.3 V (tt, code 15, VDD 1.2 V) and vgd_hv 2.374 V of 3.3 V (tt, code 0, VDD 1.2 V).
 
 ## Supply, model
 
-Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at vdd=1.1,1.15,1.2,1.25,1.3 --at code=15 --at load_ohm=50, run of 2026-12-24, model view (pa_switch fitted at tt in each run).
+Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at vdd=1.1,1.15,1.2,1.25,1.3 --at code=15 --at load_ohm=50, run of 2026-12-25, model view (pa_switch fitted at tt in each run).
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.1 | 50 | 0 | 1.804 | 11.01 | 32.93 | 35.32 | 0.5981 | ok |
-| tt | 15 | 1.15 | 50 | 0 | 1.806 | 11.5 | 33.59 | 39.03 | 0.7628 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.809 | 11.93 | 34.1 | 42.83 | 0.9193 | ok |
-| tt | 15 | 1.25 | 50 | 0 | 1.811 | 12.34 | 34.57 | 46.7 | 1.075 | ok |
-| tt | 15 | 1.3 | 50 | 0 | 1.813 | 12.72 | 34.96 | 50.64 | 1.226 | ok |
+| tt | 15 | 1.1 | 50 | 0 | 1.804 | 10.86 | 32.23 | 34.76 | 0.678 | ok |
+| tt | 15 | 1.15 | 50 | 0 | 1.806 | 11.35 | 32.9 | 38.4 | 0.8488 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.809 | 11.78 | 33.43 | 42.12 | 1.011 | ok |
+| tt | 15 | 1.25 | 50 | 0 | 1.811 | 12.19 | 33.92 | 45.91 | 1.172 | ok |
+| tt | 15 | 1.3 | 50 | 0 | 1.813 | 12.57 | 34.32 | 49.77 | 1.328 | ok |
 
 ## Supply, transistors (extracted)
 
-Written by `make transistor-records (tclsh records/transistor_records.tcl run vdd)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
+Written by `make transistor-records (tclsh records/transistor_records.tcl run vdd)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt --samples 0 -j 3 --at load_ohm=50 --at code=15 --at vdd=1.1,1.15,1.2,1.25,1.3 --out build/records/vdd on 2026-12-25, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.1 | 50 | 0 | 1.785 | 11.07 | 36.09 | 32.69 | 0.5497 | 1.149 | 1.143 | 1.719 | 1.761 | ok |
-| tt | 15 | 1.15 | 50 | 0 | 1.787 | 11.58 | 37.03 | 36.12 | 0.7132 | 1.2 | 1.199 | 1.722 | 1.768 | ok |
-| tt | 15 | 1.2 | 50 | 0 | 1.789 | 12.04 | 37.79 | 39.69 | 0.8752 | 1.259 | 1.258 | 1.725 | 1.773 | ok |
-| tt | 15 | 1.25 | 50 | 0 | 1.791 | 12.47 | 38.4 | 43.4 | 1.036 | 1.327 | 1.325 | 1.727 | 1.778 | ok |
-| tt | 15 | 1.3 | 50 | 0 | 1.793 | 12.87 | 38.89 | 47.22 | 1.193 | 1.392 | 1.39 | 1.729 | 1.782 | ok |
+| tt | 15 | 1.1 | 50 | 0 | 1.785 | 10.89 | 35.24 | 31.99 | 0.5886 | 1.149 | 1.143 | 1.72 | 1.762 | ok |
+| tt | 15 | 1.15 | 50 | 0 | 1.787 | 11.4 | 36.22 | 35.34 | 0.7558 | 1.199 | 1.199 | 1.723 | 1.768 | ok |
+| tt | 15 | 1.2 | 50 | 0 | 1.789 | 11.87 | 37.02 | 38.83 | 0.9215 | 1.26 | 1.258 | 1.726 | 1.774 | ok |
+| tt | 15 | 1.25 | 50 | 0 | 1.791 | 12.3 | 37.67 | 42.45 | 1.085 | 1.327 | 1.326 | 1.728 | 1.779 | ok |
+| tt | 15 | 1.3 | 50 | 0 | 1.793 | 12.7 | 38.19 | 46.19 | 1.246 | 1.392 | 1.39 | 1.73 | 1.783 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.392 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.390 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.729 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.782 V of 3.3 V (tt, code 15, VDD 1.3 V).
+Every stress figure is within its rating. The highest are vgs_lv 1.392 V of 1.5 V (tt, code 15, VDD 1.3 V), vgd_lv 1.390 V of 1.5 V (tt, code 15, VDD 1.3 V), vgs_hv 1.730 V of 3.3 V (tt, code 15, VDD 1.3 V) and vgd_hv 1.783 V of 3.3 V (tt, code 15, VDD 1.3 V).
 
 ## 2:1 VSWR at eight phases, model
 
-Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=15 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7, run of 2026-12-24, model view (pa_switch fitted at tt in each run).
+Written by `make records (records/model_records.tcl)` from the run signoff sim records/hinge_e_records.toml pa_record_model --corner tt --at code=15 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7, run of 2026-12-25, model view (pa_switch fitted at tt in each run).
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.809 | 11.13 | 32.2 | 37.14 | 1.313 | ok |
-| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.809 | 11.52 | 30.73 | 42.88 | 1.231 | ok |
-| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.809 | 11.86 | 29.64 | 48.43 | 1.13 | ok |
-| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.809 | 11.74 | 27.68 | 50.32 | 0.9693 | ok |
-| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.809 | 11.51 | 27.09 | 48.61 | 1.13 | ok |
-| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.809 | 11.25 | 28.2 | 43.79 | 1.514 | ok |
-| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.809 | 10.94 | 29.71 | 38.4 | 1.753 | ok |
-| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.809 | 10.89 | 32.05 | 35.22 | 1.539 | ok |
+| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.809 | 10.87 | 31.02 | 36.16 | 1.491 | ok |
+| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.809 | 11.15 | 29.16 | 41.26 | 1.404 | ok |
+| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.809 | 11.54 | 28.36 | 46.71 | 1.222 | ok |
+| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.809 | 11.59 | 27.23 | 49.3 | 1.039 | ok |
+| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.809 | 11.41 | 26.75 | 48.01 | 1.043 | ok |
+| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.809 | 11.28 | 28.39 | 43.79 | 1.611 | ok |
+| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.809 | 10.94 | 29.67 | 38.51 | 1.875 | ok |
+| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.809 | 10.8 | 31.54 | 34.92 | 1.701 | ok |
 
 ## 2:1 VSWR at eight phases, transistors (extracted)
 
-Written by `make vswr-stress (tclsh records/transistor_records.tcl run vswr)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt,ff_cold --samples 0 -j 3 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7 --out build/records/vswr on 2026-12-24, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
+Written by `make vswr-stress (tclsh records/transistor_records.tcl run vswr)` from the run signoff sim records/hinge_e_records.toml pa_record --corner tt,ff_cold --samples 0 -j 3 --at load_ohm=100 --at phase_step=0,1,2,3,4,5,6,7 --out build/records/vswr on 2026-12-25, extracted: pa_bias, pa_cascode, pa_driver; schematic: coil, pa_load, pa_resonator.
 
 | corner | code | vdd_v | load_ohm | phase_step (angle) | vg_v | pout_dbm | pae_pct | psupply_mw | drain_over_vg_v | vgs_lv_v | vgd_lv_v | vgs_hv_v | vgd_hv_v | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.788 | 11.07 | 34.36 | 34.34 | 1.216 | 1.258 | 1.257 | 1.73 | 1.778 | ok |
-| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.788 | 11.3 | 31.1 | 40.15 | 1.189 | 1.258 | 1.257 | 1.724 | 1.779 | ok |
-| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.79 | 11.58 | 29.56 | 45.29 | 1.067 | 1.259 | 1.258 | 1.719 | 1.776 | ok |
-| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.79 | 11.74 | 29.16 | 47.76 | 0.6598 | 1.26 | 1.258 | 1.716 | 1.771 | ok |
-| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.791 | 11.85 | 30.67 | 46.69 | 1.06 | 1.261 | 1.26 | 1.718 | 1.773 | ok |
-| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.79 | 11.78 | 33.96 | 41.44 | 1.505 | 1.263 | 1.262 | 1.725 | 1.777 | ok |
-| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.789 | 11.41 | 37.27 | 34.44 | 1.645 | 1.261 | 1.26 | 1.731 | 1.779 | ok |
-| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.788 | 11.08 | 37.75 | 31.34 | 1.415 | 1.259 | 1.258 | 1.733 | 1.778 | ok |
-| ff_cold | 15 | 1.3 | 100 | 0 (0 deg) | 1.578 | 12.16 | 40.07 | 38.58 | 2.085 | 1.397 | 1.396 | 1.524 | 2.241 | ok |
-| ff_cold | 15 | 1.3 | 100 | 1 (-45 deg) | 1.579 | 12.55 | 37.16 | 45.67 | 1.784 | 1.397 | 1.396 | 1.52 | 1.969 | ok |
-| ff_cold | 15 | 1.3 | 100 | 2 (-90 deg) | 1.58 | 12.96 | 35.29 | 53.21 | 1.616 | 1.398 | 1.397 | 1.515 | 1.663 | ok |
-| ff_cold | 15 | 1.3 | 100 | 3 (-135 deg) | 1.581 | 13.13 | 33.93 | 57.58 | 1.343 | 1.399 | 1.398 | 1.512 | 1.744 | ok |
-| ff_cold | 15 | 1.3 | 100 | 4 (-180 deg) | 1.581 | 13.14 | 34.25 | 57.21 | 1.829 | 1.399 | 1.398 | 1.513 | 1.834 | ok |
-| ff_cold | 15 | 1.3 | 100 | 5 (-225 deg) | 1.581 | 12.99 | 36.59 | 51.73 | 2.469 | 1.399 | 1.398 | 1.518 | 2.5 | ok |
-| ff_cold | 15 | 1.3 | 100 | 6 (-270 deg) | 1.58 | 12.57 | 39.59 | 43.14 | 2.763 | 1.399 | 1.397 | 1.522 | 2.756 | ok |
-| ff_cold | 15 | 1.3 | 100 | 7 (-315 deg) | 1.579 | 12.13 | 41.52 | 36.96 | 2.446 | 1.399 | 1.397 | 1.525 | 2.504 | ok |
+| tt | 15 | 1.2 | 100 | 0 (0 deg) | 1.787 | 10.8 | 32.98 | 33.41 | 1.349 | 1.259 | 1.257 | 1.732 | 1.779 | ok |
+| tt | 15 | 1.2 | 100 | 1 (-45 deg) | 1.788 | 10.93 | 29.4 | 38.76 | 1.3 | 1.259 | 1.257 | 1.726 | 1.78 | ok |
+| tt | 15 | 1.2 | 100 | 2 (-90 deg) | 1.789 | 11.25 | 28.19 | 43.75 | 1.172 | 1.26 | 1.258 | 1.721 | 1.777 | ok |
+| tt | 15 | 1.2 | 100 | 3 (-135 deg) | 1.79 | 11.54 | 28.46 | 46.56 | 0.7466 | 1.26 | 1.258 | 1.718 | 1.772 | ok |
+| tt | 15 | 1.2 | 100 | 4 (-180 deg) | 1.79 | 11.78 | 30.51 | 46.06 | 0.9736 | 1.261 | 1.259 | 1.718 | 1.772 | ok |
+| tt | 15 | 1.2 | 100 | 5 (-225 deg) | 1.79 | 11.81 | 34.25 | 41.34 | 1.524 | 1.263 | 1.261 | 1.724 | 1.777 | ok |
+| tt | 15 | 1.2 | 100 | 6 (-270 deg) | 1.789 | 11.41 | 37.55 | 34.21 | 1.697 | 1.261 | 1.26 | 1.731 | 1.78 | ok |
+| tt | 15 | 1.2 | 100 | 7 (-315 deg) | 1.788 | 10.96 | 37.28 | 30.74 | 1.498 | 1.26 | 1.258 | 1.734 | 1.779 | ok |
+| ff_cold | 15 | 1.3 | 100 | 0 (0 deg) | 1.578 | 11.83 | 38.44 | 37.02 | 2.233 | 1.398 | 1.397 | 1.526 | 2.404 | ok |
+| ff_cold | 15 | 1.3 | 100 | 1 (-45 deg) | 1.578 | 12.05 | 34.75 | 43.29 | 2.033 | 1.398 | 1.397 | 1.523 | 2.262 | ok |
+| ff_cold | 15 | 1.3 | 100 | 2 (-90 deg) | 1.58 | 12.52 | 33.39 | 50.48 | 1.777 | 1.399 | 1.397 | 1.518 | 1.902 | ok |
+| ff_cold | 15 | 1.3 | 100 | 3 (-135 deg) | 1.581 | 12.91 | 33.42 | 55.47 | 1.455 | 1.399 | 1.398 | 1.514 | 1.944 | ok |
+| ff_cold | 15 | 1.3 | 100 | 4 (-180 deg) | 1.581 | 13.14 | 34.88 | 56.18 | 1.628 | 1.399 | 1.398 | 1.513 | 2.019 | ok |
+| ff_cold | 15 | 1.3 | 100 | 5 (-225 deg) | 1.581 | 13.14 | 37.95 | 51.65 | 2.433 | 1.399 | 1.398 | 1.516 | 2.496 | ok |
+| ff_cold | 15 | 1.3 | 100 | 6 (-270 deg) | 1.58 | 12.68 | 41.02 | 42.76 | 2.789 | 1.399 | 1.398 | 1.522 | 2.827 | ok |
+| ff_cold | 15 | 1.3 | 100 | 7 (-315 deg) | 1.579 | 12.03 | 41.63 | 35.95 | 2.525 | 1.399 | 1.398 | 1.526 | 2.624 | ok |
 
-Every stress figure is within its rating. The highest are vgs_lv 1.399 V of 1.5 V (ff_cold, phase_step 4), vgd_lv 1.398 V of 1.5 V (ff_cold, phase_step 4), vgs_hv 1.733 V of 3.3 V (tt, phase_step 7) and vgd_hv 2.756 V of 3.3 V (ff_cold, phase_step 6).
+Every stress figure is within its rating. The highest are vgs_lv 1.399 V of 1.5 V (ff_cold, phase_step 4), vgd_lv 1.398 V of 1.5 V (ff_cold, phase_step 4), vgs_hv 1.734 V of 3.3 V (tt, phase_step 7) and vgd_hv 2.827 V of 3.3 V (ff_cold, phase_step 6).
