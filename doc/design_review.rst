@@ -395,6 +395,11 @@ Faults found in simulation
      - row 5
      - Lm 2.0 nH, tank at 7.35 GHz (note on H3 with best-case passives).
      - ``h3`` at ss_cold_bcs
+   * - S13
+     - An undecoupled bond wire on VDDD puts the sg13_lv devices over 1.5 V at ff_cold.
+     - row 3 in the chip
+     - The datasheet asks for decoupling at the pins.
+     - none, the benches use ideal supplies
 
 Review of the band
 ------------------

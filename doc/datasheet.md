@@ -85,6 +85,10 @@ after EN. pa_ctrl waits 2.0 us before its first code.
 | load | | 50 | | ohm |
 | VDD and VDDD rise time with the drive on | 100 | | | ns |
 
+Every figure is for VDD, VDDD and VDDIO held at the macro's pins by ideal sources. VDDD has no
+decoupling inside the macro, so decouple it at the pins. Fed through a bond wire with no
+decoupling, the sg13_lv devices exceed their 1.5 V rating at ff_cold.
+
 The rise time is what the `standby` bench shows. The first inverter's gate follows VDDD only
 through its 10 kohm feedback rppd, so a faster ramp with the drive on leaves MP1's gate behind
 its source. Scratch copies of that bench (2026-12-24, extracted cascode and bias, driver from its
