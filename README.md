@@ -319,21 +319,19 @@ make
 
 `make test` runs all that CI runs: the netlists, the project's extraction of the drawn core,
 `signoff run` of every configuration in `signoff/`, whole, and the project's tests (`tclsh
-tests/run.tcl`). `.ci/run` in a fresh clone at commit 0708ded, pinned to two cores (`taskset -c
-0,1 bash .ci/run`), took 56 min 31 s on 2026-12-24 and exited 0, with hinge_e SIGNOFF OPEN
-(only the turn-on row; its spec step 3010 s with the band rows at every corner), pa_bias,
+tests/run.tcl`). `.ci/run` in a fresh clone at commit cd96fc7, pinned to two cores (`CI=true
+taskset -c 0,1 bash .ci/run`), took 51 min 14 s on 2026-12-25 and exited 0, with hinge_e
+SIGNOFF OPEN (only the turn-on row; its spec step 2785 s with five corners), pa_bias,
 pa_cascode and pa_driver SIGNOFF PASS and 212 tests passed.
-Most of it is in the 14 `pa` runs (four corners and ten samples), the four `standby` runs and
-the four `band` runs,
-beside the `model` bench and its planted fault and the `flow` bench (about a minute). Its
-figures, put through `doc/results_table.tcl` and compared with the table above, equal it in every
-cell but these: H2 at tt and ss_cold (-38.36 and -47.36 against -38.35 and -47.34 dBc), the
-model's error (0.09452 against 0.09453 dB), the settled window (-0.00089 against -0.00094 dB),
-VG's distance from its settled value at tt, ss_hot, ss_cold and ff_cold (1.104, 0.7088, 0.8914 and
-1.127 against 1.124, 0.7089, 0.8912 and 1.125 mV) and in the band bench at tt and ff_cold (1.363
-and 1.14 against 1.368 and 1.131 mV). No deck or circuit changed between the two runs (db46e8a
-and 0708ded differ in records, docs and record scripts), and the differences were not traced
-further.
+Most of it is in the 15 `pa` runs (five corners and ten samples), the five `standby` runs and
+the five `band` runs, beside the `model` bench and its planted fault and the `flow` bench
+(about a minute). Its figures, put through `doc/results_table.tcl` and compared with the table
+above, equal it in every cell but these: the turn-on voltage (74.26 against 74.25 %), H2 at
+ss_cold_bcs (-51.83 against -51.81 dBc), the model's error (0.06975 against 0.06972 dB), the
+settled window (-0.00076 against -0.00090 dB) and VG's distance from its settled value at tt,
+ss_cold, ss_cold_bcs and ff_cold (1.131, 0.8742, 0.839 and 1.018 against 1.146, 0.874, 0.8427
+and 1.017 mV). No deck or circuit changed between the two runs (4107996 and cd96fc7 differ in
+records, docs and record scripts), and the differences were not traced further.
 
 ## Sign-off
 

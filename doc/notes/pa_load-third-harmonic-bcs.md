@@ -32,9 +32,10 @@ of pa_load alone driven by a voltage at D gives the same T3 within 0.15 dB.
 The tank cannot be placed for both ends of the MIM spread, because the coil model fixes its Q.
 The coil's parallel loss is 15 w0 L at every frequency, so at 3f0 the tank's peak impedance is
 about 14 w0 Lm (285 ohm with 1.33 nH) and its Q about 4.7 whatever Lm is. The load side at 3f0
-is 50 ohm in parallel with the trap, which is inductive there (about 33 ohm), so T3 at the
-tank's centre is about -20 dB and falls by only 1 to 2 dB over 10 % of detuning. The peak grows in proportion to Lm, so a larger match coil is the lever, and its
-added reactance at the carrier (1.1 times w0 L) is taken back by a smaller Cs.
+is 50 ohm in parallel with the trap, which is inductive there (j45 ohm), about 33 ohm in all,
+so T3 at the tank's centre is about -20 dB and falls by only 1 to 2 dB over 10 % of detuning.
+The peak grows in proportion to Lm, so a larger match coil is the lever, and its added
+reactance at the carrier (1.1 times w0 L) is taken back by a smaller Cs.
 
 ## Fix
 
@@ -69,8 +70,8 @@ The amplifier was run with each Lm in the same scratch folders (2026-12-25):
 | ss_hot, 2.4835 GHz | -35.63 / -38.34 / -40.28 / -39.70 | 27.84 / 27.54 / 27.29 / 27.31 | 10.24 / 10.17 / 10.11 / 10.11 |
 | tt, 2.400 GHz | -34.55 / -37.36 / -39.49 / -40.34 | 37.92 / 37.47 / 37.10 / 37.11 | 12.09 / 11.99 / 11.91 / 11.91 |
 
-The drain's own third harmonic fell as well, from -9.2 to -11.0 dB at ss_cold_bcs, because
-the series branch presents a higher impedance at 3f0. The adopted load has Lm of 2.0 nH with
+The drain's own third harmonic fell as well, from -9.2 to -11.0 dB at ss_cold_bcs in the same
+runs. The adopted load has Lm of 2.0 nH with
 C3 of 12.45 um (the tank at 7.35 GHz, 7.0 GHz at cap wcs and 7.75 GHz at cap bcs) and Cs of
 36.15 um (1.97 pF). In the scratch runs H3 is -33.4 dBc or lower everywhere, so the -32 dBc
 budget also holds now at ss_cold and ff_cold, and PAE at ss_hot is 28.51, 27.92 and 27.31 % at
