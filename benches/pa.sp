@@ -19,7 +19,7 @@ vvddio vddio 0 {vddio*vddio_on}
 vvref vref 0 {vddio*vddio_on}
 iiref vref iref {10u*iref_on}
 
-* drive applied at t = 0, stopped and restarted at zero crossings
+* drive applied at t = 0 at a rising zero crossing
 * pin_dbm stands alone in its braces, because signoff's --at must find it there
 venvelope envelope 0 pwl(0 1 {stop_at} 1 {stop_at + stop_fall} 0 {restart_at} 0 {restart_at + 1p} 1)
 brf rfsource 0 v = {0.6325*rf_on} * pow(10, {pin_dbm}/20) * v(envelope) * sin(6.283185307179586 * 2.4e9 * time)
@@ -79,8 +79,11 @@ echo "vg_preset_v = $&vg_start_preset"
 alterparam vg_preset = $&vg_start_preset
 destroy all
 
-* run full power from the preset, stop abruptly at 60 ns and restart 10 ns later
-alterparam stop_at = 60n
+* run full power from the preset, stop abruptly 0.82 of a period after the rising zero
+* crossing at 60 ns, the phase that takes M2's gate-to-drain voltage highest (stop-phase
+* scan at ff_cold and ff_cold_wcs, note on the drive stopping near its negative peak),
+* and restart 10 ns later
+alterparam stop_at = 60.3417n
 alterparam restart_at = 70n
 reset
 save $pa_saves
