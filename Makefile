@@ -141,7 +141,7 @@ cosim-record: netlists layout pex model
 # EN rising and code steps with the drive on, at every corner, outside CI
 .PHONY: transitions-record
 transitions-record: netlists layout pex
-	signoff sim records/hinge_e_transitions.toml transitions --corner tt,ss_hot,ss_cold,ss_cold_bcs,ff_cold -j 5 --out build/signoff/transitions
+	signoff sim records/hinge_e_transitions.toml transitions --corner tt,ss_hot,ss_cold,ss_cold_bcs,ff_cold,ff_cold_wcs -j 6 --out build/signoff/transitions
 	tclsh records/transitions_record.tcl build/signoff/transitions doc/records/transitions.md
 
 # output power and PAE over the 2.4 GHz band at every corner, outside CI
@@ -150,6 +150,6 @@ transitions-record: netlists layout pex
 # band_record.tcl fails instead on any run that left no figures.
 band-record: netlists layout pex
 	rm -rf build/signoff/band-record
-	-signoff sim signoff/hinge_e.toml band --corner tt,ss_hot,ss_cold,ss_cold_bcs,ff_cold --at f0=2.4e9,2.42e9,2.44e9,2.46e9,2.4835e9 \
+	-signoff sim signoff/hinge_e.toml band --corner tt,ss_hot,ss_cold,ss_cold_bcs,ff_cold,ff_cold_wcs --at f0=2.4e9,2.42e9,2.44e9,2.46e9,2.4835e9 \
 	  --samples 0 -j $$(n=$$(nproc); echo $$((n < 6 ? n : 6))) --out build/signoff/band-record
 	tclsh records/band_record.tcl build/signoff/band-record

@@ -1,6 +1,6 @@
 # Datasheet tables from a sign-off run
 
-set corners {tt ss_hot ss_cold ss_cold_bcs ff_cold}
+set corners {tt ss_hot ss_cold ss_cold_bcs ff_cold ff_cold_wcs}
 
 # Characteristics: bench, figure, parameter, unit, view
 set characteristics {

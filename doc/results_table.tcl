@@ -19,7 +19,7 @@ if {$header ne "row,where,value,unit,netlist"} {
     exit 1
 }
 set rows {}
-set corners {tt ss_hot ss_cold ss_cold_bcs ff_cold}
+set corners {tt ss_hot ss_cold ss_cold_bcs ff_cold ff_cold_wcs}
 while {[gets $handle line] >= 0} {
     set fields [split $line ,]
     if {[llength $fields] != 5} {

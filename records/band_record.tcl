@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set plots_library 1
 source [file join $root records record_plots.tcl]
 
-set band_corners {tt ss_hot ss_cold ss_cold_bcs ff_cold}
+set band_corners {tt ss_hot ss_cold ss_cold_bcs ff_cold ff_cold_wcs}
 set band_frequencies {2.4e9 2.42e9 2.44e9 2.46e9 2.4835e9}
 set page_frequencies {2.4e9 2.44e9 2.4835e9}
 set band_columns {pout_dbm pae_pct h2_dbc h3_dbc vgd_lv_v vgd_hv_v vg_distance_mv loss_m1_mw loss_m2_mw on_time_pct}

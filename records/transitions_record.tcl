@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. doc text.tcl]
 
-set corners {tt ss_hot ss_cold ss_cold_bcs ff_cold}
+set corners {tt ss_hot ss_cold ss_cold_bcs ff_cold ff_cold_wcs}
 set ratings {vgs_lv 1.5 vgd_lv 1.5 vgs_hv 3.3 vgd_hv 3.3}
 set titles {
     vgs_lv {peak gate-source, sg13_lv}

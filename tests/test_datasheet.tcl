@@ -20,11 +20,11 @@ proc fake_spec {name figure values} {
 }
 
 case "min, typ and max come from the right corners" {
-    set spec [fake_spec datasheet_known pout_dbm {tt 12.0 ss_hot 10.5 ss_cold 11.0 ss_cold_bcs 11.2 ff_cold 13.5 tt_sample_1 12.2 tt_sample_2 11.8}]
+    set spec [fake_spec datasheet_known pout_dbm {tt 12.0 ss_hot 10.5 ss_cold 11.0 ss_cold_bcs 11.2 ff_cold 13.5 ff_cold_wcs 13.1 tt_sample_1 12.2 tt_sample_2 11.8}]
     set runs [figure_runs $spec pa pout_dbm]
     lassign [extremes $runs] low high
     if {$low ne {10.5 ss_hot} || $high ne {13.5 ff_cold}} {error "extremes $low and $high"}
-    if {[dict get $runs tt] != 12.0 || [dict size $runs] != 7} {error "runs $runs"}
+    if {[dict get $runs tt] != 12.0 || [dict size $runs] != 8} {error "runs $runs"}
 }
 
 case "extremes do not depend on the order of the runs" {
@@ -43,11 +43,11 @@ case "a measure's line with its window is read, a garbled one is not" {
 }
 
 case "a missing corner, a missing figure and a garbled figure fail" {
-    set spec [fake_spec datasheet_missing pout_dbm {tt 12.0 ss_hot 10.5 ss_cold 11.0 ss_cold_bcs 11.2}]
+    set spec [fake_spec datasheet_missing pout_dbm {tt 12.0 ss_hot 10.5 ss_cold 11.0 ss_cold_bcs 11.2 ff_cold_wcs 13.1}]
     if {![catch {figure_runs $spec pa pout_dbm} message] || ![string match *ff_cold* $message]} {
         error "a missing ff_cold run was accepted: $message"
     }
-    set spec [fake_spec datasheet_garbled pout_dbm {tt 12.0 ss_hot 10.5 ss_cold 11.0 ss_cold_bcs 11.2 ff_cold abc}]
+    set spec [fake_spec datasheet_garbled pout_dbm {tt 12.0 ss_hot 10.5 ss_cold 11.0 ss_cold_bcs 11.2 ff_cold abc ff_cold_wcs 13.1}]
     if {![catch {figure_runs $spec pa pout_dbm} message] || ![string match *ff_cold*pout_dbm* $message]} {
         error "a garbled ff_cold figure was accepted: $message"
     }
@@ -63,18 +63,22 @@ case "ratings take the worst peak and the row's own maximum" {
     global cases
     set limits [file join $cases datasheet_limits.toml]
     if {[row_maxima $limits] ne {vgs_lv 1.5 vgd_lv 1.5 vgs_hv 3.3 vgd_hv 3.3}} {error "maxima [row_maxima $limits]"}
+
+    # ff_cold peaks on sg13_lv, ff_cold_wcs on sg13_hv
+    set peaks {ff_cold {1.3 2.6} ff_cold_wcs {1.2 2.75}}
     foreach order {{tt ff_cold} {ff_cold tt}} {
         set spec [scratch datasheet_ratings]
-        foreach where [concat $order ss_hot ss_cold ss_cold_bcs] {
-            set low [expr {$where eq "ff_cold" ? 1.3 : 1.1}]
-            set high [expr {$where eq "ff_cold" ? 2.6 : 2.0}]
+        foreach where [concat $order ss_hot ss_cold ss_cold_bcs ff_cold_wcs] {
+            lassign {1.1 2.0} low high
+            if {[dict exists $peaks $where]} {lassign [dict get $peaks $where] low high}
             fake_run $spec pa $where [list "vgs_lv_v = $low" "vgd_lv_v = [expr {$low - 0.1}]" "vgs_hv_v = $high" "vgd_hv_v = [expr {$high + 0.1}]"]
         }
         set lines [split [ratings_table $spec $limits] \n]
         foreach pattern {
             {^\| sg13_lv \| peak gate-to-source \| 1\.5 V \| 1\.3 V \| ff_cold \| 0\.2 V \|$}
             {^\| sg13_lv \| peak gate-to-drain \| 1\.5 V \| 1\.2 V \| ff_cold \| 0\.3 V \|$}
-            {^\| sg13_hv \| peak gate-to-drain \| 3\.3 V \| 2\.7 V \| ff_cold \| 0\.6 V \|$}
+            {^\| sg13_hv \| peak gate-to-source \| 3\.3 V \| 2\.75 V \| ff_cold_wcs \| 0\.55 V \|$}
+            {^\| sg13_hv \| peak gate-to-drain \| 3\.3 V \| 2\.85 V \| ff_cold_wcs \| 0\.45 V \|$}
         } {
             if {[lsearch -regexp $lines $pattern] < 0} {error "no line matches $pattern in:\n[join $lines \n]"}
         }
@@ -82,7 +86,7 @@ case "ratings take the worst peak and the row's own maximum" {
 }
 
 case "a limits file without a rating's row fails" {
-    set spec [fake_spec datasheet_no_row vgs_lv_v {tt 1.1 ss_hot 1.1 ss_cold 1.1 ss_cold_bcs 1.1 ff_cold 1.2}]
+    set spec [fake_spec datasheet_no_row vgs_lv_v {tt 1.1 ss_hot 1.1 ss_cold 1.1 ss_cold_bcs 1.1 ff_cold 1.2 ff_cold_wcs 1.15}]
     set limits [file join [scratch datasheet_no_row_limits] limits.toml]
     write_text $limits "\[\[spec\]\]\nname = \"vgs_lv\"\nmax = 1.5\n"
     if {![catch {ratings_table $spec $limits} message] || ![string match *vgd_lv* $message]} {
@@ -115,11 +119,11 @@ case "the model's comparison and the tt-only figures come from their benches' co
     }
 }
 
-# Write pa and band runs of five corners, ff_cold's band run last in the list
+# Write pa and band runs of six corners, ff_cold_wcs's band run last in the list
 proc band_spec {name {skip ""}} {
     set spec [scratch $name]
     set pout 10.0
-    foreach corner {tt ss_hot ss_cold ss_cold_bcs ff_cold} {
+    foreach corner {tt ss_hot ss_cold ss_cold_bcs ff_cold ff_cold_wcs} {
         fake_run $spec pa $corner [list "pout_dbm = $pout" "pae_pct = 30.5" "h2_dbc = -33.25" "h3_dbc = -34.5"]
         if {$corner ne $skip} {
             fake_run $spec band ${corner}_f0_2483500000.0 [list "pout_dbm = [expr {$pout - 0.25}]" "pae_pct = 28.5" \
@@ -132,10 +136,11 @@ proc band_spec {name {skip ""}} {
 
 case "the band table takes 2.4 GHz from pa and 2.4835 GHz from band" {
     set lines [split [band_table [band_spec datasheet_band]] \n]
-    if {[llength $lines] != 12} {error "[llength $lines] lines"}
+    if {[llength $lines] != 14} {error "[llength $lines] lines"}
     if {[lindex $lines 2] ne "| tt | 2.400 | 10 | 30.5 | -33.25 | -34.5 |"} {error "line [lindex $lines 2]"}
     if {[lindex $lines 3] ne "| tt | 2.4835 | 9.75 | 28.5 | -31.5 | -36.75 |"} {error "line [lindex $lines 3]"}
     if {[lindex $lines 11] ne "| ff_cold | 2.4835 | 13.75 | 28.5 | -31.5 | -36.75 |"} {error "line [lindex $lines 11]"}
+    if {[lindex $lines 13] ne "| ff_cold_wcs | 2.4835 | 14.75 | 28.5 | -31.5 | -36.75 |"} {error "line [lindex $lines 13]"}
 }
 
 case "a missing band run or band figure fails" {

@@ -16,9 +16,9 @@ case "the page puts each corner's figure in its column" {
     expect_success [run tclsh $script $folder $page]
     set text [read_text $page]
     foreach line {
-        "| peak gate-drain, sg13_lv | V | 1.32 | 1.23 | 1.21 | 1.2 | 1.43 | 1.5 |"
-        "| peak gate-drain, sg13_hv | V | 2.5 | 2.6 | 2.7 | 2.75 | 2.8 | 3.3 |"
-        "| output power 1.6 us after EN rose | dBm | 11.9 | 9.9 | 10.9 | 10.4 | 13.2 |  |"
+        "| peak gate-drain, sg13_lv | V | 1.32 | 1.23 | 1.21 | 1.2 | 1.43 | 1.44 | 1.5 |"
+        "| peak gate-drain, sg13_hv | V | 2.5 | 2.6 | 2.7 | 2.75 | 2.8 | 2.85 | 3.3 |"
+        "| output power 1.6 us after EN rose | dBm | 11.9 | 9.9 | 10.9 | 10.4 | 13.2 | 12.6 |  |"
     } {
         if {[string first $line $text] < 0} {error "the page lacks '$line'"}
     }
