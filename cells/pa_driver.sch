@@ -350,99 +350,3 @@ C {sg13g2_pr/cap_cmim.sym} 600 950 0 0 {name=CPK model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 600 920 0 0 {name=lCPKa lab=park}
 C {lab_pin.sym} 600 980 0 0 {name=lCPKb lab=VSS}
 T {0.15 pF} 540 995 0 0 0.2 0.2 {}
-T {on-time limit: no switch-gate pulse lasts more than about 0.27 ns at ff_cold, against 0.22 ns in steady running, so the feed choke's current cannot build up when the drive stops} 100 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 1400 0 0 {name=MPR
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 170 1370 0 1 {name=lMPRs lab=VDDD}
-C {lab_pin.sym} 130 1400 0 0 {name=lMPRg lab=out1}
-C {lab_pin.sym} 170 1430 0 1 {name=lMPRd lab=rep}
-C {lab_pin.sym} 170 1400 0 1 {name=lMPRb lab=VDDD}
-T {replica of the first stage: its trip sits 5 to 7 mV above out1 at idle, so above the skewed stage, and rep stays high until out1 has passed that stage} 90 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 1550 0 0 {name=MNR
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 170 1520 0 1 {name=lMNRd lab=rep}
-C {lab_pin.sym} 130 1550 0 0 {name=lMNRg lab=out1}
-C {lab_pin.sym} 170 1580 0 1 {name=lMNRs lab=VSS}
-C {lab_pin.sym} 170 1550 0 1 {name=lMNRb lab=VSS}
-T {half of MPR, as MN1 is of MP1; takes rep to VSS while out1 is high, even at ss_hot where out1 peaks near 1 V} 90 1595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPD
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1370 0 1 {name=lMPDs lab=VDDD}
-C {lab_pin.sym} 380 1400 0 0 {name=lMPDg lab=rep}
-C {lab_pin.sym} 420 1430 0 1 {name=lMPDd lab=dly}
-C {lab_pin.sym} 420 1400 0 1 {name=lMPDb lab=VDDD}
-T {recharges dly fully while rep is low between pulses, at every corner} 340 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1550 0 0 {name=MND
-l=0.13u
-w=0.7u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1520 0 1 {name=lMNDd lab=dly}
-C {lab_pin.sym} 380 1550 0 0 {name=lMNDg lab=rep}
-C {lab_pin.sym} 420 1580 0 1 {name=lMNDs lab=VSS}
-C {lab_pin.sym} 420 1550 0 1 {name=lMNDb lab=VSS}
-T {empties CD and the wiring over the limit time while rep is high} 340 1595 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 1550 0 0 {name=CD model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 550 1520 0 0 {name=lCDa lab=dly}
-C {lab_pin.sym} 550 1580 0 0 {name=lCDb lab=VSS}
-T {46 fF: with MND, the limit is 0.27 ns at ff_cold against 0.22 ns of steady on-time, and longer at the other corners} 490 1595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1400 0 0 {name=MPK
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 1370 0 1 {name=lMPKs lab=VDDD}
-C {lab_pin.sym} 680 1400 0 0 {name=lMPKg lab=dly}
-C {lab_pin.sym} 720 1430 0 1 {name=lMPKd lab=clip}
-C {lab_pin.sym} 720 1400 0 1 {name=lMPKb lab=VDDD}
-T {sharpens the edge of clip} 640 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1550 0 0 {name=MNK
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 1520 0 1 {name=lMNKd lab=clip}
-C {lab_pin.sym} 680 1550 0 0 {name=lMNKg lab=dly}
-C {lab_pin.sym} 720 1580 0 1 {name=lMNKs lab=VSS}
-C {lab_pin.sym} 720 1550 0 1 {name=lMNKb lab=VSS}
-T {clip low while dly is high} 640 1595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 1550 0 0 {name=MNL
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 970 1520 0 1 {name=lMNLd lab=out2}
-C {lab_pin.sym} 930 1550 0 0 {name=lMNLg lab=clip}
-C {lab_pin.sym} 970 1580 0 1 {name=lMNLs lab=VSS}
-C {lab_pin.sym} 970 1550 0 1 {name=lMNLb lab=VSS}
-T {pulls out2 under the predriver trip against MP2 and the header, so GSW falls} 890 1595 0 0 0.2 0.2 {}

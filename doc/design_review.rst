@@ -400,6 +400,11 @@ Faults found in simulation
      - row 3 in the chip
      - The datasheet asks for decoupling at the pins.
      - none, the benches use ideal supplies
+   * - S14
+     - A stop near the source's negative peak holds GSW on 0.40 ns, so M2 sees 4.05 V at ff_cold_wcs.
+     - row 3
+     - Open. An on-time limit gave 2.76 V but stalled the start at ss_cold.
+     - ``vgd_hv``, ``standby_en_to_drive``
 
 Review of the band
 ------------------

@@ -14,10 +14,7 @@ set columns {
     {mos {MPEN 0.5 1}     {MNEN 24.0 4}}
     {rppd RS RF}
     {mos {MP1 8.0 3}      {MN1 4.0 1}}
-    {mos {MPR 4.0 1}      {MNR 2.0 1}}
-    {mos {MPD 8.0 2}      {MND 0.7 1}}
-    {mos {MPK 4.0 1}      {MNK 2.0 1}}
-    {mos {MPH 48.0 8 MP2 16.0 4} {MN2 12.0 3 MNP 2.0 1 MNL 8.0 2}}
+    {mos {MPH 48.0 8 MP2 16.0 4} {MN2 12.0 3 MNP 2.0 1}}
     {mos {MP3 14.0 4}     {MN3 22.0 3}}
     {mos {MP4 80.0 12}    {MN4 50.0 7}}
 }
@@ -34,10 +31,6 @@ array set terminals {
     MP1 {VDDD GATE1 out1}   MN1 {foot GATE1 out1}
     MPH {VDDD park head}    MP2 {head out1 out2}
     MN2 {VSS out1 out2}     MNP {VSS park out2}
-    MPR {VDDD out1 rep}     MNR {VSS out1 rep}
-    MPD {VDDD rep dly}      MND {VSS rep dly}
-    MPK {VDDD dly clip}     MNK {VSS dly clip}
-    MNL {VSS clip out2}
     MP3 {VDDD out2 out3}    MN3 {VSS out2 out3}
     MP4 {VDDD out3 GSW}     MN4 {VSS out3 GSW}
 }
@@ -52,7 +45,7 @@ set resistors {
 }
 
 # cap_cmim as {name side top bottom}, top plate first as in the schematic
-set capacitors {{CB 50.0 LGRET VSS} {CSL 30.0 footgate VSS} {CG 24.0 RFIN GATE1} {CPK 10.0 park VSS} {CD 5.5 dly VSS}}
+set capacitors {{CB 50.0 LGRET VSS} {CSL 30.0 footgate VSS} {CG 24.0 RFIN GATE1} {CPK 10.0 park VSS}}
 
 # Rails, strap and bars (um)
 set rail_w          3.0  ;# VDDD and VSS carry the output stage's 50 mA peaks
@@ -98,7 +91,7 @@ proc vrect {layer x0 v0 x1 v1} {
 
 # Tracks: one Metal3 line for each inner net, between the two rows.
 # VDDD and VSS are the rails at the top and the bottom.
-set nets {foot nand enb EN footgate relb rel GATE1 LGRET RFIN out1 rep dly clip out2 out3 park slow head}
+set nets {foot nand enb EN footgate relb rel GATE1 LGRET RFIN out1 out2 out3 park slow head}
 set track_pitch 1.5
 set track_w 0.5
 
@@ -403,7 +396,7 @@ proc place_cap {name x0 y0} {
     return [top_tie [expr {$x0 + $side}] $y0 $side $top]
 }
 
-# Capacitors over the block: CB over the resistors, CSL with CG above it, then CPK and CD.
+# Capacitors over the block: CB over the resistors, CSL with CG above it, then CPK.
 # The columns keep 1.64 um of TopMetal1 between one arm and the next plate (TM1.b).
 set x [place_cap CB 2.0 $cap_y0]
 set column_x [expr {$x + 2.0}]
@@ -411,7 +404,6 @@ set x_csl [place_cap CSL $column_x $cap_y0]
 set cg_y0 [expr {$cap_y0 + [lindex [lsearch -index 0 -inline $capacitors CSL] 1] + 2.2}]
 set x_cg [place_cap CG $column_x $cg_y0]
 set x [place_cap CPK [expr {max($x_csl, $x_cg) + 2.0}] $cap_y0]
-set x [place_cap CD [expr {$x + 2.0}] $cap_y0]
 if {$x > $xg0} {
     error "pa_driver: the capacitors reach $x, past the GSW strap at $xg0"
 }

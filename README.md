@@ -141,6 +141,17 @@ with its analysis in `doc/notes/`. The stretch rows are missed: PAE at tt is 37.
 The Rollett K figures are very large because, with no drive, the driver parks the switch off
 and the amplifier has almost no forward gain.
 
+The table and the figures above come from a run with five corners, in which the `pa` bench
+stopped the drive abruptly at a rising zero crossing. The circuits are unchanged since, but the
+locked limits now add the corner ff_cold_wcs (ff, 1.3 V, -40 C, wcs passives, VDDIO 3.6 V), and
+the `pa` bench stops the drive 0.82 of a period after the rising zero crossing, near the
+source's negative peak. There M2's gate-to-drain voltage reaches 3.63 V at ff_cold and 4.05 V at
+ff_cold_wcs against 3.3 V (`signoff sim signoff/hinge_e.toml pa` of 2026-12-25 at commit
+6db146e, extracted core), because the driver holds the last switch-gate pulse for 0.40 ns
+instead of 0.22 ns. That row is open in `signoff/pending` (note on the drive stopping near its
+negative peak). At ff_cold_wcs every other row of the `pa` bench is met in that run (13.43 dBm,
+40.1 % PAE, H2 -34.2 dBc, H3 -38.0 dBc, sg13_lv 1.43 V).
+
 The resonator at the switch gate took the driver from 6.4 to 2.5 mW at ss_hot, which is what
 first brought PAE there over the limit at 2.4 GHz (23.3 % before). Across the band PAE at ss_hot
 then fell from 26.1 % to 24.9 %, because the charge that M2 pulls into `mid` while M1 is off,
@@ -370,8 +381,10 @@ and the change from the 10 periods before is printed as `pout_change_db`. `pa_po
 measured window (note on VG settling). The periods are those of `--f0` (2.4 GHz unless
 set), and pa_post fails when the drive `v(rfsource)` holds less than 99 % of its mean
 square at that frequency over the measured window, so a run read at another carrier gives
-no figure. The same run then stops the drive abruptly at a zero crossing and restarts it
-10 ns later from the state that the stop left. Further runs of 20 ns
+no figure. The same run then stops the drive abruptly 0.82 of a period after a rising zero
+crossing, where the source's EMF steps up from near its negative peak and M2's gate-to-drain
+voltage is highest (note on the drive stopping near its negative peak), and restarts it 10 ns
+later from the state that the stop left. Further runs of 20 ns
 stop the drive over 2 ns and drop EN with the drive on, and the deck then steps EN without
 drive, drives the amplifier in standby, at codes 0, 4, 8 and 12, with IREF absent and with
 VDDIO absent, and brings up VDDIO alone. Each of those starts from its own operating point. The
@@ -422,13 +435,18 @@ writes `doc/crossings.md`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met. One row of the specification is open, the
+`signoff/pending` lists every row that is not met. Two rows of the specification are open.
+M2's gate-to-drain voltage reaches 4.05 V at ff_cold_wcs and 3.63 V at ff_cold when the drive
+stops abruptly near the source's negative peak (above). Its best figure, 2.76 V, came from an
+on-time limit in the driver that stalled the driver's start at ss_cold when EN rose with the
+drive on, so that limit was not kept. The other is the
 zero-voltage switching at tt (74.3 % of the drain peak at turn-on), with its best figure. The
 locked limits mark it out of reach with its three records (the searches with an ideal gate
 pulse, the design from the finite-feed equations, and the feed and load of the adopted design),
-and the note on zero-voltage switching gives the analysis. Every band row is met at every
-corner. `signoff run signoff/hinge_e.toml --release` (run of 2026-12-25 at commit 4107996) ends
-with these lines, with nothing failed:
+and the note on zero-voltage switching gives the analysis. Every band row is met at the five
+corners of the run below. `signoff run signoff/hinge_e.toml --release` (run of 2026-12-25 at commit 4107996,
+before the sixth corner and the stop near the negative peak) ended with these lines, with
+nothing failed:
 
 ```
 OPEN  spec         50 of 51 items passed, 1860 s

@@ -16,7 +16,11 @@ signoff/hinge_e.toml --release`, 34 min on 4 cores beside the crossing and recor
 OPEN with only the turn-on row open), written into this page by `tclsh doc/datasheet.tcl RUN/spec
 signoff/hinge_e.limits.toml doc/datasheet.md`. That design has no capacitor at `mid`, the load's
 tanks moved for the band and a 2.0 nH match coil. Every record in the Records section was rerun
-on it.
+on it. That run had five corners and stopped the drive abruptly at a rising zero crossing. The
+circuits are the same now, but the locked limits add a sixth corner, ff_cold_wcs (ff, 1.3 V,
+-40 C, wcs passives, VDDIO 3.6 V), and the `pa` bench stops the drive near the source's
+negative peak, which leaves M2's gate-to-drain row open (Absolute maximum ratings). No sign-off
+run of the present deck and corners has been written into this page.
 
 | view | meaning |
 |---|---|
@@ -213,7 +217,7 @@ band and on H3 with best-case passives give the load that holds these figures.
 The oxide ratings of the kit's devices are the specification's stress limits. The peaks below
 are over every sg13_lv and sg13_hv device of the netlist that was simulated, at every corner
 of the sign-off run named above, each from t = 0 of its run: the drive starting, full power,
-the drive stopping abruptly and over 2 ns, a restart 10 ns after the abrupt stop, EN falling
+the drive stopping over 2 ns, a restart 10 ns after an abrupt stop, EN falling
 with the drive on, standby with drive, codes 0, 4, 8 and 12, IREF absent, each supply alone
 and EN steps without drive. The source of a device is taken at each instant as its diffusion
 at the lower (NMOS) or higher (PMOS) potential.
@@ -227,6 +231,17 @@ at the lower (NMOS) or higher (PMOS) potential.
 | sg13_hv | peak gate-to-drain | 3.3 V | 2.823 V | ff_cold | 0.477 V |
 <!-- ratings: end -->
 
+An abrupt stop of the drive at full power takes M2 over its 3.3 V gate-to-drain rating at
+ff_cold. When the source's EMF falls to zero within 1 ps from 0.82 of a period after a rising
+zero crossing, near its negative peak, M2's gate-to-drain voltage reaches 3.63 V at ff_cold
+and 4.05 V at ff_cold_wcs (ff, 1.3 V, -40 C, wcs passives, VDDIO 3.6 V), from `signoff sim
+signoff/hinge_e.toml pa` of 2026-12-25 at commit 6db146e on the extracted core. The table above
+comes from the run in which the `pa` bench still stopped the drive at a rising zero crossing,
+where M2 reaches 2.82 V. The drive falling over 2 ns, which the `pa` bench runs at every
+corner, stays within the ratings. The row is open in `signoff/pending`, and the note on the
+drive stopping near its negative peak gives the cause and the attempts. Until the row is met,
+let the drive fall over 2 ns or more, or stop it with EN.
+
 The `standby` bench adds the supply ramp with EN low and the drive on, EN rising after it, and
 EN dropped for 10 ns from full drive, with the peaks in the characteristics above (1.41 V at
 most on sg13_lv devices). EN rising and code steps with the drive on take over a microsecond
@@ -237,8 +252,8 @@ every rating, with the sg13_lv devices at 1.41 V and `mid` at 1.33 V at most (tt
 Into a 2:1 VSWR at any phase, on the extracted core at tt and ff_cold at full power, no rating
 is exceeded (`make vswr-stress` of 2026-12-25 at commit db37b07). The highest figure is M2's
 gate-to-drain voltage, 2.83 V against 3.3 V at ff_cold with the reflection at -270 degrees
-(40 + j30 ohm), about the same as its figure into 50 ohm over every mode (2.82 V, at the
-drive's abrupt stop) and inside the 3.1 V budget. The sg13_lv devices reach 1.40 V. Only the
+(40 + j30 ohm), about the same as its figure into 50 ohm with the drive stopped at a rising
+zero crossing (2.82 V) and inside the 3.1 V budget. The sg13_lv devices reach 1.40 V. Only the
 full-power run was scanned into the mismatch, not standby, the lower codes or missing supplies,
 and ss_hot, ss_cold and overdrive were not run into it.
 
