@@ -34,13 +34,13 @@ and 1.46 V (ff_cold_wcs).
 
 ## Cause
 
-At ff_cold_wcs and phase 0.82, gate1 falls back after the stop only to 0.59 V, 70 mV under the
-first stage's idle point, and out1 crawls from 0.13 V at 60.52 ns to 0.72 V at 60.80 ns. The
+At ff_cold_wcs and phase 0.82, gate1 falls back after the stop only to 0.59 V, about 75 mV under
+the first stage's idle point, and out1 crawls from 0.13 V at 60.52 ns to 0.72 V at 60.80 ns. The
 skewed stage and the predriver turn GSW off only when out1 is within a few tens of mV of its
 idle point: a DC sweep of the extracted driver puts that threshold 16 mV under out1's idle
 point at tt, 22 mV at ff_cold, 5 mV at ss_cold and 15 mV at ss_hot. The driver was sized that
-way on purpose, because the skewed stage's trip near the top of out1's swing gives the on-time
-of 53 to 57 % that the slow corners need. So GSW stays high for 0.40 ns, the feed choke's
+way on purpose, because the skewed stage's trip near the top of out1's swing gives the slow
+corners their on-time of 56.5 to 59 %. So GSW stays high for 0.40 ns, the feed choke's
 current rises to 88 mA (58 mA in steady running), and when M1 turns off the drain reaches
 5.83 V with VG at 1.77 V.
 
@@ -56,7 +56,8 @@ device widths edited in the extracted driver's netlist; PAE and output power at 
    ff_cold_wcs), but the steady on-time falls from 0.220 to 0.198 ns at ff_cold_wcs and from
    0.239 to 0.165 ns at ss_hot, where the output falls to 7.06 dBm. Taking the on-time back
    with a lower predriver trip (MN3 30 um, MP3 10 um) brings the last pulse back to 0.322 ns
-   (3.17 V) and runs the on-time at ss_hot to 0.396 ns, with 11.5 % PAE.
+   (3.17 V). The same predriver with MN2 at 12 um runs the on-time at ss_hot to 0.396 ns, with
+   11.5 % PAE; with MN2 at 30 um it was not run at ss_hot.
 2. A stronger first stage at the same ratio, which makes out1 crawl faster. Twice, three and
    four times the first stage give last pulses of 0.334, 0.316 and 0.310 ns and 3.62, 3.32
    and 3.19 V at ff_cold_wcs, with ss_hot unchanged (10.13, 10.10 and 10.07 dBm). Three times
@@ -65,8 +66,11 @@ device widths edited in the extracted driver's netlist; PAE and output power at 
    skewed stage's margin. The first cuts failed in three ways. A slow node from out1 on the
    gate of a PMOS in series with MP2 was kicked up 0.5 V by that PMOS's channel at each rise
    of out2, and clipped every pulse. A slow node reset from out1 through an inverter with a
-   low trip reopened the limit while out1 crawled between that trip (about 0.35 V) and the
-   skewed stage's. A reference inverter with a quarter of its PMOS as NMOS, drawn, reached only
+   low trip (about 0.35 V), with an ideal capacitor, clipped the last pulse to 0.266 ns
+   (2.32 V at ff_cold_wcs) with 20 fF but not at all with 30 or 40 fF (0.427 ns), because that
+   inverter resets the node as soon as out1 crawls past its trip, long before out1 reaches the
+   skewed stage's, and the window between the steady pulse and that reset is only a few tens of
+   ps. A reference inverter with a quarter of its PMOS as NMOS, drawn, reached only
    0.3 V at ss_hot through the wiring of its net, so the slow node never recharged and GSW
    stayed parked at ss_hot and ss_cold (the drawn block's `ontime` bench printed no on-time
    there).
@@ -109,8 +113,8 @@ scanned again on its extraction (stop at 20 ns + phase, 2026-12-25, commit 10efe
 | 0.95 | 2.45 | 0.259 | 2.59 | 0.280 |
 
 A fall of 100 ps instead of 1 ps, from phases 0.65, 0.70, 0.72, 0.75 and 0.80, gave 2.50 to
-2.58 V at ff_cold and 2.58 to 2.66 V at ff_cold_wcs, against 3.34 V and 3.71 V without the
-limit.
+2.58 V at ff_cold and 2.58 to 2.66 V at ff_cold_wcs. The driver without the limit was not run
+with a 100 ps fall.
 
 The sign-off run of that design (`signoff run signoff/hinge_e.toml --release`, 2026-12-25,
 commit 698620a, extracted core) met `vgd_hv` at every corner, 2.67 V at ff_cold and 2.76 V at
