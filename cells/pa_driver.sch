@@ -32,7 +32,7 @@ T {10 kohm self-bias, little loading at 2.4 GHz} -360 245 0 0 0.2 0.2 {}
 T {self-biased stage} -300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -150 0 0 {name=MP1
 l=0.13u
-w=8u
+w=10u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -42,10 +42,10 @@ C {lab_pin.sym} -180 -180 0 1 {name=l11 lab=VDDD}
 C {lab_pin.sym} -220 -150 0 0 {name=l12 lab=GATE1}
 C {lab_pin.sym} -180 -120 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} -180 -150 0 1 {name=l14 lab=VDDD}
-T {trip near VDDD/2 for 50 % duty} -260 -105 0 0 0.2 0.2 {}
+T {trip near VDDD/2 for 50 % duty; 10/5 um carry the on-time limit's replica and wiring on out1, which at 8/4 um held GSW high for 6.6 ns at ss_cold_bcs while the footer came on} -260 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MN1
 l=0.13u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -350,3 +350,137 @@ C {sg13g2_pr/cap_cmim.sym} 600 950 0 0 {name=CPK model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 600 920 0 0 {name=lCPKa lab=park}
 C {lab_pin.sym} 600 980 0 0 {name=lCPKb lab=VSS}
 T {0.15 pF} 540 995 0 0 0.2 0.2 {}
+T {on-time limit: a switch-gate pulse is cut at about 0.27 ns at ff_cold, against 0.22 ns in steady running, so the feed choke cannot build up current when the drive stops} 100 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 1400 0 0 {name=MPR
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 170 1370 0 1 {name=lMPRs lab=VDDD}
+C {lab_pin.sym} 130 1400 0 0 {name=lMPRg lab=out1}
+C {lab_pin.sym} 170 1430 0 1 {name=lMPRd lab=rep}
+C {lab_pin.sym} 170 1400 0 1 {name=lMPRb lab=VDDD}
+T {replica of the first stage at a quarter of MP1, so it loads out1 little; its trip sits 5 to 7 mV above out1 at idle, above the skewed stage, so rep stays high until out1 has passed that stage} 90 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 1550 0 0 {name=MNR
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 170 1520 0 1 {name=lMNRd lab=rep}
+C {lab_pin.sym} 130 1550 0 0 {name=lMNRg lab=out1}
+C {lab_pin.sym} 170 1580 0 1 {name=lMNRs lab=VSS}
+C {lab_pin.sym} 170 1550 0 1 {name=lMNRb lab=VSS}
+T {half of MPR, as MN1 is of MP1; takes rep to VSS while out1 is high, even at ss_hot where out1 peaks near 1 V} 90 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPD
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1370 0 1 {name=lMPDs lab=VDDD}
+C {lab_pin.sym} 380 1400 0 0 {name=lMPDg lab=rep}
+C {lab_pin.sym} 420 1430 0 1 {name=lMPDd lab=dly}
+C {lab_pin.sym} 420 1400 0 1 {name=lMPDb lab=VDDD}
+T {resets dly while rep is low, so a fired limit holds until out1 swings past the replica} 340 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1550 0 0 {name=MND
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1520 0 1 {name=lMNDd lab=dly}
+C {lab_pin.sym} 380 1550 0 0 {name=lMNDg lab=out2}
+C {lab_pin.sym} 420 1580 0 1 {name=lMNDs lab=VSS}
+C {lab_pin.sym} 420 1550 0 1 {name=lMNDb lab=VSS}
+T {0.8 um empties CD over the limit time while out2 is high; gated by out2, not rep, so dly holds while the park keeps out2 low at start-up} 340 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 550 1550 0 0 {name=CD model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 550 1520 0 0 {name=lCDa lab=dly}
+C {lab_pin.sym} 550 1580 0 0 {name=lCDb lab=VSS}
+T {4.5 um, sets the limit with MND and the wiring of dly} 490 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1400 0 0 {name=MPK
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1370 0 1 {name=lMPKs lab=VDDD}
+C {lab_pin.sym} 680 1400 0 0 {name=lMPKg lab=dly}
+C {lab_pin.sym} 720 1430 0 1 {name=lMPKd lab=clip}
+C {lab_pin.sym} 720 1400 0 1 {name=lMPKb lab=VDDD}
+T {sharpens the edge of clip} 640 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1550 0 0 {name=MNK
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1520 0 1 {name=lMNKd lab=clip}
+C {lab_pin.sym} 680 1550 0 0 {name=lMNKg lab=dly}
+C {lab_pin.sym} 720 1580 0 1 {name=lMNKs lab=VSS}
+C {lab_pin.sym} 720 1550 0 1 {name=lMNKb lab=VSS}
+T {clip low while dly is high} 640 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 1550 0 0 {name=MNL
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 970 1520 0 1 {name=lMNLd lab=out2}
+C {lab_pin.sym} 930 1550 0 0 {name=lMNLg lab=clip}
+C {lab_pin.sym} 970 1580 0 1 {name=lMNLs lab=VSS}
+C {lab_pin.sym} 970 1550 0 1 {name=lMNLb lab=VSS}
+T {pulls out2 under the predriver trip against MP2 and the header, so GSW falls} 890 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MPL
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1370 0 1 {name=lMPLs lab=VDDD}
+C {lab_pin.sym} 1180 1400 0 0 {name=lMPLg lab=clip}
+C {lab_pin.sym} 1220 1430 0 1 {name=lMPLd lab=hold}
+C {lab_pin.sym} 1220 1400 0 1 {name=lMPLb lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1550 0 0 {name=MPQ
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1520 0 1 {name=lMPQs lab=hold}
+C {lab_pin.sym} 1180 1550 0 0 {name=lMPQg lab=out2}
+C {lab_pin.sym} 1220 1580 0 1 {name=lMPQd lab=dly}
+C {lab_pin.sym} 1220 1550 0 1 {name=lMPQb lab=VDDD}
+T {recharge dly between pulses while the limit is off; rep alone cannot at start-up, where out1 swings only around the replica's trip} 1140 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 1550 0 0 {name=MNF
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 1520 0 1 {name=lMNFd lab=dly}
+C {lab_pin.sym} 1430 1550 0 0 {name=lMNFg lab=clip}
+C {lab_pin.sym} 1470 1580 0 1 {name=lMNFs lab=VSS}
+C {lab_pin.sym} 1470 1550 0 1 {name=lMNFb lab=VSS}
+T {holds a fired limit: clip keeps dly low until MPD resets it} 1390 1595 0 0 0.2 0.2 {}

@@ -13,8 +13,11 @@ set columns {
     {rppd RSL}
     {mos {MPEN 0.5 1}     {MNEN 24.0 4}}
     {rppd RS RF}
-    {mos {MP1 8.0 3}      {MN1 4.0 1}}
-    {mos {MPH 48.0 8 MP2 16.0 4} {MN2 12.0 3 MNP 2.0 1}}
+    {mos {MP1 10.0 3}     {MN1 5.0 1}}
+    {mos {MPR 2.0 1}      {MNR 1.0 1}}
+    {mos {MPD 8.0 2}      {}}
+    {mos {MPK 4.0 1 MPL 2.0 1 MPQ 2.0 1} {MNK 2.0 1 MNF 0.5 1}}
+    {mos {MPH 48.0 8 MP2 16.0 4} {MN2 12.0 3 MNP 2.0 1 MNL 8.0 2 MND 0.8 1}}
     {mos {MP3 14.0 4}     {MN3 22.0 3}}
     {mos {MP4 80.0 12}    {MN4 50.0 7}}
 }
@@ -31,6 +34,12 @@ array set terminals {
     MP1 {VDDD GATE1 out1}   MN1 {foot GATE1 out1}
     MPH {VDDD park head}    MP2 {head out1 out2}
     MN2 {VSS out1 out2}     MNP {VSS park out2}
+    MPR {VDDD out1 rep}     MNR {VSS out1 rep}
+    MPD {VDDD rep dly}      MND {VSS out2 dly}
+    MPK {VDDD dly clip}     MNK {VSS dly clip}
+    MNL {VSS clip out2}
+    MPL {VDDD clip hold}    MPQ {hold out2 dly}
+    MNF {VSS clip dly}
     MP3 {VDDD out2 out3}    MN3 {VSS out2 out3}
     MP4 {VDDD out3 GSW}     MN4 {VSS out3 GSW}
 }
@@ -45,7 +54,7 @@ set resistors {
 }
 
 # cap_cmim as {name side top bottom}, top plate first as in the schematic
-set capacitors {{CB 50.0 LGRET VSS} {CSL 30.0 footgate VSS} {CG 24.0 RFIN GATE1} {CPK 10.0 park VSS}}
+set capacitors {{CB 50.0 LGRET VSS} {CSL 30.0 footgate VSS} {CG 24.0 RFIN GATE1} {CPK 10.0 park VSS} {CD 4.5 dly VSS}}
 
 # Rails, strap and bars (um)
 set rail_w          3.0  ;# VDDD and VSS carry the output stage's 50 mA peaks
@@ -91,7 +100,7 @@ proc vrect {layer x0 v0 x1 v1} {
 
 # Tracks: one Metal3 line for each inner net, between the two rows.
 # VDDD and VSS are the rails at the top and the bottom.
-set nets {foot nand enb EN footgate relb rel GATE1 LGRET RFIN out1 out2 out3 park slow head}
+set nets {foot nand enb EN footgate relb rel GATE1 LGRET RFIN out1 rep dly clip hold out2 out3 park slow head}
 set track_pitch 1.5
 set track_w 0.5
 
@@ -387,23 +396,51 @@ proc top_tie {x1 y0 side net} {
 
 # One capacitor with both ties; the bottom plate drops to its track at a free column,
 # from the point of the plate nearest to the track
+# Free column for a tie whose jumper runs from y0 to y1, tie_clearance from every jumper
+# that it would run beside
+proc free_x_span {near y0 y1} {
+    global jumpers tie_clearance
+    set ya [expr {min($y0, $y1) - 0.3}]
+    set yb [expr {max($y0, $y1) + 0.3}]
+    set x $near
+    while 1 {
+        set clear 1
+        foreach other $jumpers {
+            lassign $other ox oy0 oy1
+            if {abs($ox - $x) < $tie_clearance && $oy0 < $yb && $ya < $oy1} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $x}
+        set x [expr {$x + 0.5}]
+    }
+}
+
 proc place_cap {name x0 y0} {
     global capacitors
     lassign [lsearch -index 0 -inline $capacitors $name] name side top bottom
     mim $x0 $y0 $side
     set y [expr {min(max([track_y $bottom], $y0), $y0 + $side)}]
-    tie [free_x [expr {$x0 + 1.0}]] $y m5 $bottom
+    set x [free_x_span [expr {$x0 + 1.0}] [track_y $bottom] $y]
+    if {$x > $x0 + $side - 0.5} {
+        error "pa_driver: no free column for the bottom-plate tie of $name under its plate"
+    }
+    tie $x $y m5 $bottom
     return [top_tie [expr {$x0 + $side}] $y0 $side $top]
 }
 
-# Capacitors over the block: CB over the resistors, CSL with CG above it, then CPK.
+# Capacitors over the block: CB over the resistors, CSL with CG above it, then CPK with CD above it.
 # The columns keep 1.64 um of TopMetal1 between one arm and the next plate (TM1.b).
 set x [place_cap CB 2.0 $cap_y0]
 set column_x [expr {$x + 2.0}]
 set x_csl [place_cap CSL $column_x $cap_y0]
 set cg_y0 [expr {$cap_y0 + [lindex [lsearch -index 0 -inline $capacitors CSL] 1] + 2.2}]
 set x_cg [place_cap CG $column_x $cg_y0]
-set x [place_cap CPK [expr {max($x_csl, $x_cg) + 2.0}] $cap_y0]
+set cpk_x0 [expr {max($x_csl, $x_cg) + 2.0}]
+set x [place_cap CPK $cpk_x0 $cap_y0]
+set cd_y0 [expr {$cap_y0 + [lindex [lsearch -index 0 -inline $capacitors CPK] 1] + 2.2}]
+set x [expr {max($x, [place_cap CD $cpk_x0 $cd_y0])}]
 if {$x > $xg0} {
     error "pa_driver: the capacitors reach $x, past the GSW strap at $xg0"
 }
