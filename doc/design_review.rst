@@ -403,8 +403,8 @@ Faults found in simulation
    * - S14
      - A stop near the source's negative peak holds GSW on 0.40 ns, so M2 sees 4.05 V at ff_cold_wcs.
      - row 3
-     - Open. An on-time limit gave 2.76 V but stalled the start at ss_cold.
-     - ``vgd_hv``, ``standby_en_to_drive``
+     - An on-time limit in pa_driver cuts that pulse to 0.28 ns, so M2 sees 2.59 V.
+     - ``vgd_hv``, ``standby_gsw_high``, ``standby_en_to_drive``
 
 Review of the band
 ------------------

@@ -37,7 +37,7 @@ RFIN --Cg--+--[pa_driver]---- GSW --+--[pa_resonator]--VSS   feed (4.7 nH)
 
 | block | view | ports | contents |
 |---|---|---|---|
-| `pa_driver` | xschem, drawn (`layout/pa_driver.tcl`) | RFIN GSW EN VDDD VSS GATE1 LGRET | Cg of a Cg-Lg high-pass match with a shunt rppd of 240 ohms (Lg, 8 nH, sits off the drawn block between GATE1 and LGRET), an rppd-fed-back first inverter at its trip point whose footer's gate rises over 167 to 255 ns after EN, a skewed second stage that parks GSW low without drive and, under a header, until the footer is on, a 14/22 um predriver whose low trip point sets a 54 % on-time at tt, and an 80/50 um output stage; 116 x 59 um |
+| `pa_driver` | xschem, drawn (`layout/pa_driver.tcl`) | RFIN GSW EN VDDD VSS GATE1 LGRET | Cg of a Cg-Lg high-pass match with a shunt rppd of 240 ohms (Lg, 8 nH, sits off the drawn block between GATE1 and LGRET), an rppd-fed-back first inverter at its trip point whose footer's gate rises over 167 to 255 ns after EN, a skewed second stage that parks GSW low without drive and, under a header, until the footer is on, a 14/22 um predriver whose low trip point sets a 54 % on-time at tt, an on-time limit that cuts a switch-gate pulse after about 0.27 ns at ff_cold (a replica of the first stage, a timer on out2 and a clamp on out2), and an 80/50 um output stage; 144 x 59 um |
 | `pa_resonator` | xschem | A VSS | a project coil in series with a DC-blocking cap_cmim from A to VSS, with the inductance `l` and the capacitor's side `side` as parameters; at GSW 4.2 nH with 5.0 pF (57.6 um) |
 | `pa_cascode` | xschem, drawn (`layout/pa_cascode.tcl`) | D G VG VSS | M1 760 um / 0.13 um (152 fingers), M2 745 um / 0.45 um (149 fingers), no capacitor at `mid`; 84 x 47 um |
 | `pa_bias` | xschem, drawn (`layout/pa_bias.tcl`) | IREF VG EN PC[3] PC[2] PC[1] PC[0] VDDIO VSS | IREF mirrored through PC-weighted legs (interdigitated, with dummies) into an sg13_hv replica of M2 (2 um, 0.45 um) on an rppd, 22 pF of cap_cmim on VG, low-side switching only, NMOS pull-down of VG with EN low, code 0 or IREF lost; 468 x 90 um |
@@ -50,8 +50,8 @@ benches hold EN high at code 15 except where they step through the other modes.
 
 ## Results
 
-The table below is from the sign-off run of 2026-12-25 at commit 4107996 (`signoff run
-signoff/hinge_e.toml --release`, 34 min on 4 cores beside the crossing and record runs), with
+The table below is from the sign-off run of 2026-12-25 at commit 0101ee5 (`signoff run
+signoff/hinge_e.toml --release`, 22 min on 8 cores beside scratch runs), with
 pa_driver, pa_cascode and pa_bias simulated from the project's extraction of their
 drawn layouts and pa_resonator, pa_load and the coils from their schematics. Every figure is for
 VDD, VDDD and VDDIO held at the macro's pins by ideal sources, so decouple VDDD at its pins,
@@ -63,94 +63,90 @@ doc/results_table.tcl RUN/spec/values.csv`. The specification's limits are in
 under drive, the load's H2 rejection, window settling, the driver's standby state, and the rows
 `band_*` at the top of the band, 2.4835 GHz, in the corner's column) in `signoff/hinge_e.toml`.
 
-| row | unit | tt | ss_hot | ss_cold | ss_cold_bcs | ff_cold | 10 samples at tt | netlist |
-|---|---|---|---|---|---|---|---|---|
-| pout | dBm | 11.91 | 10.09 | 10.82 | 10.25 | 13.12 |  | schematic |
-| pout_mismatch | dBm |  |  |  |  |  | 11.75 to 11.95 | schematic |
-| function_tt | dBm | 11.91 |  |  |  |  |  | schematic |
-| pae | % | 37.11 | 28.51 | 35.29 | 36.35 | 42.36 |  | schematic |
-| pae_mismatch | % |  |  |  |  |  | 36.93 to 37.24 | schematic |
-| vgs_lv | V | 1.315 | 1.227 | 1.211 | 1.201 | 1.417 |  | schematic |
-| vgd_lv | V | 1.315 | 1.227 | 1.211 | 1.2 | 1.417 |  | schematic |
-| vgs_hv | V | 1.809 | 2.051 | 1.868 | 1.743 | 1.598 |  | schematic |
-| vgd_hv | V | 2.374 | 2.158 | 2.158 | 2.159 | 2.823 |  | schematic |
-| zvs | % | 74.25 |  |  |  |  |  | schematic |
-| h2 | dBc | -38.06 | -36.27 | -45.13 | -51.81 | -33.97 |  | schematic |
-| h3 | dBc | -40.33 | -39.96 | -34.97 | -33.42 | -38.94 |  | schematic |
-| rollett_k |  | 3.25e+09 | 1.808e+08 | 9.945e+09 | 8.789e+09 | 4.565e+09 |  | schematic |
-| delta |  | 0.8431 | 0.5763 | 0.82 | 0.8667 | 0.8672 |  | schematic |
-| psupply | mW | 39.14 |  |  |  |  |  | schematic |
-| selfbias_pm | deg | 83.5 | 84.84 | 81.9 | 81.42 | 85.35 |  | schematic |
-| selfbias_startup | ns | 243.5 | 290.8 | 277.6 | 209.9 | 178.1 |  | schematic |
-| model_pout | dB | 0.06972 |  |  |  |  |  | schematic |
-| logic_bench |  | 0 |  |  |  |  |  | configured |
-| logic_reset |  | 0 |  |  |  |  |  | configured |
-| flow_violations |  | 0 |  |  |  |  |  | configured |
-| setup_slow | ns | 48.33 |  |  |  |  |  | configured |
-| hold_slow | ns | 0.3724 |  |  |  |  |  | configured |
-| setup_fast | ns | 49.25 |  |  |  |  |  | configured |
-| hold_fast | ns | 0.0927 |  |  |  |  |  | configured |
-| pae_stretch | % | 37.11 |  |  |  |  |  | schematic |
-| pout_at_tt | dBm | 11.91 |  |  |  |  |  | schematic |
-| pout_at_ss_hot | dBm |  | 10.09 |  |  |  |  | schematic |
-| pout_at_ss_cold | dBm |  |  | 10.82 |  |  |  | schematic |
-| pout_at_ff_cold | dBm |  |  |  |  | 13.12 |  | schematic |
-| idle_gsw | V | 5.268e-08 | 5.349e-07 | 1.558e-09 | 7.75e-08 | 1.029e-07 |  | schematic |
-| idle_vdd | uA | 0.03391 | 0.2351 | -0.0009586 | 0.01457 | 0.018 |  | schematic |
-| idle_gsw_mismatch | V |  |  |  |  |  | 4.859e-08 to 5.707e-08 | schematic |
-| vg_settle | ns | 1066 | 1371 | 1213 | 904 | 836.8 |  | schematic |
-| vg_off | V | 0.0004429 | 0.001274 | 0.0004197 | 0.000404 | 0.0001926 |  | schematic |
-| settled_window | dB | -0.0008957 |  |  |  |  |  | schematic |
-| vg_settled | mV | 1.146 | 0.8216 | 0.874 | 0.8427 | 1.017 |  | schematic |
-| load_h2 | dB | -21.09 | -17.76 | -17.79 | -20.03 | -20.03 |  | schematic |
-| standby_vgs_lv | V | 1.318 | 1.228 | 1.205 | 1.194 | 1.406 |  | schematic |
-| standby_vgd_lv | V | 1.317 | 1.228 | 1.205 | 1.193 | 1.406 |  | schematic |
-| standby_vgs_hv | V | 1.727 | 1.953 | 1.787 | 1.668 | 1.523 |  | schematic |
-| standby_vgd_hv | V | 2.373 | 2.157 | 2.157 | 2.157 | 2.588 |  | schematic |
-| standby_gsw_high | ns | 0.2276 | 0.2435 | 0.249 | 0.2839 | 0.2211 |  | schematic |
-| standby_vddd_drive | uA | 4.5 | 6.572 | 5.731 | 3.012 | 2.763 |  | schematic |
-| standby_vddd_idle | uA | 0.008101 | 0.05094 | 0.000272 | 0.000272 | 0.0126 |  | schematic |
-| standby_en_to_drive | ns | 189.3 | 238.5 | 223.5 | 156.8 | 154.3 |  | schematic |
-| band_pout | dBm | 11.94 | 10.11 | 10.95 | 10.45 | 13.16 |  | schematic |
-| band_pae | % | 35.72 | 27.31 | 34.3 | 35.98 | 41.31 |  | schematic |
-| band_h2 | dBc | -35.81 | -32.88 | -39.21 | -48.3 | -36.11 |  | schematic |
-| band_h3 | dBc | -40.11 | -39.7 | -34.34 | -34.98 | -40.17 |  | schematic |
-| band_vgs_lv | V | 1.249 | 1.134 | 1.156 | 1.149 | 1.395 |  | schematic |
-| band_vgd_lv | V | 1.249 | 1.144 | 1.154 | 1.149 | 1.394 |  | schematic |
-| band_vgs_hv | V | 1.743 | 1.969 | 1.799 | 1.678 | 1.536 |  | schematic |
-| band_vgd_hv | V | 1.795 | 1.975 | 1.851 | 1.716 | 1.965 |  | schematic |
-| band_vg_settled | mV | 1.179 | 0.8649 | 1.396 | 1.022 | 1.132 |  | schematic |
-| model_m2_ron | ohm | 3.329 |  |  |  |  |  | schematic |
+| row | unit | tt | ss_hot | ss_cold | ss_cold_bcs | ff_cold | ff_cold_wcs | 10 samples at tt | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| pout | dBm | 11.86 | 10.02 | 10.7 | 10.14 | 13.09 | 13.4 |  | schematic |
+| pout_mismatch | dBm |  |  |  |  |  |  | 11.8 to 11.91 | schematic |
+| function_tt | dBm | 11.86 |  |  |  |  |  |  | schematic |
+| pae | % | 36.77 | 28.36 | 34.86 | 35.78 | 41.76 | 39.68 |  | schematic |
+| pae_mismatch | % |  |  |  |  |  |  | 36.65 to 36.99 | schematic |
+| vgs_lv | V | 1.313 | 1.226 | 1.207 | 1.196 | 1.415 | 1.43 |  | schematic |
+| vgd_lv | V | 1.313 | 1.226 | 1.207 | 1.196 | 1.415 | 1.43 |  | schematic |
+| vgs_hv | V | 1.809 | 2.051 | 1.868 | 1.743 | 1.598 | 1.726 |  | schematic |
+| vgd_hv | V | 2.374 | 2.158 | 2.158 | 2.159 | 2.59 | 2.59 |  | schematic |
+| zvs | % | 74.52 |  |  |  |  |  |  | schematic |
+| h2 | dBc | -38.62 | -37.21 | -48.62 | -60.64 | -34.22 | -34.48 |  | schematic |
+| h3 | dBc | -39.58 | -39.29 | -34.53 | -33.04 | -38.46 | -37.62 |  | schematic |
+| rollett_k |  | 5.395e+09 | 2.758e+08 | 1.636e+10 | 1.264e+10 | 6.981e+09 | 5.423e+09 |  | schematic |
+| delta |  | 0.8432 | 0.5763 | 0.82 | 0.8666 | 0.8675 | 0.8211 |  | schematic |
+| psupply | mW | 38.98 |  |  |  |  |  |  | schematic |
+| selfbias_pm | deg | 78.97 | 81.29 | 77.68 | 77.28 | 80.5 | 83.32 |  | schematic |
+| selfbias_startup | ns | 243.5 | 250.8 | 276.4 | 208.3 | 208.3 | 238.4 |  | schematic |
+| model_pout | dB | 0.07698 |  |  |  |  |  |  | schematic |
+| logic_bench |  | 0 |  |  |  |  |  |  | configured |
+| logic_reset |  | 0 |  |  |  |  |  |  | configured |
+| flow_violations |  | 0 |  |  |  |  |  |  | configured |
+| setup_slow | ns | 48.33 |  |  |  |  |  |  | configured |
+| hold_slow | ns | 0.3724 |  |  |  |  |  |  | configured |
+| setup_fast | ns | 49.25 |  |  |  |  |  |  | configured |
+| hold_fast | ns | 0.0927 |  |  |  |  |  |  | configured |
+| pae_stretch | % | 36.77 |  |  |  |  |  |  | schematic |
+| pout_at_tt | dBm | 11.86 |  |  |  |  |  |  | schematic |
+| pout_at_ss_hot | dBm |  | 10.02 |  |  |  |  |  | schematic |
+| pout_at_ss_cold | dBm |  |  | 10.7 |  |  |  |  | schematic |
+| pout_at_ff_cold | dBm |  |  |  |  | 13.09 |  |  | schematic |
+| idle_gsw | V | 5.271e-08 | 5.373e-07 | 1.559e-09 | 7.744e-08 | 1.029e-07 | 1.267e-07 |  | schematic |
+| idle_vdd | uA | 0.03391 | 0.2351 | -0.0009585 | 0.01456 | 0.018 | 0.02273 |  | schematic |
+| idle_gsw_mismatch | V |  |  |  |  |  |  | 4.765e-08 to 5.888e-08 | schematic |
+| vg_settle | ns | 1066 | 1371 | 1213 | 904 | 836.8 | 1134 |  | schematic |
+| vg_off | V | 0.0004429 | 0.001274 | 0.0004197 | 0.000404 | 0.0001926 | 0.0001979 |  | schematic |
+| settled_window | dB | -0.0007224 |  |  |  |  |  |  | schematic |
+| vg_settled | mV | 0.9952 | 0.6785 | 0.6902 | 0.6811 | 1.027 | 1.397 |  | schematic |
+| load_h2 | dB | -21.09 | -17.76 | -17.79 | -20.03 | -20.03 | -17.79 |  | schematic |
+| standby_vgs_lv | V | 1.316 | 1.228 | 1.212 | 1.189 | 1.404 | 1.423 |  | schematic |
+| standby_vgd_lv | V | 1.316 | 1.228 | 1.212 | 1.189 | 1.404 | 1.423 |  | schematic |
+| standby_vgs_hv | V | 1.727 | 1.953 | 1.788 | 1.667 | 1.523 | 1.643 |  | schematic |
+| standby_vgd_hv | V | 2.373 | 2.157 | 2.157 | 2.157 | 2.588 | 2.588 |  | schematic |
+| standby_gsw_high | ns | 0.2248 | 0.2388 | 0.2421 | 0.2342 | 0.2198 | 0.223 |  | schematic |
+| standby_vddd_drive | uA | 4.355 | 6.469 | 5.511 | 2.83 | 2.636 | 7.321 |  | schematic |
+| standby_vddd_idle | uA | 0.008638 | 0.05358 | 0.000309 | 0.000309 | 0.01357 | 0.01357 |  | schematic |
+| standby_en_to_drive | ns | 189.7 | 238.9 | 233.5 | 160.6 | 154.6 | 224.2 |  | schematic |
+| band_pout | dBm | 11.89 | 10.04 | 10.83 | 10.34 | 13.13 | 13.43 |  | schematic |
+| band_pae | % | 35.44 | 27.2 | 33.92 | 35.49 | 40.77 | 38.39 |  | schematic |
+| band_h2 | dBc | -36.37 | -33.9 | -41.6 | -52.01 | -36.33 | -31.27 |  | schematic |
+| band_h3 | dBc | -39.34 | -38.8 | -33.78 | -34.55 | -39.69 | -36.15 |  | schematic |
+| band_vgs_lv | V | 1.306 | 1.168 | 1.169 | 1.161 | 1.393 | 1.404 |  | schematic |
+| band_vgd_lv | V | 1.246 | 1.143 | 1.145 | 1.14 | 1.392 | 1.403 |  | schematic |
+| band_vgs_hv | V | 1.742 | 1.968 | 1.799 | 1.677 | 1.536 | 1.663 |  | schematic |
+| band_vgd_hv | V | 1.794 | 1.974 | 1.85 | 1.716 | 1.946 | 1.739 |  | schematic |
+| band_vg_settled | mV | 1.287 | 0.7425 | 1.172 | 1.189 | 1.071 | 1.452 |  | schematic |
+| model_m2_ron | ohm | 3.329 |  |  |  |  |  |  | schematic |
 
-The amplifier delivers 10.09 to 13.12 dBm over the corners at 2.4 GHz and 10.11 to 13.16 dBm at
-2.4835 GHz, and 11.75 to 11.95 dBm over the ten samples. PAE is 28.5 % at ss_hot at 2.4 GHz and
-27.3 % at 2.4835 GHz, and 34.3 % or more at every other corner, at both band edges and in every
+The amplifier delivers 10.02 to 13.40 dBm over the corners at 2.4 GHz and 10.04 to 13.43 dBm at
+2.4835 GHz, and 11.80 to 11.91 dBm over the ten samples. PAE is 28.4 % at ss_hot at 2.4 GHz and
+27.2 % at 2.4835 GHz, and 33.9 % or more at every other corner, at both band edges and in every
 sample. Every oxide, harmonic, stability and start-up row is met on the extracted core, at
-2.4 GHz and at the top of the band, ss_cold_bcs included (H3 -33.4 dBc at 2.4 GHz). VG is within
-1.40 mV of its settled value under drive when the figures are taken. With EN low and the
-drive on, the driver holds the switch gate low, draws 6.6 uA from VDDD at most and keeps every
-sg13_lv device at 1.41 V or less through a supply ramp, EN rising and a 10 ns EN drop. It starts
-switching 154 to 239 ns after EN rises, and no switch-gate pulse with VG up is longer than
-0.28 ns (ss_cold_bcs, in the first 10 ns after the park is released; 0.25 ns at the other
-corners). The model matches the transistors' output power within 0.07 dB at tt,
-the logic bench and reset test find no failure, and pa_ctrl routes with no violation and
-positive slack. One row is open, the zero-voltage switching at tt (74.3 % of the drain peak),
-which the locked limits mark out of reach with its three records, and `signoff/pending` lists
-with its analysis in `doc/notes/`. The stretch rows are missed: PAE at tt is 37.1 % against
-40 %, and the output power spreads 3.03 dB against 3 dB.
+2.4 GHz and at the top of the band, ss_cold_bcs and ff_cold_wcs included (H3 -33.0 dBc at
+ss_cold_bcs, H2 -31.3 dBc at ff_cold_wcs at 2.4835 GHz). M2's gate-to-drain voltage peaks at
+2.59 V at ff_cold and ff_cold_wcs, with the drive stopped abruptly near the source's negative
+peak, where the driver's on-time limit cuts the last switch-gate pulse. VG is within 1.5 mV of
+its settled value under drive when the figures are taken. With EN low and the drive on, the
+driver holds the switch gate low, draws 7.3 uA from VDDD at most and keeps every sg13_lv device
+at 1.43 V or less through a supply ramp, EN rising and a 10 ns EN drop. It starts switching 155
+to 239 ns after EN rises, and no switch-gate pulse with VG up is longer than 0.25 ns. The model
+matches the transistors' output power within 0.08 dB at tt, the logic bench and reset test find
+no failure, and pa_ctrl routes with no violation and positive slack. One row is open, the
+zero-voltage switching at tt (74.5 % of the drain peak), which the locked limits mark out of
+reach with its three records, and `signoff/pending` lists with its analysis in `doc/notes/`. The
+stretch rows are missed: PAE at tt is 36.8 % against 40 %, and the output power spreads 3.07 dB
+against 3 dB.
 The Rollett K figures are very large because, with no drive, the driver parks the switch off
 and the amplifier has almost no forward gain.
 
-The table and the figures above come from a run with five corners, in which the `pa` bench
-stopped the drive abruptly at a rising zero crossing. The circuits are unchanged since, but the
-locked limits now add the corner ff_cold_wcs (ff, 1.3 V, -40 C, wcs passives, VDDIO 3.6 V), and
-the `pa` bench stops the drive 0.82 of a period after the rising zero crossing, near the
-source's negative peak. There M2's gate-to-drain voltage reaches 3.63 V at ff_cold and 4.05 V at
-ff_cold_wcs against 3.3 V (`signoff sim signoff/hinge_e.toml pa` of 2026-12-25 at commit
-6db146e, extracted core), because the driver holds the last switch-gate pulse for 0.40 ns
-instead of 0.22 ns. That row is open in `signoff/pending` (note on the drive stopping near its
-negative peak). At ff_cold_wcs every other row of the `pa` bench is met in that run (13.43 dBm,
-40.1 % PAE, H2 -34.2 dBc, H3 -38.0 dBc, sg13_lv 1.43 V).
+The on-time limit costs output power at the slow corners, because its replica and wiring load
+the first stage's output. Against the driver without it, the scratch runs of the note on the
+drive stopping near its negative peak give 10.15 against 10.28 dBm at ss_cold_bcs and 10.03
+against 10.12 dBm at ss_hot.
 
 The resonator at the switch gate took the driver from 6.4 to 2.5 mW at ss_hot, which is what
 first brought PAE there over the limit at 2.4 GHz (23.3 % before). Across the band PAE at ss_hot
@@ -165,8 +161,9 @@ then overshoots M1's rating when the drive stops, so it was not adopted (note on
 at `mid`).
 
 `make crossings` ran every block's shortest bench at the crossings that the corners leave out,
-slow devices at 1.3 V and -40 C against best-case passives among them, on the design of the
-sign-off run above with the three drawn blocks extracted (`doc/crossings.md`, 2026-12-25).
+slow devices at 1.3 V and -40 C against best-case passives among them, on the design of commit
+db37b07, before the driver's on-time limit, with the three drawn blocks extracted
+(`doc/crossings.md`, 2026-12-25). They were not rerun with the limit.
 Every row is met there. The highest H3 is -34.7 dBc (ss_cold with 3 dB of overdrive at the band
 top), the highest H2 -32.4 dBc (ff_hot_res_wcs) and the highest sg13_lv figure 1.465 V with 3 dB
 of overdrive at ff_cold. The drain waveforms at tt are in `doc/plots/pa_waveforms_tt.png` (sign-off run
@@ -280,8 +277,8 @@ tt by the `model_pout` row), the same at code 8 as a record (`pout_error_low_db`
 fit's own figures. The project row `model_m2_ron` holds the fit's M2 on-resistance, taken at the
 corner's VG, to the cascode's own 6 ohm budget, and the planted fault `tests/faults/pa_cascode_m2_half.patch`
 (M2 drawn and netlisted with half its fingers) must fail it. In the sign-off run of 2026-12-25
-at commit 4107996 (extracted driver, cascode and bias) the model read 11.80 dBm against
-11.87 dBm on transistors at code 15 (0.07 dB) and 9.79 against 9.45 dBm at code 8 (0.34 dB),
+at commit 0101ee5 (extracted driver, cascode and bias) the model read 11.73 dBm against
+11.81 dBm on transistors at code 15 (0.08 dB) and 9.74 against 9.41 dBm at code 8 (0.33 dB),
 its PAE at code 15 was 3.5 points under the transistors', and M2's fitted on-resistance was
 3.33 ohm at VG 1.809 V. The notes
 `doc/notes/model-*.md` give the fit and the errors.
@@ -293,7 +290,9 @@ record, the code, supply and VSWR records of the transistors, the model records,
 transitions record and the d_cosim record were rerun on 2026-12-25 at commit db37b07 (the
 circuits of the sign-off run at 4107996, with the fifth corner in the record scripts), with
 pa_driver, pa_cascode and pa_bias extracted (the model records and the d_cosim record on the
-model, with the driver and bias extracted). In the deck
+model, with the driver and bias extracted). The band record was rerun on 2026-12-25 at commit
+0101ee5, with the driver's on-time limit and the sixth corner; the others were not rerun after
+that change. In the deck
 `pa_record.sp` the 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
 scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
@@ -435,28 +434,24 @@ writes `doc/crossings.md`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met. Two rows of the specification are open.
-M2's gate-to-drain voltage reaches 4.05 V at ff_cold_wcs and 3.63 V at ff_cold when the drive
-stops abruptly near the source's negative peak (above). Its best figure, 2.76 V, came from an
-on-time limit in the driver that stalled the driver's start at ss_cold when EN rose with the
-drive on, so that limit was not kept. The other is the
-zero-voltage switching at tt (74.3 % of the drain peak at turn-on), with its best figure. The
-locked limits mark it out of reach with its three records (the searches with an ideal gate
-pulse, the design from the finite-feed equations, and the feed and load of the adopted design),
-and the note on zero-voltage switching gives the analysis. Every band row is met at the five
-corners of the run below. `signoff run signoff/hinge_e.toml --release` (run of 2026-12-25 at commit 4107996,
-before the sixth corner and the stop near the negative peak) ended with these lines, with
-nothing failed:
+`signoff/pending` lists every row that is not met. One row of the specification is open, the
+zero-voltage switching at tt (74.5 % of the drain peak at turn-on in the run below), with its
+best figure. The locked limits mark it out of reach with its three records (the searches with an
+ideal gate pulse, the design from the finite-feed equations, and the feed and load of the
+adopted design), and the note on zero-voltage switching gives the analysis. Every band row is
+met at the six corners of the run below. `signoff run signoff/hinge_e.toml --release` (run of
+2026-12-25 at commit 0101ee5) ended with these lines, with nothing failed:
 
 ```
-OPEN  spec         50 of 51 items passed, 1860 s
-        fail zvs: 74.2531 % (at most 15) at tt [open: ...]
-PASS  faults       3 of 3 items passed, 144 s
+OPEN  spec         50 of 51 items passed, 1172 s
+        fail zvs: 74.5242 % (at most 15) at tt [open: ...]
+PASS  faults       3 of 3 items passed, 130 s
 SIGNOFF OPEN hinge_e (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-One budget of the design is missed while every row holds: the worst sg13_lv figure is 1.42 V at
-ff_cold against 1.4 V (design review, row B3). H3 meets its -32 dBc budget at every corner and
-crossing (-33.4 dBc at ss_cold_bcs at most).
+One budget of the design is missed while every row holds: the worst sg13_lv figure is 1.43 V at
+ff_cold_wcs against 1.4 V (design review, row B3). H3 meets its -32 dBc budget at every corner of
+the run above (-33.0 dBc at ss_cold_bcs at most). The crossings were last run before the on-time
+limit, at commit db37b07, and were not rerun.
 
 The datasheet, `doc/datasheet.md`, states the open row and the limits of the IP as a user guide.

@@ -11,16 +11,14 @@ through the cascode-gate voltage VG with a 4-bit code, and the `pa_ctrl` logic r
 time.
 
 Every figure below names the run that made it and its view. The tables between generated
-markers come from the sign-off run of 2026-12-25 at commit 4107996 (`signoff run
-signoff/hinge_e.toml --release`, 34 min on 4 cores beside the crossing and record runs, SIGNOFF
-OPEN with only the turn-on row open), written into this page by `tclsh doc/datasheet.tcl RUN/spec
-signoff/hinge_e.limits.toml doc/datasheet.md`. That design has no capacitor at `mid`, the load's
-tanks moved for the band and a 2.0 nH match coil. Every record in the Records section was rerun
-on it. That run had five corners and stopped the drive abruptly at a rising zero crossing. The
-circuits are the same now, but the locked limits add a sixth corner, ff_cold_wcs (ff, 1.3 V,
--40 C, wcs passives, VDDIO 3.6 V), and the `pa` bench stops the drive near the source's
-negative peak, which leaves M2's gate-to-drain row open (Absolute maximum ratings). No sign-off
-run of the present deck and corners has been written into this page.
+markers come from the sign-off run of 2026-12-25 at commit 0101ee5 (`signoff run
+signoff/hinge_e.toml --release`, 22 min on 8 cores beside scratch runs, SIGNOFF OPEN with only
+the turn-on row open), written into this page by `tclsh doc/datasheet.tcl RUN/spec
+signoff/hinge_e.limits.toml doc/datasheet.md`. That run has six corners, and its `pa` bench
+stops the drive abruptly 0.82 of a period after a rising zero crossing, near the source's
+negative peak. The band record was rerun on that design. The other records (transitions, VSWR,
+code and supply, model and d_cosim) were run at commit db37b07, before the driver's on-time
+limit and the sixth corner, and were not rerun.
 
 | view | meaning |
 |---|---|
@@ -47,7 +45,7 @@ CLK, RST_N, EN_REQ, PC_SET[3:0] --[pa_ctrl] (synthesised logic on the 1.2 V logi
 
 | block | function |
 |---|---|
-| `pa_driver` | Lg-Cg high-pass match to 50 ohm, a self-biased first inverter with rppd feedback, and an inverter chain on VDDD (output stage 80/50 um, predriver 14/22 um) that drives the switch gate GSW. Drawn, 116 x 59 um, with Lg off the block between its pins GATE1 and LGRET. Without drive, GSW idles low. With EN low the first stage is off and GSW is parked low. When EN rises, the first stage's footer turns on over about 200 ns and the park lifts after it, so EN may rise with the drive already on. |
+| `pa_driver` | Lg-Cg high-pass match to 50 ohm, a self-biased first inverter with rppd feedback, and an inverter chain on VDDD (output stage 80/50 um, predriver 14/22 um) that drives the switch gate GSW. Drawn, 144 x 59 um, with Lg off the block between its pins GATE1 and LGRET. Without drive, GSW idles low. An on-time limit cuts any switch-gate pulse that outlasts about 0.27 ns at ff_cold (0.22 ns in steady running), so the switch cannot stay on when the drive stops mid-period. With EN low the first stage is off and GSW is parked low. When EN rises, the first stage's footer turns on over about 200 ns and the park lifts after it, so EN may rise with the drive already on. |
 | `pa_resonator` | A coil of Q 10 with a DC-blocking cap_cmim from GSW to VSS (4.2 nH, 5.0 pF), off the drawn core. It rings with M1's gate, so the driver supplies only the loss. |
 | `pa_cascode` | M1 (sg13_lv, 760 um / 0.13 um) switches; M2 (sg13_hv, 745 um / 0.45 um) holds off the drain swing. `mid`, M1's drain, has no capacitor of its own. Drawn, 84 x 47 um. |
 | `pa_bias` | Mirrors IREF into code-weighted legs and a replica of M2 on an rppd resistor, so VG follows M2's threshold. 22 pF holds VG at RF. EN low, code 0 or a lost IREF pull VG to 0 V. Drawn, 468 x 90 um. |
@@ -71,7 +69,7 @@ CLK, RST_N, EN_REQ, PC_SET[3:0] --[pa_ctrl] (synthesised logic on the 1.2 V logi
 Drive EN and PC[3:0] from `pa_ctrl` (its own pins are under Power control). The benches feed them
 through 1 kohm with 50 ps edges. You may apply the RF drive before, with or after EN. With EN
 low the driver holds GSW low and draws a few microamperes from VDDD even with the drive on.
-After EN rises, the driver starts switching within 154 to 239 ns and the output then follows
+After EN rises, the driver starts switching within 155 to 239 ns and the output then follows
 VG, which settles to 2 % within 0.84 to 1.37 us (`standby` and `bias` benches, figures under
 Electrical characteristics). With the code already at 15, full output is reached about 1.4 us
 after EN. pa_ctrl waits 2.0 us before its first code.
@@ -110,46 +108,47 @@ tt.
 | ss_cold | ss | 1.1 V | -40 C | 3.0 V | worst |
 | ss_cold_bcs | ss | 1.1 V | -40 C | 3.0 V | best |
 | ff_cold | ff | 1.3 V | -40 C | 3.6 V | best |
+| ff_cold_wcs | ff | 1.3 V | -40 C | 3.6 V | worst |
 
 ## Electrical characteristics
 
-EN high, code 15, 0 dBm available at 2.4 GHz, 50 ohm load. Min and max are over the five
+EN high, code 15, 0 dBm available at 2.4 GHz, 50 ohm load. Min and max are over the six
 corners and the 10 samples, and typ is tt. The figures are from the sign-off run named above.
 
 <!-- characteristics: generated by doc/datasheet.tcl, begin -->
-| parameter | unit | min | typ | max | tt | ss_hot | ss_cold | ss_cold_bcs | ff_cold | samples at tt | view |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Output power, code 15, 0 dBm available | dBm | 10.09 | 11.91 | 13.12 | 11.91 | 10.09 | 10.82 | 10.25 | 13.12 | 10: 11.75 to 11.95 | extracted core |
-| Power-added efficiency | % | 28.51 | 37.11 | 42.36 | 37.11 | 28.51 | 35.29 | 36.35 | 42.36 | 10: 36.93 to 37.24 | extracted core |
-| Drain efficiency (VDD rail) | % | 34.7 | 44.23 | 50.55 | 44.23 | 34.7 | 42.15 | 44.65 | 50.55 | 10: 44.02 to 44.38 | extracted core |
-| Total supply power | mW | 26.4 | 39.14 | 46.08 | 39.14 | 32.34 | 31.37 | 26.4 | 46.08 | 10: 37.77 to 39.5 | extracted core |
-| Driver power (VDDD) | mW | 2.315 | 3.641 | 5.05 | 3.641 | 2.542 | 2.384 | 2.315 | 5.05 | 10: 3.622 to 3.671 | extracted core |
-| Bias power (VDDIO and IREF) | mW | 0.3481 | 0.3956 | 0.4409 | 0.3956 | 0.353 | 0.3481 | 0.3526 | 0.4409 | 10: 0.3922 to 0.399 | extracted core |
-| Second harmonic at the load | dBc | -51.81 | -38.06 | -33.97 | -38.06 | -36.27 | -45.13 | -51.81 | -33.97 | 10: -39.83 to -37.65 | extracted core |
-| Third harmonic at the load | dBc | -40.97 | -40.33 | -33.42 | -40.33 | -39.96 | -34.97 | -33.42 | -38.94 | 10: -40.97 to -38.28 | extracted core |
-| Drain voltage at switch turn-on, share of its peak | % | 62.43 | 74.25 | 87.7 | 74.25 | 87.7 | 76.95 | 81.64 | 62.43 | 10: 73.82 to 74.9 | extracted core |
-| Drain peak | V | 2.141 | 2.719 | 3.352 | 2.719 | 2.141 | 2.261 | 2.215 | 3.352 | 10: 2.657 to 2.735 | extracted core |
-| Peak of mid (M1 drain) at full power | V | 0.986 | 1.096 | 1.209 | 1.096 | 1.209 | 1.081 | 0.986 | 0.9876 | 10: 1.088 to 1.102 | extracted core |
-| VG ripple at full power | mV | 59.44 | 72.1 | 80.9 | 72.1 | 65.68 | 59.44 | 66.02 | 80.9 | 10: 71.47 to 72.93 | extracted core |
-| VDD current, EN high, no drive | uA | -0.0009586 | 0.03391 | 0.2351 | 0.03391 | 0.2351 | -0.0009586 | 0.01457 | 0.018 | 10: 0.03273 to 0.03637 | extracted core |
-| VDDD current, EN high, no drive | uA | 42.51 | 324.3 | 670.5 | 324.3 | 170.6 | 42.51 | 42.51 | 670.5 | 10: 314.1 to 333.9 | extracted core |
-| On-time of the switch gate | % | 52 | 54.5 | 59 | 54.5 | 58 | 59 | 56.5 | 52 | 10: 52.5 to 55 | extracted core |
-| VG over the measured window, distance from its settled value | mV | 0.8216 | 1.146 | 1.201 | 1.146 | 0.8216 | 0.874 | 0.8427 | 1.017 | 10: 0.9873 to 1.201 | extracted core |
-| VDDD current, EN low, no drive | uA | 0.000272 | 0.008101 | 0.05094 | 0.008101 | 0.05094 | 0.000272 | 0.000272 | 0.0126 |  | extracted core |
-| VDDD current, EN low, 0 dBm drive | uA | 2.763 | 4.5 | 6.572 | 4.5 | 6.572 | 5.731 | 3.012 | 2.763 |  | extracted core |
-| EN rising to the first switch-gate pulse, drive on | ns | 154.3 | 189.3 | 238.5 | 189.3 | 238.5 | 223.5 | 156.8 | 154.3 |  | extracted core |
-| Longest switch-gate pulse with VG above 0.5 V, supply ramp and EN steps | ns | 0.2211 | 0.2276 | 0.2839 | 0.2276 | 0.2435 | 0.249 | 0.2839 | 0.2211 |  | extracted core |
-| Peak sg13_lv gate-source, supply ramp and EN steps with the drive on | V | 1.194 | 1.318 | 1.406 | 1.318 | 1.228 | 1.205 | 1.194 | 1.406 |  | extracted core |
-| Peak sg13_lv gate-drain, supply ramp and EN steps with the drive on | V | 1.193 | 1.317 | 1.406 | 1.317 | 1.228 | 1.205 | 1.193 | 1.406 |  | extracted core |
-| Load network, drain-to-load transfer at 2f0 against f0 | dB | -21.09 | -21.09 | -17.76 | -21.09 | -17.76 | -17.79 | -20.03 | -20.03 |  | schematic |
-| VG at code 15 | V | 1.598 | 1.809 | 2.051 | 1.809 | 2.051 | 1.868 | 1.743 | 1.598 |  | extracted |
-| VG at code 8 | V | 1.197 | 1.35 | 1.516 | 1.35 | 1.516 | 1.407 | 1.339 | 1.197 |  | extracted |
-| VG settling to 2 % after EN rises | ns | 836.8 | 1066 | 1371 | 1066 | 1371 | 1213 | 904 | 836.8 |  | extracted |
-| VG with EN low | V | 0.0001926 | 0.0004429 | 0.001274 | 0.0004429 | 0.001274 | 0.0004197 | 0.000404 | 0.0001926 |  | extracted |
-| Least Rollett K, 1 to 6 GHz |  | 1.808e+08 | 3.25e+09 | 9.945e+09 | 3.25e+09 | 1.808e+08 | 9.945e+09 | 8.789e+09 | 4.565e+09 |  | extracted core |
-| Largest \|Delta\|, 1 to 6 GHz |  | 0.5763 | 0.8431 | 0.8672 | 0.8431 | 0.5763 | 0.82 | 0.8667 | 0.8672 |  | extracted core |
-| Phase margin of the first stage's loop | deg | 81.42 | 83.5 | 85.35 | 83.5 | 84.84 | 81.9 | 81.42 | 85.35 |  | extracted |
-| First stage settling after VDDD ramps up | ns | 178.1 | 243.5 | 290.8 | 243.5 | 290.8 | 277.6 | 209.9 | 178.1 |  | extracted |
+| parameter | unit | min | typ | max | tt | ss_hot | ss_cold | ss_cold_bcs | ff_cold | ff_cold_wcs | samples at tt | view |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Output power, code 15, 0 dBm available | dBm | 10.02 | 11.86 | 13.4 | 11.86 | 10.02 | 10.7 | 10.14 | 13.09 | 13.4 | 10: 11.8 to 11.91 | extracted core |
+| Power-added efficiency | % | 28.36 | 36.77 | 41.76 | 36.77 | 28.36 | 34.86 | 35.78 | 41.76 | 39.68 | 10: 36.65 to 36.99 | extracted core |
+| Drain efficiency (VDD rail) | % | 34.85 | 44.28 | 50.56 | 44.28 | 34.85 | 42.09 | 44.46 | 50.56 | 47.04 | 10: 44.03 to 44.54 | extracted core |
+| Total supply power | mW | 26.05 | 38.98 | 52.57 | 38.98 | 31.93 | 30.85 | 26.05 | 46.38 | 52.57 | 10: 38.42 to 39.62 | extracted core |
+| Driver power (VDDD) | mW | 2.487 | 3.962 | 5.674 | 3.962 | 2.723 | 2.572 | 2.487 | 5.654 | 5.674 | 10: 3.941 to 4.001 | extracted core |
+| Bias power (VDDIO and IREF) | mW | 0.3481 | 0.3956 | 0.4409 | 0.3956 | 0.353 | 0.3481 | 0.3526 | 0.4409 | 0.4344 | 10: 0.3895 to 0.4002 | extracted core |
+| Second harmonic at the load | dBc | -60.64 | -38.62 | -34.22 | -38.62 | -37.21 | -48.62 | -60.64 | -34.22 | -34.48 | 10: -39.59 to -37.77 | extracted core |
+| Third harmonic at the load | dBc | -40.7 | -39.58 | -33.04 | -39.58 | -39.29 | -34.53 | -33.04 | -38.46 | -37.62 | 10: -40.7 to -38.61 | extracted core |
+| Drain voltage at switch turn-on, share of its peak | % | 62.91 | 74.52 | 87.54 | 74.52 | 87.54 | 77.25 | 82.31 | 62.91 | 67.08 | 10: 74.15 to 74.94 | extracted core |
+| Drain peak | V | 2.115 | 2.696 | 3.333 | 2.696 | 2.115 | 2.235 | 2.19 | 3.333 | 3.213 | 10: 2.67 to 2.725 | extracted core |
+| Peak of mid (M1 drain) at full power | V | 0.9879 | 1.096 | 1.211 | 1.096 | 1.211 | 1.082 | 0.9881 | 0.9879 | 1.096 | 10: 1.076 to 1.114 | extracted core |
+| VG ripple at full power | mV | 59.34 | 71.9 | 80.73 | 71.9 | 65.48 | 59.34 | 66.08 | 80.73 | 71.94 | 10: 70.57 to 73.36 | extracted core |
+| VDD current, EN high, no drive | uA | -0.0009585 | 0.03391 | 0.2351 | 0.03391 | 0.2351 | -0.0009585 | 0.01456 | 0.018 | 0.02273 | 10: 0.03286 to 0.03599 | extracted core |
+| VDDD current, EN high, no drive | uA | 61.13 | 375.6 | 777.6 | 375.6 | 198.6 | 61.13 | 61.13 | 777.6 | 777.6 | 10: 363.8 to 382.1 | extracted core |
+| On-time of the switch gate | % | 52 | 53.5 | 58 | 53.5 | 57 | 58 | 55.5 | 52 | 52.5 | 10: 52.5 to 54.5 | extracted core |
+| VG over the measured window, distance from its settled value | mV | 0.6785 | 0.9952 | 1.397 | 0.9952 | 0.6785 | 0.6902 | 0.6811 | 1.027 | 1.397 | 10: 0.8432 to 1.208 | extracted core |
+| VDDD current, EN low, no drive | uA | 0.000309 | 0.008638 | 0.05358 | 0.008638 | 0.05358 | 0.000309 | 0.000309 | 0.01357 | 0.01357 |  | extracted core |
+| VDDD current, EN low, 0 dBm drive | uA | 2.636 | 4.355 | 7.321 | 4.355 | 6.469 | 5.511 | 2.83 | 2.636 | 7.321 |  | extracted core |
+| EN rising to the first switch-gate pulse, drive on | ns | 154.6 | 189.7 | 238.9 | 189.7 | 238.9 | 233.5 | 160.6 | 154.6 | 224.2 |  | extracted core |
+| Longest switch-gate pulse with VG above 0.5 V, supply ramp and EN steps | ns | 0.2198 | 0.2248 | 0.2421 | 0.2248 | 0.2388 | 0.2421 | 0.2342 | 0.2198 | 0.223 |  | extracted core |
+| Peak sg13_lv gate-source, supply ramp and EN steps with the drive on | V | 1.189 | 1.316 | 1.423 | 1.316 | 1.228 | 1.212 | 1.189 | 1.404 | 1.423 |  | extracted core |
+| Peak sg13_lv gate-drain, supply ramp and EN steps with the drive on | V | 1.189 | 1.316 | 1.423 | 1.316 | 1.228 | 1.212 | 1.189 | 1.404 | 1.423 |  | extracted core |
+| Load network, drain-to-load transfer at 2f0 against f0 | dB | -21.09 | -21.09 | -17.76 | -21.09 | -17.76 | -17.79 | -20.03 | -20.03 | -17.79 |  | schematic |
+| VG at code 15 | V | 1.598 | 1.809 | 2.051 | 1.809 | 2.051 | 1.868 | 1.743 | 1.598 | 1.726 |  | extracted |
+| VG at code 8 | V | 1.197 | 1.35 | 1.516 | 1.35 | 1.516 | 1.407 | 1.339 | 1.197 | 1.267 |  | extracted |
+| VG settling to 2 % after EN rises | ns | 836.8 | 1066 | 1371 | 1066 | 1371 | 1213 | 904 | 836.8 | 1134 |  | extracted |
+| VG with EN low | V | 0.0001926 | 0.0004429 | 0.001274 | 0.0004429 | 0.001274 | 0.0004197 | 0.000404 | 0.0001926 | 0.0001979 |  | extracted |
+| Least Rollett K, 1 to 6 GHz |  | 2.758e+08 | 5.395e+09 | 1.636e+10 | 5.395e+09 | 2.758e+08 | 1.636e+10 | 1.264e+10 | 6.981e+09 | 5.423e+09 |  | extracted core |
+| Largest \|Delta\|, 1 to 6 GHz |  | 0.5763 | 0.8432 | 0.8675 | 0.8432 | 0.5763 | 0.82 | 0.8666 | 0.8675 | 0.8211 |  | extracted core |
+| Phase margin of the first stage's loop | deg | 77.28 | 78.97 | 83.32 | 78.97 | 81.29 | 77.68 | 77.28 | 80.5 | 83.32 |  | extracted |
+| First stage settling after VDDD ramps up | ns | 208.3 | 243.5 | 276.4 | 243.5 | 250.8 | 276.4 | 208.3 | 208.3 | 238.4 |  | extracted |
 <!-- characteristics: end -->
 
 The model, the logic and the flow are judged at tt alone, in the same run.
@@ -157,8 +156,8 @@ The model, the logic and the flow are judged at tt alone, in the same run.
 <!-- typical: generated by doc/datasheet.tcl, begin -->
 | parameter | unit | tt | view |
 |---|---|---|---|
-| Model against transistors, output power at code 15 | dB | 0.06972 | model and extracted core |
-| Model against transistors, output power at code 8 | dB | 0.3411 | model and extracted core |
+| Model against transistors, output power at code 15 | dB | 0.07698 | model and extracted core |
+| Model against transistors, output power at code 8 | dB | 0.3297 | model and extracted core |
 | Fitted on-resistance of the pair, code 15 | ohm | 4.16 | model fit, extracted |
 | Fitted on-resistance of M2 at the corner's VG | ohm | 3.329 | model fit, extracted |
 | Fitted saturation current of M2, code 15 | mA | 113.2 | model fit, extracted |
@@ -189,16 +188,18 @@ load, extracted core).
 <!-- band: generated by doc/datasheet.tcl, begin -->
 | corner | f0 (GHz) | pout (dBm) | PAE (%) | H2 (dBc) | H3 (dBc) |
 |---|---|---|---|---|---|
-| tt | 2.400 | 11.91 | 37.11 | -38.06 | -40.33 |
-| tt | 2.4835 | 11.94 | 35.72 | -35.81 | -40.11 |
-| ss_hot | 2.400 | 10.09 | 28.51 | -36.27 | -39.96 |
-| ss_hot | 2.4835 | 10.11 | 27.31 | -32.88 | -39.7 |
-| ss_cold | 2.400 | 10.82 | 35.29 | -45.13 | -34.97 |
-| ss_cold | 2.4835 | 10.95 | 34.3 | -39.21 | -34.34 |
-| ss_cold_bcs | 2.400 | 10.25 | 36.35 | -51.81 | -33.42 |
-| ss_cold_bcs | 2.4835 | 10.45 | 35.98 | -48.3 | -34.98 |
-| ff_cold | 2.400 | 13.12 | 42.36 | -33.97 | -38.94 |
-| ff_cold | 2.4835 | 13.16 | 41.31 | -36.11 | -40.17 |
+| tt | 2.400 | 11.86 | 36.77 | -38.62 | -39.58 |
+| tt | 2.4835 | 11.89 | 35.44 | -36.37 | -39.34 |
+| ss_hot | 2.400 | 10.02 | 28.36 | -37.21 | -39.29 |
+| ss_hot | 2.4835 | 10.04 | 27.2 | -33.9 | -38.8 |
+| ss_cold | 2.400 | 10.7 | 34.86 | -48.62 | -34.53 |
+| ss_cold | 2.4835 | 10.83 | 33.92 | -41.6 | -33.78 |
+| ss_cold_bcs | 2.400 | 10.14 | 35.78 | -60.64 | -33.04 |
+| ss_cold_bcs | 2.4835 | 10.34 | 35.49 | -52.01 | -34.55 |
+| ff_cold | 2.400 | 13.09 | 41.76 | -34.22 | -38.46 |
+| ff_cold | 2.4835 | 13.13 | 40.77 | -36.33 | -39.69 |
+| ff_cold_wcs | 2.400 | 13.4 | 39.68 | -34.48 | -37.62 |
+| ff_cold_wcs | 2.4835 | 13.43 | 38.39 | -31.27 | -36.15 |
 <!-- band: end -->
 
 The band record (`make band-record` of 2026-12-25 at commit db37b07, extracted core,
@@ -225,25 +226,22 @@ at the lower (NMOS) or higher (PMOS) potential.
 <!-- ratings: generated by doc/datasheet.tcl, begin -->
 | device | quantity | rating | worst peak, every corner and mode | where | margin |
 |---|---|---|---|---|---|
-| sg13_lv | peak gate-to-source | 1.5 V | 1.417 V | ff_cold | 0.08277 V |
-| sg13_lv | peak gate-to-drain | 1.5 V | 1.417 V | ff_cold | 0.0828 V |
+| sg13_lv | peak gate-to-source | 1.5 V | 1.43 V | ff_cold_wcs | 0.06981 V |
+| sg13_lv | peak gate-to-drain | 1.5 V | 1.43 V | ff_cold_wcs | 0.06987 V |
 | sg13_hv | peak gate-to-source | 3.3 V | 2.051 V | ss_hot | 1.249 V |
-| sg13_hv | peak gate-to-drain | 3.3 V | 2.823 V | ff_cold | 0.477 V |
+| sg13_hv | peak gate-to-drain | 3.3 V | 2.59 V | ff_cold | 0.7098 V |
 <!-- ratings: end -->
 
-An abrupt stop of the drive at full power takes M2 over its 3.3 V gate-to-drain rating at
-ff_cold. When the source's EMF falls to zero within 1 ps from 0.82 of a period after a rising
-zero crossing, near its negative peak, M2's gate-to-drain voltage reaches 3.63 V at ff_cold
-and 4.05 V at ff_cold_wcs (ff, 1.3 V, -40 C, wcs passives, VDDIO 3.6 V), from `signoff sim
-signoff/hinge_e.toml pa` of 2026-12-25 at commit 6db146e on the extracted core. The table above
-comes from the run in which the `pa` bench still stopped the drive at a rising zero crossing,
-where M2 reaches 2.82 V. The drive falling over 2 ns, which the `pa` bench runs at every
-corner, stays within the ratings. The row is open in `signoff/pending`, and the note on the
-drive stopping near its negative peak gives the cause and the attempts. Until the row is met,
-let the drive fall over 2 ns or more, or stop it with EN.
+The drive may stop abruptly at any phase. The `pa` bench stops it within 1 ps from 0.82 of a
+period after a rising zero crossing, near the source's negative peak, where the switch gate's
+last pulse would be longest, and the driver's on-time limit cuts that pulse to about 0.27 ns,
+so M2's gate-to-drain peak in the table includes that stop. A scan of the stop's phase in steps
+of 0.05 of a period on the extracted core gave at most 2.66 V at ff_cold and 2.61 V at
+ff_cold_wcs (note on the drive stopping near its negative peak). The drive falling over 2 ns,
+which the `pa` bench also runs at every corner, stays within the ratings.
 
 The `standby` bench adds the supply ramp with EN low and the drive on, EN rising after it, and
-EN dropped for 10 ns from full drive, with the peaks in the characteristics above (1.41 V at
+EN dropped for 10 ns from full drive, with the peaks in the characteristics above (1.43 V at
 most on sg13_lv devices). EN rising and code steps with the drive on take over a microsecond
 each and run outside CI (`make transitions-record` of 2026-12-25 at commit db37b07,
 `doc/records/transitions.md`, extracted core, every corner, 87 minutes on 5 cores). They keep
@@ -364,8 +362,8 @@ with the model, at code 15 and at code 8. The table is from the sign-off run nam
 <!-- comparison: generated by doc/datasheet.tcl, begin -->
 | drive | transistors, output power (dBm) | transistors, PAE (%) | model, output power (dBm) | model, PAE (%) |
 |---|---|---|---|---|
-| code 15 | 11.87 | 36.99 | 11.8 | 33.45 |
-| code 8 | 9.449 | 27.04 | 9.79 | 26.41 |
+| code 15 | 11.81 | 36.64 | 11.73 | 33.13 |
+| code 8 | 9.413 | 26.8 | 9.742 | 26.18 |
 <!-- comparison: end -->
 
 The `model_pout` row holds the error at code 15 within 0.5 dB at tt. The project row
@@ -422,7 +420,7 @@ The drawn core is three blocks, placed by the chip's integrator beside the coils
 
 | block | size | contents |
 |---|---|---|
-| pa_driver | 116 x 59 um | the enable chain and slow footer, the input match's capacitors and rppd, the first inverter with its feedback rppd, the skewed stage with its header, the predriver and the output stage, with GSW on a 4 um strap at the right edge |
+| pa_driver | 144 x 59 um | the enable chain and slow footer, the input match's capacitors and rppd, the first inverter with its feedback rppd, the on-time limit, the skewed stage with its header, the predriver and the output stage, with GSW on a 4 um strap at the right edge |
 | pa_cascode | 84 x 47 um | M1 and M2 as interleaved finger rows, with `mid` on its own straps and no capacitor |
 | pa_bias | 468 x 90 um | mirror legs with dummies, the replica, the rppd resistor and 22 pF of cap_cmim |
 

@@ -4,7 +4,8 @@ With the `pa` bench's abrupt stop moved from the rising zero crossing to 0.82 of
 it (stop_at 60.3417 ns), M2's gate-to-drain peak was 3.63 V at ff_cold and 4.05 V at
 ff_cold_wcs (ff, 1.3 V, -40 C, wcs passives, VDDIO 3.6 V) against 3.3 V (`signoff sim
 signoff/hinge_e.toml pa --corner ff_cold` and `--corner ff_cold_wcs`, 2026-12-25, commit
-6db146e, driver, cascode and bias extracted).
+6db146e, driver, cascode and bias extracted). An on-time limit in the driver, drawn at commit
+0101ee5, brings that peak to 2.59 V at both corners (The adopted limit).
 
 ## Stop phase
 
@@ -128,11 +129,98 @@ swings only 0.37 to 0.68 V around the replica's trip (0.55 V). rep then stays be
 where the bench's run ends (`standby_post` printed that the driver never started). The driver
 without the limit starts there after 224 ns.
 
-## State
+## Start-up with the drive on
 
-The driver without the on-time limit is kept, and `vgd_hv` stays open in `signoff/pending` at
-4.05 V (ff_cold_wcs) with the limit's 2.76 V as its best figure. The limit needs a reference
-that swings fully while out1's swing is still small after EN rises, or a reset that does not
-depend on out1 at all, before it can be drawn again; a replica with twice the strength, or a
-reset held until the park is released and the swing has grown, are the next things to run at
-ss_cold in the `standby` bench.
+The fifth attempt keeps the limit and mends its start. In scratch runs of the `standby` bench's
+first case at ss_cold (supplies ramped with EN low and the drive on, EN rising at 250 ns), with
+the extracted driver of this section edited as listed, two things held GSW off:
+
+- While the park still held out2 low, out1 sat below the replica's trip with a small swing, and
+  rep stayed between 0.93 and 1.08 V for 10 ns and more. MND, gated by rep, emptied dly before
+  the park lifted. A recharge path of MPL and MPQ (2 um each, in series from VDDD, gated by clip
+  and out2) did not hold dly against it: dly fell from 1.10 V to 0 V between 420 and 440 ns.
+- Once clip was high, only MPD could reset dly, and rep did not fall far enough for that.
+
+MND was then gated by out2 instead of rep. out2 follows out1 through the skewed stage about as
+rep does, so the limit's timing is much the same, but out2 stays low while the park holds it, so
+dly is not emptied before GSW starts. MPL and MPQ recharge dly between pulses while the limit is
+off, so a small swing of out1 cannot starve it, and MNF (0.5 um, gated by clip) holds dly low once
+the limit has fired, until out1 swings past the replica's trip and MPD resets it. With these,
+GSW started 229 ns after EN rose, against 224 ns without the limit.
+
+The same runs, at phase 0.82 or the worst phase and with the stop at 20 ns + phase, sized the
+parts on the drawn wiring. Output power is the fundamental at the load over the 10 periods before
+the stop, at 2.4 GHz; it is 10.28 dBm at ss_cold_bcs and 13.14 dBm at ff_cold with the driver of
+6db146e in the same runs.
+
+| driver | ff_cold_wcs: M2 gate-drain (V), last pulse (ns) | ff_cold (V) | ss_cold_bcs (dBm) |
+|---|---|---|---|
+| 10efe3d with MPL and MPQ, drawn beside MPK | 3.08, 0.306 (phase 0.82) | | 9.64 |
+| the same, MND gated by out2, MPL and MPQ 4 um, MNF | 3.26, 0.316 (0.82) | | 9.54 |
+| MND 0.8 um gated by out2, MPL and MPQ 2 um, MNF, netlist edit | 2.78, 0.289 (0.80) | 2.84 (0.75) | 9.61 |
+| the same, drawn with MND beside MPK | 2.99, 0.301 (0.80) | | 9.36 |
+| the same with half the replica (MPR 2 um, MNR 1 um), netlist edit | | | 9.64 |
+| half replica, MND beside MNL, drawn | 3.02, 0.302 (0.80) | 3.02 (0.75) | 9.68 |
+| the same with CD 4.5 um instead of 5.5 um | 2.57, 0.279 (0.80) | 2.65 (0.75) | 9.68 |
+| the same with MND 1.0 um and CD 5.5 um | 2.43, 0.271 (0.80) | 2.49 (0.75) | |
+| CD 4.5 um, first stage 10/5 um instead of 8/4 um, drawn (adopted) | 2.61, 0.280 (0.80) | 2.66 (0.75) | 10.15 |
+
+Drawing the limit between the first and the skewed stage raised the wiring of out1 from 35.0 to
+45 fF and of out2 from 26.6 to between 30 and 36 fF in the extraction, which cost most of the
+output power at ss_cold_bcs. The limit itself does not act on the steady pulses there (with
+the adopted sizes dly falls only from 1.15 to 0.87 V and clip stays under 0.03 V). The half-size replica and MND
+beside MNL took back 0.3 dB. A layout with the limit's timing parts left of MPEN shortened out1
+to 40 fF, but lengthened dly and clip to 38 and 29 fF, and gave a last pulse of 0.334 ns at
+ff_cold_wcs (3.54 V) before retiming. MND at 1.0 um shortened the last pulse more, but trimmed
+the steady pulses at ff_cold (13.08 dBm against 13.10).
+
+The sign-off run of the design with CD 4.5 um and the 8/4 um first stage (`signoff run
+signoff/hinge_e.toml --release`, 2026-12-25, not committed) met every row but one:
+`standby_gsw_high` was 6.60 ns at ss_cold_bcs against 0.3 ns. When EN returns after 10 ns low
+with VG still up, the park lifts about 159 ns later, while the footer is still weak. out1 then
+swings only 0.23 to 0.79 V and out2 0.15 to 0.88 V, out2 spends most of each period above the
+predriver's trip, and GSW stays between 0.73 and 1.12 V. The driver without the limit swung
+out2 from 0.05 to 0.95 V there and held GSW high for 0.284 ns at most. In scratch runs of that
+case, out1's extracted capacitance scaled back from 45 to 35 fF gave 0.299 ns, out2's scaled
+from 33 to 27 fF gave 5.79 ns, half of MNL changed nothing, a higher release trip (MNA 0.15 um)
+gave 2.90 ns, and MN2 at 14 um gave 0.215 ns but 8.91 dBm at ss_cold_bcs. A first stage of 10/5
+um instead of 8/4 um drives out1's added wiring: 0.234 ns in that case, 10.15 dBm at
+ss_cold_bcs, 10.03 dBm at ss_hot (10.12 dBm without the limit), 10.70 dBm at ss_cold and 11.87
+dBm at tt, and GSW starts 233 ns after EN in the ramp case at ss_cold. With the adopted sizes,
+dly falls to 0.36 V at ff_cold and 0.40 V at ff_cold_wcs at the end of each steady pulse, and
+clip rises (to 0.88 and 0.68 V) only after out2 has fallen, so the steady on-time and output power there are those of CD
+5.5 um (13.10 and 13.41 dBm).
+
+## The adopted limit
+
+The block is drawn 144.3 x 59.2 um, DRC clean and matching in LVS (`signoff run
+signoff/pa_driver.toml`, 2026-12-25, commit 0101ee5), with on-times of 49.8, 49.2, 48.5 and
+50.9 % at tt, ss_hot, ss_cold and ff_cold. The stop phase scanned on its extraction (stop at
+20 ns + phase):
+
+| phase | ff_cold: M2 gate-drain (V) | last pulse (ns) | ff_cold_wcs: M2 gate-drain (V) | last pulse (ns) |
+|---|---|---|---|---|
+| 0.00 | 2.34 | 0.252 | 2.35 | 0.267 |
+| 0.05 | 2.35 | 0.252 | 2.37 | 0.268 |
+| 0.10 | 2.28 | 0.249 | 2.32 | 0.264 |
+| 0.15 | 2.09 | 0.238 | 2.14 | 0.256 |
+| 0.20 to 0.60 | 1.35 to 1.72 | 0.158 to 0.221 | 1.30 to 1.72 | 0.202 to 0.236 |
+| 0.65 | 2.10 | 0.301 | 1.60 | 0.288 |
+| 0.70 | 2.58 | 0.270 | 2.33 | 0.280 |
+| 0.75 | 2.66 | 0.267 | 2.61 | 0.281 |
+| 0.80 | 2.63 | 0.265 | 2.61 | 0.280 |
+| 0.82 | 2.60 | 0.264 | 2.59 | 0.280 |
+| 0.85 | 2.55 | 0.261 | 2.54 | 0.276 |
+| 0.90 | 2.45 | 0.256 | 2.45 | 0.272 |
+| 0.95 | 2.37 | 0.253 | 2.38 | 0.268 |
+
+The worst phase is now 0.75 at ff_cold, 0.06 V above phase 0.82, which the deck keeps because
+it is the worst phase of the driver without the limit. A fall of 100 ps from phases 0.65, 0.70,
+0.72, 0.75 and 0.80 gave 2.43 to 2.54 V at ff_cold and 2.43 to 2.51 V at ff_cold_wcs.
+
+The sign-off run of this design (`signoff run signoff/hinge_e.toml --release`, 2026-12-25,
+commit 0101ee5, extracted core) met every row but the turn-on row, which is out of reach. M2's
+gate-to-drain peak is 2.59 V at ff_cold and ff_cold_wcs and 2.37 V at tt, the longest
+switch-gate pulse with VG up 0.22 to 0.24 ns, and EN rising to the first pulse 155 to 239 ns.
+The output is 10.02 dBm at ss_hot, 10.14 dBm at ss_cold_bcs and 11.86 dBm at tt, and H3 at
+ss_cold_bcs is -33.0 dBc.
