@@ -202,14 +202,14 @@ load, extracted core).
 | ff_cold_wcs | 2.4835 | 13.43 | 38.39 | -31.27 | -36.15 |
 <!-- band: end -->
 
-The band record (`make band-record` of 2026-12-25 at commit db37b07, extracted core,
+The band record (`make band-record` of 2026-12-25 at commit 0101ee5, extracted core,
 `doc/records/band.md`) runs the same bench at 2.400, 2.42, 2.44, 2.46 and 2.4835 GHz at every
 corner. Output power changes by 0.2 dB or less across the band at any corner, and is least at
-ss_hot (10.09 dBm at 2.400 GHz). PAE falls by 0.4 to 1.4 points from the bottom of the band to
-the top. At ss_hot it is 28.5, 27.9 and 27.3 % at 2.400, 2.44 and 2.4835 GHz, against the
-design's budget of 26.5 % and the specification's 25 %. The highest H2 is -32.9 dBc (ss_hot at
-2.4835 GHz), and the highest H3 -33.4 dBc (ss_cold_bcs at 2.400 GHz). The notes on PAE over the
-band and on H3 with best-case passives give the load that holds these figures.
+ss_hot (10.02 dBm at 2.400 GHz). PAE falls by 0.3 to 1.4 points from the bottom of the band to
+the top. At ss_hot it is 28.4, 27.8 and 27.2 % at 2.400, 2.44 and 2.4835 GHz, against the
+design's budget of 26.5 % and the specification's 25 %. The highest H2 is -31.3 dBc
+(ff_cold_wcs at 2.4835 GHz), and the highest H3 -33.0 dBc (ss_cold_bcs at 2.400 GHz). The notes
+on PAE over the band and on H3 with best-case passives give the load that holds these figures.
 
 ![Output power and PAE against the carrier at every corner](plots/band.png)
 
