@@ -161,12 +161,12 @@ then overshoots M1's rating when the drive stops, so it was not adopted (note on
 at `mid`).
 
 `make crossings` ran every block's shortest bench at the crossings that the corners leave out,
-slow devices at 1.3 V and -40 C against best-case passives among them, on the design of commit
-db37b07, before the driver's on-time limit, with the three drawn blocks extracted
-(`doc/crossings.md`, 2026-12-25). They were not rerun with the limit.
-Every row is met there. The highest H3 is -34.7 dBc (ss_cold with 3 dB of overdrive at the band
-top), the highest H2 -32.4 dBc (ff_hot_res_wcs) and the highest sg13_lv figure 1.465 V with 3 dB
-of overdrive at ff_cold. The drain waveforms at tt are in `doc/plots/pa_waveforms_tt.png` (sign-off run
+slow devices at 1.3 V and -40 C against best-case passives among them, on the circuits of commit
+0101ee5 with the three drawn blocks extracted (`doc/crossings.md`, 2026-12-25, 1611 s with two
+ngspice processes beside other runs). Every row is met there. The highest H3 is -34.0 dBc
+(ss_cold with 3 dB of overdrive at the band top), the highest H2 -32.5 dBc (ff_hot_res_wcs),
+the highest sg13_lv figure 1.468 V and M2's gate-to-drain peak 2.60 V, both with 3 dB of
+overdrive at ff_cold. The drain waveforms at tt are in `doc/plots/pa_waveforms_tt.png` (sign-off run
 above), and the layouts in `doc/plots/pa_driver.png`, `doc/plots/pa_cascode.png` and
 `doc/plots/pa_bias.png`.
 
@@ -290,9 +290,9 @@ record, the code, supply and VSWR records of the transistors, the model records,
 transitions record and the d_cosim record were rerun on 2026-12-25 at commit db37b07 (the
 circuits of the sign-off run at 4107996, with the fifth corner in the record scripts), with
 pa_driver, pa_cascode and pa_bias extracted (the model records and the d_cosim record on the
-model, with the driver and bias extracted). The band record was rerun on 2026-12-25 at commit
-0101ee5, with the driver's on-time limit and the sixth corner; the others were not rerun after
-that change. In the deck
+model, with the driver and bias extracted). The band record and the crossings were rerun on
+2026-12-25 on the circuits of commit 0101ee5, with the driver's on-time limit and the sixth
+corner; the others were not rerun after that change. In the deck
 `pa_record.sp` the 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
 scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
@@ -451,7 +451,6 @@ SIGNOFF OPEN hinge_e (not signed off): 2 passed; open: spec; not applicable: log
 
 One budget of the design is missed while every row holds: the worst sg13_lv figure is 1.43 V at
 ff_cold_wcs against 1.4 V (design review, row B3). H3 meets its -32 dBc budget at every corner of
-the run above (-33.0 dBc at ss_cold_bcs at most). The crossings were last run before the on-time
-limit, at commit db37b07, and were not rerun.
+the run above and at every crossing (-33.0 dBc at ss_cold_bcs at most).
 
 The datasheet, `doc/datasheet.md`, states the open row and the limits of the IP as a user guide.

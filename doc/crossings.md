@@ -24,210 +24,210 @@ Every figure below is judged by each row, at every corner, that names it.
 
 | crossing | bench | figure | value | row | limit | result |
 |---|---|---|---|---|---|---|
-| ff_hot_low | fbloop | pm_deg | 88.36 deg | selfbias_pm (specification) | >= 45 | met |
-| ff_hot_low | startup | settle_ns | 192.3 ns | selfbias_startup (specification) | <= 1000 | met |
+| ff_hot_low | fbloop | pm_deg | 85.28 deg | selfbias_pm (specification) | >= 45 | met |
+| ff_hot_low | startup | settle_ns | 196.5 ns | selfbias_startup (specification) | <= 1000 | met |
 | ff_hot_low | bias | vg_off_v | 0.0008705 V | vg_off (project) | <= 0.05 | met |
 | ff_hot_low | bias | vg_settle_ns | 960.2 ns | vg_settle (project) | <= 2000 | met |
 | ff_hot_low | bias | vg_v | 1.759 | none at this crossing | | recorded |
 | ff_hot_low | bias | vg_code8_v | 1.292 | none at this crossing | | recorded |
-| ff_hot_low | pa | gsw_idle_v | 1.408e-05 V | idle_gsw (project) | <= 0.1 | met |
+| ff_hot_low | pa | gsw_idle_v | 1.412e-05 V | idle_gsw (project) | <= 0.1 | met |
 | ff_hot_low | pa | idle_vdd_ua | 6.983 uA | idle_vdd (project) | <= 1000 | met |
-| ff_hot_low | pa | pout_dbm | 10.54 dBm | pout (specification) | >= 9 | met |
-| ff_hot_low | pa | h2_dbc | -33.25 dBc | h2 (specification) | <= -30 | met |
-| ff_hot_low | pa | h3_dbc | -46.07 dBc | h3 (specification) | <= -30 | met |
-| ff_hot_low | pa | pae_pct | 32.43 % | pae (specification) | >= 25 | met |
+| ff_hot_low | pa | pout_dbm | 10.52 dBm | pout (specification) | >= 9 | met |
+| ff_hot_low | pa | h2_dbc | -33.52 dBc | h2 (specification) | <= -30 | met |
+| ff_hot_low | pa | h3_dbc | -45.4 dBc | h3 (specification) | <= -30 | met |
+| ff_hot_low | pa | pae_pct | 32.16 % | pae (specification) | >= 25 | met |
 | ff_hot_low | pa | vgs_lv_v | 1.22 V | vgs_lv (specification) | <= 1.5 | met |
-| ff_hot_low | pa | vgd_lv_v | 1.219 V | vgd_lv (specification) | <= 1.5 | met |
+| ff_hot_low | pa | vgd_lv_v | 1.22 V | vgd_lv (specification) | <= 1.5 | met |
 | ff_hot_low | pa | vgs_hv_v | 1.759 V | vgs_hv (specification) | <= 3.3 | met |
 | ff_hot_low | pa | vgd_hv_v | 2.158 V | vgd_hv (specification) | <= 3.3 | met |
-| ff_hot_low | pa | vg_distance_mv | 0.6862 mV | vg_settled (project) | <= 2 | met |
+| ff_hot_low | pa | vg_distance_mv | 0.7473 mV | vg_settled (project) | <= 2 | met |
 | ff_hot_low | pa | vg_v | 1.759 | none at this crossing | | recorded |
 | ff_hot_low | pa | mid_peak_v | 1.084 | none at this crossing | | recorded |
-| ff_hot_low | pa | vdpeak_v | 2.502 | none at this crossing | | recorded |
-| ff_hot_low | pa | vturnon_pct | 78.1 | none at this crossing | | recorded |
+| ff_hot_low | pa | vdpeak_v | 2.482 | none at this crossing | | recorded |
+| ff_hot_low | pa | vturnon_pct | 78.25 | none at this crossing | | recorded |
 | ff_hot_low | pa | pin_mw | 1 | none at this crossing | | recorded |
-| ff_hot_low | pa | psupply_mw | 31.87 | none at this crossing | | recorded |
-| ff_hot_low | pa | pdriver_mw | 3.385 | none at this crossing | | recorded |
-| ff_hot_low | pa | loss_stage_mw | 12.1 | none at this crossing | | recorded |
-| ff_hot_low | band | pout_dbm | 10.53 dBm | band_pout (project) | >= 9 | met |
-| ff_hot_low | band | h2_dbc | -35.28 dBc | band_h2 (project) | <= -30 | met |
-| ff_hot_low | band | h3_dbc | -44.86 dBc | band_h3 (project) | <= -30 | met |
-| ff_hot_low | band | pae_pct | 31.14 % | band_pae (project) | >= 25 | met |
-| ff_hot_low | band | vgs_lv_v | 1.138 V | band_vgs_lv (project) | <= 1.5 | met |
-| ff_hot_low | band | vgd_lv_v | 1.138 V | band_vgd_lv (project) | <= 1.5 | met |
+| ff_hot_low | pa | psupply_mw | 31.9 | none at this crossing | | recorded |
+| ff_hot_low | pa | pdriver_mw | 3.665 | none at this crossing | | recorded |
+| ff_hot_low | pa | loss_stage_mw | 12 | none at this crossing | | recorded |
+| ff_hot_low | band | pout_dbm | 10.5 dBm | band_pout (project) | >= 9 | met |
+| ff_hot_low | band | h2_dbc | -35.57 dBc | band_h2 (project) | <= -30 | met |
+| ff_hot_low | band | h3_dbc | -44.38 dBc | band_h3 (project) | <= -30 | met |
+| ff_hot_low | band | pae_pct | 30.91 % | band_pae (project) | >= 25 | met |
+| ff_hot_low | band | vgs_lv_v | 1.17 V | band_vgs_lv (project) | <= 1.5 | met |
+| ff_hot_low | band | vgd_lv_v | 1.136 V | band_vgd_lv (project) | <= 1.5 | met |
 | ff_hot_low | band | vgs_hv_v | 1.686 V | band_vgs_hv (project) | <= 3.3 | met |
-| ff_hot_low | band | vgd_hv_v | 1.737 V | band_vgd_hv (project) | <= 3.3 | met |
-| ff_hot_low | band | vg_distance_mv | 0.8484 mV | band_vg_settled (project) | <= 2 | met |
+| ff_hot_low | band | vgd_hv_v | 1.736 V | band_vgd_hv (project) | <= 3.3 | met |
+| ff_hot_low | band | vg_distance_mv | 0.7772 mV | band_vg_settled (project) | <= 2 | met |
 | overdrive ff_cold | pa | gsw_idle_v | 1.029e-07 V | idle_gsw (project) | <= 0.1 | met |
 | overdrive ff_cold | pa | idle_vdd_ua | 0.018 uA | idle_vdd (project) | <= 1000 | met |
-| overdrive ff_cold | pa | pout_dbm | 13.14 dBm | pout (specification) | >= 9 | met |
-| overdrive ff_cold | pa | h2_dbc | -33.81 dBc | h2 (specification) | <= -30 | met |
-| overdrive ff_cold | pa | h3_dbc | -39.26 dBc | h3 (specification) | <= -30 | met |
-| overdrive ff_cold | pa | pae_pct | 40.22 % | pae (specification) | >= 25 | met |
-| overdrive ff_cold | pa | vgs_lv_v | 1.465 V | vgs_lv (specification) | <= 1.5 | met |
-| overdrive ff_cold | pa | vgd_lv_v | 1.465 V | vgd_lv (specification) | <= 1.5 | met |
+| overdrive ff_cold | pa | pout_dbm | 13.1 dBm | pout (specification) | >= 9 | met |
+| overdrive ff_cold | pa | h2_dbc | -34.11 dBc | h2 (specification) | <= -30 | met |
+| overdrive ff_cold | pa | h3_dbc | -38.65 dBc | h3 (specification) | <= -30 | met |
+| overdrive ff_cold | pa | pae_pct | 39.62 % | pae (specification) | >= 25 | met |
+| overdrive ff_cold | pa | vgs_lv_v | 1.468 V | vgs_lv (specification) | <= 1.5 | met |
+| overdrive ff_cold | pa | vgd_lv_v | 1.468 V | vgd_lv (specification) | <= 1.5 | met |
 | overdrive ff_cold | pa | vgs_hv_v | 1.598 V | vgs_hv (specification) | <= 3.3 | met |
-| overdrive ff_cold | pa | vgd_hv_v | 2.679 V | vgd_hv (specification) | <= 3.3 | met |
-| overdrive ff_cold | pa | vg_distance_mv | 1.049 mV | vg_settled (project) | <= 2 | met |
+| overdrive ff_cold | pa | vgd_hv_v | 2.604 V | vgd_hv (specification) | <= 3.3 | met |
+| overdrive ff_cold | pa | vg_distance_mv | 1.02 mV | vg_settled (project) | <= 2 | met |
 | overdrive ff_cold | pa | vg_v | 1.598 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | mid_peak_v | 0.9874 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | vdpeak_v | 3.365 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | vturnon_pct | 62.12 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | mid_peak_v | 0.9878 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | vdpeak_v | 3.342 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | vturnon_pct | 62.64 | none at this crossing | | recorded |
 | overdrive ff_cold | pa | pin_mw | 1.995 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | psupply_mw | 46.3 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | pdriver_mw | 5.068 | none at this crossing | | recorded |
-| overdrive ff_cold | pa | loss_stage_mw | 12.04 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | gsw_idle_v | 1.558e-09 V | idle_gsw (project) | <= 0.1 | met |
-| overdrive ss_cold | pa | idle_vdd_ua | -0.0009586 uA | idle_vdd (project) | <= 1000 | met |
-| overdrive ss_cold | pa | pout_dbm | 10.87 dBm | pout (specification) | >= 9 | met |
-| overdrive ss_cold | pa | h2_dbc | -43.97 dBc | h2 (specification) | <= -30 | met |
-| overdrive ss_cold | pa | h3_dbc | -35.18 dBc | h3 (specification) | <= -30 | met |
-| overdrive ss_cold | pa | pae_pct | 32.16 % | pae (specification) | >= 25 | met |
+| overdrive ff_cold | pa | psupply_mw | 46.54 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | pdriver_mw | 5.679 | none at this crossing | | recorded |
+| overdrive ff_cold | pa | loss_stage_mw | 11.97 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | gsw_idle_v | 1.559e-09 V | idle_gsw (project) | <= 0.1 | met |
+| overdrive ss_cold | pa | idle_vdd_ua | -0.0009585 uA | idle_vdd (project) | <= 1000 | met |
+| overdrive ss_cold | pa | pout_dbm | 10.73 dBm | pout (specification) | >= 9 | met |
+| overdrive ss_cold | pa | h2_dbc | -47.62 dBc | h2 (specification) | <= -30 | met |
+| overdrive ss_cold | pa | h3_dbc | -34.62 dBc | h3 (specification) | <= -30 | met |
+| overdrive ss_cold | pa | pae_pct | 31.61 % | pae (specification) | >= 25 | met |
 | overdrive ss_cold | pa | vgs_lv_v | 1.361 V | vgs_lv (specification) | <= 1.5 | met |
-| overdrive ss_cold | pa | vgd_lv_v | 1.304 V | vgd_lv (specification) | <= 1.5 | met |
+| overdrive ss_cold | pa | vgd_lv_v | 1.311 V | vgd_lv (specification) | <= 1.5 | met |
 | overdrive ss_cold | pa | vgs_hv_v | 1.868 V | vgs_hv (specification) | <= 3.3 | met |
-| overdrive ss_cold | pa | vgd_hv_v | 2.752 V | vgd_hv (specification) | <= 3.3 | met |
-| overdrive ss_cold | pa | vg_distance_mv | 0.6556 mV | vg_settled (project) | <= 2 | met |
+| overdrive ss_cold | pa | vgd_hv_v | 2.313 V | vgd_hv (specification) | <= 3.3 | met |
+| overdrive ss_cold | pa | vg_distance_mv | 0.5903 mV | vg_settled (project) | <= 2 | met |
 | overdrive ss_cold | pa | vg_v | 1.867 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | mid_peak_v | 1.081 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | vdpeak_v | 2.273 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | vturnon_pct | 76.87 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | mid_peak_v | 1.083 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | vdpeak_v | 2.242 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | vturnon_pct | 77.24 | none at this crossing | | recorded |
 | overdrive ss_cold | pa | pin_mw | 1.995 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | psupply_mw | 31.76 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | pdriver_mw | 2.465 | none at this crossing | | recorded |
-| overdrive ss_cold | pa | loss_stage_mw | 11.54 | none at this crossing | | recorded |
-| overdrive ff_cold | band | pout_dbm | 13.18 dBm | band_pout (project) | >= 9 | met |
-| overdrive ff_cold | band | h2_dbc | -35.95 dBc | band_h2 (project) | <= -30 | met |
-| overdrive ff_cold | band | h3_dbc | -40.47 dBc | band_h3 (project) | <= -30 | met |
-| overdrive ff_cold | band | pae_pct | 39.23 % | band_pae (project) | >= 25 | met |
-| overdrive ff_cold | band | vgs_lv_v | 1.397 V | band_vgs_lv (project) | <= 1.5 | met |
-| overdrive ff_cold | band | vgd_lv_v | 1.396 V | band_vgd_lv (project) | <= 1.5 | met |
+| overdrive ss_cold | pa | psupply_mw | 31.14 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | pdriver_mw | 2.678 | none at this crossing | | recorded |
+| overdrive ss_cold | pa | loss_stage_mw | 11.28 | none at this crossing | | recorded |
+| overdrive ff_cold | band | pout_dbm | 13.15 dBm | band_pout (project) | >= 9 | met |
+| overdrive ff_cold | band | h2_dbc | -36.25 dBc | band_h2 (project) | <= -30 | met |
+| overdrive ff_cold | band | h3_dbc | -39.89 dBc | band_h3 (project) | <= -30 | met |
+| overdrive ff_cold | band | pae_pct | 38.71 % | band_pae (project) | >= 25 | met |
+| overdrive ff_cold | band | vgs_lv_v | 1.395 V | band_vgs_lv (project) | <= 1.5 | met |
+| overdrive ff_cold | band | vgd_lv_v | 1.393 V | band_vgd_lv (project) | <= 1.5 | met |
 | overdrive ff_cold | band | vgs_hv_v | 1.536 V | band_vgs_hv (project) | <= 3.3 | met |
-| overdrive ff_cold | band | vgd_hv_v | 1.958 V | band_vgd_hv (project) | <= 3.3 | met |
-| overdrive ff_cold | band | vg_distance_mv | 1.056 mV | band_vg_settled (project) | <= 2 | met |
-| overdrive ss_cold | band | pout_dbm | 11.02 dBm | band_pout (project) | >= 9 | met |
-| overdrive ss_cold | band | h2_dbc | -38.08 dBc | band_h2 (project) | <= -30 | met |
-| overdrive ss_cold | band | h3_dbc | -34.68 dBc | band_h3 (project) | <= -30 | met |
-| overdrive ss_cold | band | pae_pct | 31.36 % | band_pae (project) | >= 25 | met |
+| overdrive ff_cold | band | vgd_hv_v | 1.937 V | band_vgd_hv (project) | <= 3.3 | met |
+| overdrive ff_cold | band | vg_distance_mv | 1.009 mV | band_vg_settled (project) | <= 2 | met |
+| overdrive ss_cold | band | pout_dbm | 10.88 dBm | band_pout (project) | >= 9 | met |
+| overdrive ss_cold | band | h2_dbc | -40.63 dBc | band_h2 (project) | <= -30 | met |
+| overdrive ss_cold | band | h3_dbc | -33.98 dBc | band_h3 (project) | <= -30 | met |
+| overdrive ss_cold | band | pae_pct | 30.88 % | band_pae (project) | >= 25 | met |
 | overdrive ss_cold | band | vgs_lv_v | 1.369 V | band_vgs_lv (project) | <= 1.5 | met |
-| overdrive ss_cold | band | vgd_lv_v | 1.257 V | band_vgd_lv (project) | <= 1.5 | met |
+| overdrive ss_cold | band | vgd_lv_v | 1.263 V | band_vgd_lv (project) | <= 1.5 | met |
 | overdrive ss_cold | band | vgs_hv_v | 1.799 V | band_vgs_hv (project) | <= 3.3 | met |
 | overdrive ss_cold | band | vgd_hv_v | 1.851 V | band_vgd_hv (project) | <= 3.3 | met |
-| overdrive ss_cold | band | vg_distance_mv | 1 mV | band_vg_settled (project) | <= 2 | met |
-| ss_cold_high | fbloop | pm_deg | 76.66 deg | selfbias_pm (specification) | >= 45 | met |
-| ss_cold_high | startup | settle_ns | 206.9 ns | selfbias_startup (specification) | <= 1000 | met |
+| overdrive ss_cold | band | vg_distance_mv | 0.9544 mV | band_vg_settled (project) | <= 2 | met |
+| ss_cold_high | fbloop | pm_deg | 71.48 deg | selfbias_pm (specification) | >= 45 | met |
+| ss_cold_high | startup | settle_ns | 206.8 ns | selfbias_startup (specification) | <= 1000 | met |
 | ss_cold_high | bias | vg_off_v | 0.0002522 V | vg_off (project) | <= 0.05 | met |
 | ss_cold_high | bias | vg_settle_ns | 891.6 ns | vg_settle (project) | <= 2000 | met |
 | ss_cold_high | bias | vg_v | 1.758 | none at this crossing | | recorded |
 | ss_cold_high | bias | vg_code8_v | 1.347 | none at this crossing | | recorded |
-| ss_cold_high | pa | gsw_idle_v | 6.349e-08 V | idle_gsw (project) | <= 0.1 | met |
+| ss_cold_high | pa | gsw_idle_v | 6.35e-08 V | idle_gsw (project) | <= 0.1 | met |
 | ss_cold_high | pa | idle_vdd_ua | 0.01564 uA | idle_vdd (project) | <= 1000 | met |
-| ss_cold_high | pa | pout_dbm | 12.51 dBm | pout (specification) | >= 9 | met |
-| ss_cold_high | pa | h2_dbc | -38.28 dBc | h2 (specification) | <= -30 | met |
-| ss_cold_high | pa | h3_dbc | -35.29 dBc | h3 (specification) | <= -30 | met |
-| ss_cold_high | pa | pae_pct | 40.8 % | pae (specification) | >= 25 | met |
-| ss_cold_high | pa | vgs_lv_v | 1.424 V | vgs_lv (specification) | <= 1.5 | met |
-| ss_cold_high | pa | vgd_lv_v | 1.424 V | vgd_lv (specification) | <= 1.5 | met |
+| ss_cold_high | pa | pout_dbm | 12.45 dBm | pout (specification) | >= 9 | met |
+| ss_cold_high | pa | h2_dbc | -39.02 dBc | h2 (specification) | <= -30 | met |
+| ss_cold_high | pa | h3_dbc | -34.81 dBc | h3 (specification) | <= -30 | met |
+| ss_cold_high | pa | pae_pct | 40.31 % | pae (specification) | >= 25 | met |
+| ss_cold_high | pa | vgs_lv_v | 1.434 V | vgs_lv (specification) | <= 1.5 | met |
+| ss_cold_high | pa | vgd_lv_v | 1.421 V | vgd_lv (specification) | <= 1.5 | met |
 | ss_cold_high | pa | vgs_hv_v | 1.758 V | vgs_hv (specification) | <= 3.3 | met |
 | ss_cold_high | pa | vgd_hv_v | 2.59 V | vgd_hv (specification) | <= 3.3 | met |
-| ss_cold_high | pa | vg_distance_mv | 1.224 mV | vg_settled (project) | <= 2 | met |
+| ss_cold_high | pa | vg_distance_mv | 1.267 mV | vg_settled (project) | <= 2 | met |
 | ss_cold_high | pa | vg_v | 1.758 | none at this crossing | | recorded |
-| ss_cold_high | pa | mid_peak_v | 1.025 | none at this crossing | | recorded |
-| ss_cold_high | pa | vdpeak_v | 3.003 | none at this crossing | | recorded |
-| ss_cold_high | pa | vturnon_pct | 71 | none at this crossing | | recorded |
+| ss_cold_high | pa | mid_peak_v | 1.026 | none at this crossing | | recorded |
+| ss_cold_high | pa | vdpeak_v | 2.98 | none at this crossing | | recorded |
+| ss_cold_high | pa | vturnon_pct | 71.64 | none at this crossing | | recorded |
 | ss_cold_high | pa | pin_mw | 1 | none at this crossing | | recorded |
-| ss_cold_high | pa | psupply_mw | 41.2 | none at this crossing | | recorded |
-| ss_cold_high | pa | pdriver_mw | 4.04 | none at this crossing | | recorded |
-| ss_cold_high | pa | loss_stage_mw | 12.33 | none at this crossing | | recorded |
-| ss_cold_high | band | pout_dbm | 12.61 dBm | band_pout (project) | >= 9 | met |
-| ss_cold_high | band | h2_dbc | -39.65 dBc | band_h2 (project) | <= -30 | met |
-| ss_cold_high | band | h3_dbc | -36.73 dBc | band_h3 (project) | <= -30 | met |
-| ss_cold_high | band | pae_pct | 39.98 % | band_pae (project) | >= 25 | met |
-| ss_cold_high | band | vgs_lv_v | 1.377 V | band_vgs_lv (project) | <= 1.5 | met |
-| ss_cold_high | band | vgd_lv_v | 1.376 V | band_vgd_lv (project) | <= 1.5 | met |
+| ss_cold_high | pa | psupply_mw | 41.09 | none at this crossing | | recorded |
+| ss_cold_high | pa | pdriver_mw | 4.401 | none at this crossing | | recorded |
+| ss_cold_high | pa | loss_stage_mw | 12.23 | none at this crossing | | recorded |
+| ss_cold_high | band | pout_dbm | 12.56 dBm | band_pout (project) | >= 9 | met |
+| ss_cold_high | band | h2_dbc | -40.3 dBc | band_h2 (project) | <= -30 | met |
+| ss_cold_high | band | h3_dbc | -36.27 dBc | band_h3 (project) | <= -30 | met |
+| ss_cold_high | band | pae_pct | 39.55 % | band_pae (project) | >= 25 | met |
+| ss_cold_high | band | vgs_lv_v | 1.433 V | band_vgs_lv (project) | <= 1.5 | met |
+| ss_cold_high | band | vgd_lv_v | 1.374 V | band_vgd_lv (project) | <= 1.5 | met |
 | ss_cold_high | band | vgs_hv_v | 1.698 V | band_vgs_hv (project) | <= 3.3 | met |
-| ss_cold_high | band | vgd_hv_v | 1.735 V | band_vgd_hv (project) | <= 3.3 | met |
-| ss_cold_high | band | vg_distance_mv | 1.273 mV | band_vg_settled (project) | <= 2 | met |
-| ff_hot_res_wcs | fbloop | pm_deg | 90.01 deg | selfbias_pm (specification) | >= 45 | met |
-| ff_hot_res_wcs | startup | settle_ns | 219.2 ns | selfbias_startup (specification) | <= 1000 | met |
+| ss_cold_high | band | vgd_hv_v | 1.734 V | band_vgd_hv (project) | <= 3.3 | met |
+| ss_cold_high | band | vg_distance_mv | 1.349 mV | band_vg_settled (project) | <= 2 | met |
+| ff_hot_res_wcs | fbloop | pm_deg | 87.68 deg | selfbias_pm (specification) | >= 45 | met |
+| ff_hot_res_wcs | startup | settle_ns | 224 ns | selfbias_startup (specification) | <= 1000 | met |
 | ff_hot_res_wcs | bias | vg_off_v | 0.0006568 V | vg_off (project) | <= 0.05 | met |
 | ff_hot_res_wcs | bias | vg_settle_ns | 1057 ns | vg_settle (project) | <= 2000 | met |
 | ff_hot_res_wcs | bias | vg_v | 1.902 | none at this crossing | | recorded |
 | ff_hot_res_wcs | bias | vg_code8_v | 1.37 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | gsw_idle_v | 1.397e-05 V | idle_gsw (project) | <= 0.1 | met |
+| ff_hot_res_wcs | pa | gsw_idle_v | 1.4e-05 V | idle_gsw (project) | <= 0.1 | met |
 | ff_hot_res_wcs | pa | idle_vdd_ua | 7.774 uA | idle_vdd (project) | <= 1000 | met |
-| ff_hot_res_wcs | pa | pout_dbm | 12.47 dBm | pout (specification) | >= 9 | met |
-| ff_hot_res_wcs | pa | h2_dbc | -32.37 dBc | h2 (specification) | <= -30 | met |
-| ff_hot_res_wcs | pa | h3_dbc | -52.39 dBc | h3 (specification) | <= -30 | met |
-| ff_hot_res_wcs | pa | pae_pct | 35.48 % | pae (specification) | >= 25 | met |
-| ff_hot_res_wcs | pa | vgs_lv_v | 1.426 V | vgs_lv (specification) | <= 1.5 | met |
-| ff_hot_res_wcs | pa | vgd_lv_v | 1.426 V | vgd_lv (specification) | <= 1.5 | met |
+| ff_hot_res_wcs | pa | pout_dbm | 12.45 dBm | pout (specification) | >= 9 | met |
+| ff_hot_res_wcs | pa | h2_dbc | -32.52 dBc | h2 (specification) | <= -30 | met |
+| ff_hot_res_wcs | pa | h3_dbc | -51.32 dBc | h3 (specification) | <= -30 | met |
+| ff_hot_res_wcs | pa | pae_pct | 35.11 % | pae (specification) | >= 25 | met |
+| ff_hot_res_wcs | pa | vgs_lv_v | 1.428 V | vgs_lv (specification) | <= 1.5 | met |
+| ff_hot_res_wcs | pa | vgd_lv_v | 1.428 V | vgd_lv (specification) | <= 1.5 | met |
 | ff_hot_res_wcs | pa | vgs_hv_v | 1.902 V | vgs_hv (specification) | <= 3.3 | met |
 | ff_hot_res_wcs | pa | vgd_hv_v | 2.59 V | vgd_hv (specification) | <= 3.3 | met |
 | ff_hot_res_wcs | pa | vg_v | 1.902 | none at this crossing | | recorded |
 | ff_hot_res_wcs | pa | mid_peak_v | 1.215 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | vdpeak_v | 3.163 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | vturnon_pct | 71.08 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | vdpeak_v | 3.147 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | vturnon_pct | 71.22 | none at this crossing | | recorded |
 | ff_hot_res_wcs | pa | pin_mw | 1 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | psupply_mw | 46.91 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | pdriver_mw | 5.288 | none at this crossing | | recorded |
-| ff_hot_res_wcs | pa | loss_stage_mw | 16.1 | none at this crossing | | recorded |
-| ff_hot_res_wcs | band | pout_dbm | 12.45 dBm | band_pout (project) | >= 9 | met |
-| ff_hot_res_wcs | band | h2_dbc | -34.48 dBc | band_h2 (project) | <= -30 | met |
-| ff_hot_res_wcs | band | h3_dbc | -48.8 dBc | band_h3 (project) | <= -30 | met |
-| ff_hot_res_wcs | band | pae_pct | 34.19 % | band_pae (project) | >= 25 | met |
-| ff_hot_res_wcs | band | vgs_lv_v | 1.38 V | band_vgs_lv (project) | <= 1.5 | met |
-| ff_hot_res_wcs | band | vgd_lv_v | 1.377 V | band_vgd_lv (project) | <= 1.5 | met |
+| ff_hot_res_wcs | pa | psupply_mw | 47.21 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | pdriver_mw | 5.807 | none at this crossing | | recorded |
+| ff_hot_res_wcs | pa | loss_stage_mw | 16.02 | none at this crossing | | recorded |
+| ff_hot_res_wcs | band | pout_dbm | 12.43 dBm | band_pout (project) | >= 9 | met |
+| ff_hot_res_wcs | band | h2_dbc | -34.64 dBc | band_h2 (project) | <= -30 | met |
+| ff_hot_res_wcs | band | h3_dbc | -48.22 dBc | band_h3 (project) | <= -30 | met |
+| ff_hot_res_wcs | band | pae_pct | 33.86 % | band_pae (project) | >= 25 | met |
+| ff_hot_res_wcs | band | vgs_lv_v | 1.378 V | band_vgs_lv (project) | <= 1.5 | met |
+| ff_hot_res_wcs | band | vgd_lv_v | 1.375 V | band_vgd_lv (project) | <= 1.5 | met |
 | ff_hot_res_wcs | band | vgs_hv_v | 1.824 V | band_vgs_hv (project) | <= 3.3 | met |
 | ff_hot_res_wcs | band | vgd_hv_v | 1.898 V | band_vgd_hv (project) | <= 3.3 | met |
-| ff_hot_res_wcs | band | vg_distance_mv | 1.973 mV | band_vg_settled (project) | <= 2 | met |
-| ss_hot_res_bcs | fbloop | pm_deg | 83.52 deg | selfbias_pm (specification) | >= 45 | met |
-| ss_hot_res_bcs | startup | settle_ns | 220.7 ns | selfbias_startup (specification) | <= 1000 | met |
+| ff_hot_res_wcs | band | vg_distance_mv | 1.74 mV | band_vg_settled (project) | <= 2 | met |
+| ss_hot_res_bcs | fbloop | pm_deg | 79.38 deg | selfbias_pm (specification) | >= 45 | met |
+| ss_hot_res_bcs | startup | settle_ns | 191.9 ns | selfbias_startup (specification) | <= 1000 | met |
 | ss_hot_res_bcs | bias | vg_off_v | 0.001194 V | vg_off (project) | <= 0.05 | met |
 | ss_hot_res_bcs | bias | vg_settle_ns | 1025 ns | vg_settle (project) | <= 2000 | met |
 | ss_hot_res_bcs | bias | vg_v | 1.918 | none at this crossing | | recorded |
 | ss_hot_res_bcs | bias | vg_code8_v | 1.444 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | gsw_idle_v | 5.349e-07 V | idle_gsw (project) | <= 0.1 | met |
+| ss_hot_res_bcs | pa | gsw_idle_v | 5.373e-07 V | idle_gsw (project) | <= 0.1 | met |
 | ss_hot_res_bcs | pa | idle_vdd_ua | 0.2416 uA | idle_vdd (project) | <= 1000 | met |
-| ss_hot_res_bcs | pa | pout_dbm | 9.849 dBm | pout (specification) | >= 9 | met |
-| ss_hot_res_bcs | pa | h2_dbc | -36.29 dBc | h2 (specification) | <= -30 | met |
-| ss_hot_res_bcs | pa | h3_dbc | -39.97 dBc | h3 (specification) | <= -30 | met |
-| ss_hot_res_bcs | pa | pae_pct | 30.63 % | pae (specification) | >= 25 | met |
-| ss_hot_res_bcs | pa | vgs_lv_v | 1.209 V | vgs_lv (specification) | <= 1.5 | met |
-| ss_hot_res_bcs | pa | vgd_lv_v | 1.209 V | vgd_lv (specification) | <= 1.5 | met |
+| ss_hot_res_bcs | pa | pout_dbm | 9.775 dBm | pout (specification) | >= 9 | met |
+| ss_hot_res_bcs | pa | h2_dbc | -37.08 dBc | h2 (specification) | <= -30 | met |
+| ss_hot_res_bcs | pa | h3_dbc | -39.24 dBc | h3 (specification) | <= -30 | met |
+| ss_hot_res_bcs | pa | pae_pct | 30.38 % | pae (specification) | >= 25 | met |
+| ss_hot_res_bcs | pa | vgs_lv_v | 1.206 V | vgs_lv (specification) | <= 1.5 | met |
+| ss_hot_res_bcs | pa | vgd_lv_v | 1.206 V | vgd_lv (specification) | <= 1.5 | met |
 | ss_hot_res_bcs | pa | vgs_hv_v | 1.918 V | vgs_hv (specification) | <= 3.3 | met |
 | ss_hot_res_bcs | pa | vgd_hv_v | 2.158 V | vgd_hv (specification) | <= 3.3 | met |
 | ss_hot_res_bcs | pa | vg_v | 1.918 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | mid_peak_v | 1.11 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | vdpeak_v | 2.216 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | vturnon_pct | 88.21 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | mid_peak_v | 1.111 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | vdpeak_v | 2.183 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | vturnon_pct | 88.47 | none at this crossing | | recorded |
 | ss_hot_res_bcs | pa | pin_mw | 1 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | psupply_mw | 28.27 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | pdriver_mw | 2.486 | none at this crossing | | recorded |
-| ss_hot_res_bcs | pa | loss_stage_mw | 12.02 | none at this crossing | | recorded |
-| ss_hot_res_bcs | band | pout_dbm | 9.874 dBm | band_pout (project) | >= 9 | met |
-| ss_hot_res_bcs | band | h2_dbc | -37.87 dBc | band_h2 (project) | <= -30 | met |
-| ss_hot_res_bcs | band | h3_dbc | -40.62 dBc | band_h3 (project) | <= -30 | met |
-| ss_hot_res_bcs | band | pae_pct | 29.45 % | band_pae (project) | >= 25 | met |
-| ss_hot_res_bcs | band | vgs_lv_v | 1.13 V | band_vgs_lv (project) | <= 1.5 | met |
-| ss_hot_res_bcs | band | vgd_lv_v | 1.143 V | band_vgd_lv (project) | <= 1.5 | met |
+| ss_hot_res_bcs | pa | psupply_mw | 27.96 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | pdriver_mw | 2.657 | none at this crossing | | recorded |
+| ss_hot_res_bcs | pa | loss_stage_mw | 11.82 | none at this crossing | | recorded |
+| ss_hot_res_bcs | band | pout_dbm | 9.8 dBm | band_pout (project) | >= 9 | met |
+| ss_hot_res_bcs | band | h2_dbc | -38.72 dBc | band_h2 (project) | <= -30 | met |
+| ss_hot_res_bcs | band | h3_dbc | -39.9 dBc | band_h3 (project) | <= -30 | met |
+| ss_hot_res_bcs | band | pae_pct | 29.28 % | band_pae (project) | >= 25 | met |
+| ss_hot_res_bcs | band | vgs_lv_v | 1.164 V | band_vgs_lv (project) | <= 1.5 | met |
+| ss_hot_res_bcs | band | vgd_lv_v | 1.13 V | band_vgd_lv (project) | <= 1.5 | met |
 | ss_hot_res_bcs | band | vgs_hv_v | 1.841 V | band_vgs_hv (project) | <= 3.3 | met |
-| ss_hot_res_bcs | band | vgd_hv_v | 1.795 V | band_vgd_hv (project) | <= 3.3 | met |
-| ss_hot_res_bcs | band | vg_distance_mv | 0.9394 mV | band_vg_settled (project) | <= 2 | met |
+| ss_hot_res_bcs | band | vgd_hv_v | 1.794 V | band_vgd_hv (project) | <= 3.3 | met |
+| ss_hot_res_bcs | band | vg_distance_mv | 0.9603 mV | band_vg_settled (project) | <= 2 | met |
 
 The stress peaks of each pa and band run were set by these devices and modes:
 
-- ff_hot_low (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6234 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6255 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 0.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3604 ns
-- ff_hot_low (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 1.0076 ns; vgd_lv_v peak from xdut.xdrv.x4 in stress_start.raw at 1.0136 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.3779 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 1.2706 ns
-- overdrive ff_cold (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6159 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6180 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_full.raw at 60.4356 ns
-- overdrive ss_cold (pa): vgs_lv_v peak from xdut.xdrv.x5 in stress_full.raw at 70.6731 ns; vgd_lv_v peak from xdut.xdrv.x5 in stress_en_fall.raw at 11.9266 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_full.raw at 70.4856 ns
-- overdrive ff_cold (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 0.9464 ns; vgd_lv_v peak from xdut.xdrv.x4 in stress_start.raw at 0.9484 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.3188 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_start.raw at 0.7854 ns
-- overdrive ss_cold (band): vgs_lv_v peak from xdut.xdrv.x5 in stress_full.raw at 0.6536 ns; vgd_lv_v peak from xdut.xdrv.x5 in stress_start.raw at 0.4623 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 1.4578 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 59.6781 ns
-- ss_cold_high (pa): vgs_lv_v peak from xdut.xcas.x1 in stress_code0.raw at 1.0243 ns; vgd_lv_v peak from xdut.xcas.x1 in stress_vdd_only.raw at 1.0243 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 0.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3708 ns
-- ss_cold_high (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 1.0177 ns; vgd_lv_v peak from xdut.xdrv.x4 in stress_start.raw at 1.0197 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 0.6091 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 1.2546 ns
-- ff_hot_res_wcs (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6149 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3324 ns
-- ff_hot_res_wcs (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 0.9693 ns; vgd_lv_v peak from xdut.xdrv.x4 in stress_start.raw at 0.9713 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.7414 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 0.8188 ns
-- ss_hot_res_bcs (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6338 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_standby.raw at 9.6359 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.8340 ns
-- ss_hot_res_bcs (band): vgs_lv_v peak from xdut.xdrv.x20 in stress_full.raw at 0.6925 ns; vgd_lv_v peak from xdut.xcas.x1 in stress_full.raw at 0.4054 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.8593 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 2.9803 ns
+- ff_hot_low (pa): vgs_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6234 ns; vgd_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6234 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 0.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3630 ns
+- ff_hot_low (band): vgs_lv_v peak from xdut.xdrv.x40 in stress_full.raw at 0.2669 ns; vgd_lv_v peak from xdut.xdrv.x6 in stress_start.raw at 1.0164 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.7838 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 1.2715 ns
+- overdrive ff_cold (pa): vgs_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6159 ns; vgd_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6180 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_full.raw at 60.8221 ns
+- overdrive ss_cold (pa): vgs_lv_v peak from xdut.xdrv.x7 in stress_no_iref.raw at 0.6737 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_en_fall.raw at 11.9264 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_full.raw at 61.5529 ns
+- overdrive ff_cold (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 0.9494 ns; vgd_lv_v peak from xdut.xdrv.x6 in stress_start.raw at 0.9514 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.7243 ns; vgd_hv_v peak from xdut.xcas.x0 in stress_start.raw at 0.7880 ns
+- overdrive ss_cold (band): vgs_lv_v peak from xdut.xdrv.x7 in stress_full.raw at 0.6544 ns; vgd_lv_v peak from xdut.xdrv.x7 in stress_start.raw at 0.4623 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 1.4631 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 59.6782 ns
+- ss_cold_high (pa): vgs_lv_v peak from xdut.xdrv.x40 in stress_en_fall.raw at 0.7027 ns; vgd_lv_v peak from xdut.xcas.x1 in stress_vdd_only.raw at 1.0277 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 0.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3748 ns
+- ss_cold_high (band): vgs_lv_v peak from xdut.xdrv.x40 in stress_full.raw at 0.6847 ns; vgd_lv_v peak from xdut.xdrv.x6 in stress_start.raw at 1.0221 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 0.6102 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 1.2557 ns
+- ff_hot_res_wcs (pa): vgs_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6149 ns; vgd_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6170 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.3342 ns
+- ff_hot_res_wcs (band): vgs_lv_v peak from xdut.xcas.x1 in stress_start.raw at 0.9699 ns; vgd_lv_v peak from xdut.xdrv.x6 in stress_start.raw at 0.9740 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.7432 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 0.8215 ns
+- ss_hot_res_bcs (pa): vgs_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6317 ns; vgd_lv_v peak from xdut.xdrv.x2 in stress_standby.raw at 9.6338 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_vddio_only.raw at 200.0000 ns; vgd_hv_v peak from xdut.xbias.x0 in stress_code0.raw at 0.8381 ns
+- ss_hot_res_bcs (band): vgs_lv_v peak from xdut.xdrv.x40 in stress_start.raw at 0.7069 ns; vgd_lv_v peak from xdut.xcas.x1 in stress_full.raw at 0.4134 ns; vgs_hv_v peak from xdut.xcas.x0 in stress_full.raw at 59.0584 ns; vgd_hv_v peak from xdut.xbias.x5 in stress_full.raw at 2.9854 ns
 
-The runs took 1494 s with 2 ngspice processes at a time. 0 figures or runs failed.
+The runs took 1611 s with 2 ngspice processes at a time. 0 figures or runs failed.

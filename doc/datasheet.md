@@ -16,9 +16,9 @@ signoff/hinge_e.toml --release`, 22 min on 8 cores beside scratch runs, SIGNOFF 
 the turn-on row open), written into this page by `tclsh doc/datasheet.tcl RUN/spec
 signoff/hinge_e.limits.toml doc/datasheet.md`. That run has six corners, and its `pa` bench
 stops the drive abruptly 0.82 of a period after a rising zero crossing, near the source's
-negative peak. The band record was rerun on that design. The other records (transitions, VSWR,
-code and supply, model and d_cosim) were run at commit db37b07, before the driver's on-time
-limit and the sixth corner, and were not rerun.
+negative peak. The band record and the crossings were rerun on that design. The other records
+(transitions, VSWR, code and supply, model and d_cosim) were run at commit db37b07, before the
+driver's on-time limit and the sixth corner, and were not rerun.
 
 | view | meaning |
 |---|---|

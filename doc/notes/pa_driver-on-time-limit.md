@@ -167,29 +167,29 @@ the stop, at 2.4 GHz; it is 10.28 dBm at ss_cold_bcs and 13.14 dBm at ff_cold wi
 
 Drawing the limit between the first and the skewed stage raised the wiring of out1 from 35.0 to
 45 fF and of out2 from 26.6 to between 30 and 36 fF in the extraction, which cost most of the
-output power at ss_cold_bcs. The limit itself does not act on the steady pulses there (with
-the adopted sizes dly falls only from 1.15 to 0.87 V and clip stays under 0.03 V). The half-size replica and MND
-beside MNL took back 0.3 dB. A layout with the limit's timing parts left of MPEN shortened out1
-to 40 fF, but lengthened dly and clip to 38 and 29 fF, and gave a last pulse of 0.334 ns at
-ff_cold_wcs (3.54 V) before retiming. MND at 1.0 um shortened the last pulse more, but trimmed
-the steady pulses at ff_cold (13.08 dBm against 13.10).
+output power at ss_cold_bcs. The limit itself does not act on the steady pulses there (with the
+adopted sizes dly falls only from 1.15 to 0.87 V and clip stays under 0.03 V). The half-size
+replica and MND beside MNL took back 0.3 dB. A layout with the limit's timing parts left of MPEN
+shortened out1 to 40 fF, but lengthened dly and clip to 38 and 29 fF, and gave a last pulse of
+0.334 ns at ff_cold_wcs (3.54 V) before retiming. MND at 1.0 um shortened the last pulse more,
+but trimmed the steady pulses at ff_cold (13.08 dBm against 13.10).
 
 The sign-off run of the design with CD 4.5 um and the 8/4 um first stage (`signoff run
 signoff/hinge_e.toml --release`, 2026-12-25, not committed) met every row but one:
 `standby_gsw_high` was 6.60 ns at ss_cold_bcs against 0.3 ns. When EN returns after 10 ns low
 with VG still up, the park lifts about 159 ns later, while the footer is still weak. out1 then
 swings only 0.23 to 0.79 V and out2 0.15 to 0.88 V, out2 spends most of each period above the
-predriver's trip, and GSW stays between 0.73 and 1.12 V. The driver without the limit swung
-out2 from 0.05 to 0.95 V there and held GSW high for 0.284 ns at most. In scratch runs of that
-case, out1's extracted capacitance scaled back from 45 to 35 fF gave 0.299 ns, out2's scaled
-from 33 to 27 fF gave 5.79 ns, half of MNL changed nothing, a higher release trip (MNA 0.15 um)
-gave 2.90 ns, and MN2 at 14 um gave 0.215 ns but 8.91 dBm at ss_cold_bcs. A first stage of 10/5
-um instead of 8/4 um drives out1's added wiring: 0.234 ns in that case, 10.15 dBm at
-ss_cold_bcs, 10.03 dBm at ss_hot (10.12 dBm without the limit), 10.70 dBm at ss_cold and 11.87
-dBm at tt, and GSW starts 233 ns after EN in the ramp case at ss_cold. With the adopted sizes,
-dly falls to 0.36 V at ff_cold and 0.40 V at ff_cold_wcs at the end of each steady pulse, and
-clip rises (to 0.88 and 0.68 V) only after out2 has fallen, so the steady on-time and output power there are those of CD
-5.5 um (13.10 and 13.41 dBm).
+predriver's trip, and GSW stays between 0.73 and 1.12 V. The driver without the limit swung out2
+from 0.05 to 0.95 V there and held GSW high for 0.284 ns at most. In scratch runs of that case,
+out1's extracted capacitance scaled back from 45 to 35 fF gave 0.299 ns, out2's scaled from 33
+to 27 fF gave 5.79 ns, half of MNL changed nothing, a higher release trip (MNA 0.15 um) gave
+2.90 ns, and MN2 at 14 um gave 0.215 ns but 8.91 dBm at ss_cold_bcs. A first stage of 10/5 um
+instead of 8/4 um drives out1's added wiring: 0.234 ns in that case, 10.15 dBm at ss_cold_bcs,
+10.03 dBm at ss_hot (10.12 dBm without the limit), 10.70 dBm at ss_cold and 11.87 dBm at tt, and
+GSW starts 233 ns after EN in the ramp case at ss_cold. With the adopted sizes, dly falls to
+0.36 V at ff_cold and 0.40 V at ff_cold_wcs at the end of each steady pulse, and clip rises (to
+0.88 and 0.68 V) only after out2 has fallen, so the steady on-time and output power there are
+those of CD 5.5 um (13.10 and 13.41 dBm).
 
 ## The adopted limit
 
