@@ -329,19 +329,23 @@ make
 
 `make test` runs all that CI runs: the netlists, the project's extraction of the drawn core,
 `signoff run` of every configuration in `signoff/`, whole, and the project's tests (`tclsh
-tests/run.tcl`). `.ci/run` in a fresh clone at commit cd96fc7, pinned to two cores (`CI=true
-taskset -c 0,1 bash .ci/run`), took 51 min 14 s on 2026-12-25 and exited 0, with hinge_e
-SIGNOFF OPEN (only the turn-on row; its spec step 2785 s with five corners), pa_bias,
-pa_cascode and pa_driver SIGNOFF PASS and 212 tests passed.
-Most of it is in the 15 `pa` runs (five corners and ten samples), the five `standby` runs and
-the five `band` runs, beside the `model` bench and its planted fault and the `flow` bench
+tests/run.tcl`). `.ci/run` in a fresh clone at commit 8bf0eff, pinned to two cores (`CI=true
+taskset -c 0,1 bash .ci/run`), took 61 min 51 s on 2026-12-25 and exited 0, with hinge_e
+SIGNOFF OPEN (only the turn-on row; its spec step 3377 s with six corners), pa_bias,
+pa_cascode and pa_driver SIGNOFF PASS and 212 tests passed. The other six cores ran the
+crossings and the transitions record at the same time.
+Most of it is in the 16 `pa` runs (six corners and ten samples), the six `standby` runs and
+the six `band` runs, beside the `model` bench and its planted fault and the `flow` bench
 (about a minute). Its figures, put through `doc/results_table.tcl` and compared with the table
-above, equal it in every cell but these: the turn-on voltage (74.26 against 74.25 %), H2 at
-ss_cold_bcs (-51.83 against -51.81 dBc), the model's error (0.06975 against 0.06972 dB), the
-settled window (-0.00076 against -0.00090 dB) and VG's distance from its settled value at tt,
-ss_cold, ss_cold_bcs and ff_cold (1.131, 0.8742, 0.839 and 1.018 against 1.146, 0.874, 0.8427
-and 1.017 mV). No deck or circuit changed between the two runs (4107996 and cd96fc7 differ in
-records, docs and record scripts), and the differences were not traced further.
+above, equal it in every cell but these: the turn-on voltage (74.5243 against 74.5242 %), H2 at
+tt, ss_cold and ff_cold (-38.63, -48.64 and -34.23 against -38.62, -48.62 and -34.22 dBc), H3 at
+ff_cold (-38.45 against -38.46 dBc), H2 at 2.4835 GHz at tt (-36.36 against -36.37 dBc), the
+model's error (0.07682 against 0.07698 dB), the settled window (-0.00067 against -0.00072 dB)
+and VG's distance from its settled value at tt, ss_cold, ff_cold and ff_cold_wcs (0.9947,
+0.6858, 1.014 and 1.395 against 0.9952, 0.6902, 1.027 and 1.397 mV) and at 2.4835 GHz at tt
+and ff_cold_wcs (1.292 and 1.466 against 1.287 and 1.452 mV). The two runs had the same decks
+and circuits (0101ee5 and 8bf0eff differ in docs and records), and the differences were not
+traced further.
 
 ## Sign-off
 
