@@ -290,9 +290,9 @@ record, the code, supply and VSWR records of the transistors, the model records,
 transitions record and the d_cosim record were rerun on 2026-12-25 at commit db37b07 (the
 circuits of the sign-off run at 4107996, with the fifth corner in the record scripts), with
 pa_driver, pa_cascode and pa_bias extracted (the model records and the d_cosim record on the
-model, with the driver and bias extracted). The band record and the crossings were rerun on
-2026-12-25 on the circuits of commit 0101ee5, with the driver's on-time limit and the sixth
-corner; the others were not rerun after that change. In the deck
+model, with the driver and bias extracted). The band and transitions records and the
+crossings were rerun on 2026-12-25 on the circuits of commit 0101ee5, with the driver's on-time
+limit and the sixth corner; the others were not rerun after that change. In the deck
 `pa_record.sp` the 2:1 VSWR is 100 ohms behind a 50 ohm line of (8 +
 phase_step)/16 of a wavelength. Their tables are in `doc/records/` and `doc/records.md`. The
 scripts that run, collect and plot the records, and the crossing runs, are in `records/` beside
@@ -305,7 +305,7 @@ the two configurations, and they write their pages and plots into `doc/`.
 | `make transistor-records` | transistors at tt: every code, and VDD from 1.1 to 1.3 V |
 | `make cosim-record` | the amplifier on the model with `pa_ctrl` in ngspice through `d_cosim`, ramping to code 2 and back with the drive on |
 | `make records-table`, `make record-plots` | `doc/records.md` and the plots of the records |
-| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-25 at commit db37b07, with the drawn blocks extracted, 87 minutes on 5 cores beside the other records); every rating met at every corner, sg13_lv at 1.41 V at most, `mid` at 1.33 V at most |
+| `make transitions-record` | transistors (extracted core) at every corner through EN rising at code 15 and code steps 15 to 8 and 8 to 15, 1.6 us each with the drive on, with the stress scan, into `doc/records/transitions.md` (run of 2026-12-25 on the circuits of commit 0101ee5, with the drawn blocks extracted, 86 minutes on 6 cores beside the CI run); every rating met at every corner, sg13_lv at 1.43 V at most, `mid` at 1.34 V at most |
 | `make band-record` | transistors (extracted core) with the `band` bench at every corner at 2.400, 2.42, 2.44, 2.46 and 2.4835 GHz, into `doc/records/band.csv`, `doc/records/band.md` and `doc/plots/band.png` (`records/band_record.tcl`) |
 
 Into the 2:1 VSWR no oxide rating is exceeded at any phase. The highest figure is M2's

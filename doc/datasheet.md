@@ -16,9 +16,9 @@ signoff/hinge_e.toml --release`, 22 min on 8 cores beside scratch runs, SIGNOFF 
 the turn-on row open), written into this page by `tclsh doc/datasheet.tcl RUN/spec
 signoff/hinge_e.limits.toml doc/datasheet.md`. That run has six corners, and its `pa` bench
 stops the drive abruptly 0.82 of a period after a rising zero crossing, near the source's
-negative peak. The band record and the crossings were rerun on that design. The other records
-(transitions, VSWR, code and supply, model and d_cosim) were run at commit db37b07, before the
-driver's on-time limit and the sixth corner, and were not rerun.
+negative peak. The band and transitions records and the crossings were rerun on that design.
+The other records (VSWR, code and supply, model and d_cosim) were run at commit db37b07, before
+the driver's on-time limit and the sixth corner, and were not rerun.
 
 | view | meaning |
 |---|---|
@@ -243,9 +243,10 @@ which the `pa` bench also runs at every corner, stays within the ratings.
 The `standby` bench adds the supply ramp with EN low and the drive on, EN rising after it, and
 EN dropped for 10 ns from full drive, with the peaks in the characteristics above (1.43 V at
 most on sg13_lv devices). EN rising and code steps with the drive on take over a microsecond
-each and run outside CI (`make transitions-record` of 2026-12-25 at commit db37b07,
-`doc/records/transitions.md`, extracted core, every corner, 87 minutes on 5 cores). They keep
-every rating, with the sg13_lv devices at 1.41 V and `mid` at 1.33 V at most (tt, code 15 to 8).
+each and run outside CI (`make transitions-record` of 2026-12-25 on the circuits of commit
+0101ee5, `doc/records/transitions.md`, extracted core, every corner, 86 minutes on 6 cores
+beside the CI run). They keep every rating, with the sg13_lv devices at 1.43 V and `mid` at
+1.34 V at most (ff_cold_wcs, code 15 to 8).
 
 Into a 2:1 VSWR at any phase, on the extracted core at tt and ff_cold at full power, no rating
 is exceeded (`make vswr-stress` of 2026-12-25 at commit db37b07). The highest figure is M2's

@@ -7,13 +7,13 @@ three transients of 1.6 us with the drive on: EN rising at code 15 at 50 ns, and
 stepped from 15 to 8 and from 8 to 15 at 100 ns. The stress figures are the peaks over all
 three, over every device of the netlist, against the oxide ratings.
 
-| figure | unit | tt | ss_hot | ss_cold | ss_cold_bcs | ff_cold | rating |
-|---|---|---|---|---|---|---|---|
-| peak gate-source, sg13_lv | V | 1.319 | 1.232 | 1.211 | 1.201 | 1.406 | 1.5 |
-| peak gate-drain, sg13_lv | V | 1.319 | 1.231 | 1.211 | 1.2 | 1.406 | 1.5 |
-| peak gate-source, sg13_hv | V | 1.744 | 1.969 | 1.8 | 1.68 | 1.537 | 3.3 |
-| peak gate-drain, sg13_hv | V | 2.373 | 2.157 | 2.157 | 2.157 | 2.588 | 3.3 |
-| peak of mid, EN rising | V | 1.092 | 1.19 | 1.071 | 0.9854 | 0.9876 |  |
-| peak of mid, code 15 to 8 | V | 1.33 | 1.22 | 1.259 | 1.257 | 1.234 |  |
-| peak of mid, code 8 to 15 | V | 1.096 | 1.206 | 1.079 | 1.024 | 0.9882 |  |
-| output power 1.6 us after EN rose | dBm | 11.9 | 10.05 | 10.79 | 10.25 | 13.12 |  |
+| figure | unit | tt | ss_hot | ss_cold | ss_cold_bcs | ff_cold | ff_cold_wcs | rating |
+|---|---|---|---|---|---|---|---|---|
+| peak gate-source, sg13_lv | V | 1.317 | 1.23 | 1.207 | 1.196 | 1.405 | 1.423 | 1.5 |
+| peak gate-drain, sg13_lv | V | 1.317 | 1.23 | 1.207 | 1.196 | 1.405 | 1.423 | 1.5 |
+| peak gate-source, sg13_hv | V | 1.744 | 1.968 | 1.8 | 1.68 | 1.537 | 1.663 | 3.3 |
+| peak gate-drain, sg13_hv | V | 2.373 | 2.157 | 2.157 | 2.157 | 2.588 | 2.588 | 3.3 |
+| peak of mid, EN rising | V | 1.092 | 1.191 | 1.073 | 0.9875 | 0.988 | 1.09 |  |
+| peak of mid, code 15 to 8 | V | 1.33 | 1.22 | 1.262 | 1.258 | 1.235 | 1.339 |  |
+| peak of mid, code 8 to 15 | V | 1.096 | 1.207 | 1.081 | 1.025 | 0.9886 | 1.096 |  |
+| output power 1.6 us after EN rose | dBm | 11.84 | 9.985 | 10.68 | 10.13 | 13.09 | 13.38 |  |
