@@ -396,33 +396,12 @@ proc top_tie {x1 y0 side net} {
 
 # One capacitor with both ties; the bottom plate drops to its track at a free column,
 # from the point of the plate nearest to the track
-# Free column for a tie whose jumper runs from y0 to y1, tie_clearance from every jumper
-# that it would run beside
-proc free_x_span {near y0 y1} {
-    global jumpers tie_clearance
-    set ya [expr {min($y0, $y1) - 0.3}]
-    set yb [expr {max($y0, $y1) + 0.3}]
-    set x $near
-    while 1 {
-        set clear 1
-        foreach other $jumpers {
-            lassign $other ox oy0 oy1
-            if {abs($ox - $x) < $tie_clearance && $oy0 < $yb && $ya < $oy1} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {return $x}
-        set x [expr {$x + 0.5}]
-    }
-}
-
 proc place_cap {name x0 y0} {
     global capacitors
     lassign [lsearch -index 0 -inline $capacitors $name] name side top bottom
     mim $x0 $y0 $side
     set y [expr {min(max([track_y $bottom], $y0), $y0 + $side)}]
-    set x [free_x_span [expr {$x0 + 1.0}] [track_y $bottom] $y]
+    set x [free_x [expr {$x0 + 1.0}] [track_y $bottom] $y]
     if {$x > $x0 + $side - 0.5} {
         error "pa_driver: no free column for the bottom-plate tie of $name under its plate"
     }

@@ -17,14 +17,21 @@ proc stack {x y from} {
     }
 }
 
-# Free column for a tie, tie_clearance from every jumper
-proc free_x {near} {
+# Free column for a tie, tie_clearance from every jumper, or, given the span y0 to y1 of the
+# tie's own jumper, from every jumper that runs beside that span
+proc free_x {near {y0 {}} {y1 {}}} {
     global jumpers tie_clearance
+    set spanned [expr {$y0 ne ""}]
+    if {$spanned} {
+        set ya [expr {min($y0, $y1) - 0.3}]
+        set yb [expr {max($y0, $y1) + 0.3}]
+    }
     set x $near
     while 1 {
         set clear 1
         foreach other $jumpers {
-            if {abs([lindex $other 0] - $x) < $tie_clearance} {
+            lassign $other ox oy0 oy1
+            if {abs($ox - $x) < $tie_clearance && (!$spanned || ($oy0 < $yb && $ya < $oy1))} {
                 set clear 0
                 break
             }
