@@ -145,7 +145,7 @@ and the amplifier has almost no forward gain.
 
 The on-time limit costs output power at the slow corners, because its replica and wiring load
 the first stage's output. Against the driver without it, the scratch runs of the note on the
-drive stopping near its negative peak give 10.15 against 10.28 dBm at ss_cold_bcs and 10.03
+drive stopping near its negative peak (extracted core, 2.4 GHz) give 10.15 against 10.28 dBm at ss_cold_bcs and 10.03
 against 10.12 dBm at ss_hot.
 
 The resonator at the switch gate took the driver from 6.4 to 2.5 mW at ss_hot, which is what

@@ -191,6 +191,12 @@ GSW starts 233 ns after EN in the ramp case at ss_cold. With the adopted sizes, 
 0.88 and 0.68 V) only after out2 has fallen, so the steady on-time and output power there are
 those of CD 5.5 um (13.10 and 13.41 dBm).
 
+Placing CD beside CPK in these layouts once left its bottom plate open, which LVS reported as
+an unmatched cap_cmim plate. The search for a free column for the plate's tie had stepped past
+the plate's edge, away from the jumpers of the skewed stage below it. CD now sits above CPK, the
+search skips only jumpers that run beside the tie's own span, and the layout script stops with
+an error if a tie would still land outside its plate.
+
 ## The adopted limit
 
 The block is drawn 144.3 x 59.2 um, DRC clean and matching in LVS (`signoff run
